@@ -1,0 +1,1 @@
+"""gimux cell library for IHP SG13G2."""

@@ -1,0 +1,60 @@
+"""SG13G2 layers and rules"""
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+# design rules used by the generators, in um
+RULES = {
+    "Act.a": 0.15,    # Activ width
+    "Act.b": 0.21,    # Activ space
+    "Gat.a": 0.13,    # GatPoly width
+    "Gat.b": 0.18,    # GatPoly space
+    "Gat.c": 0.18,    # GatPoly end cap over Activ
+    "Gat.d": 0.07,    # GatPoly space to Activ
+    "Cnt.a": 0.16,    # Cont width, exact
+    "Cnt.b": 0.18,    # Cont space
+    "Cnt.c": 0.07,    # Activ enclosure of Cont
+    "Cnt.d": 0.07,    # GatPoly enclosure of Cont
+    "Cnt.e": 0.14,    # Cont on GatPoly space to Activ
+    "Cnt.f": 0.11,    # Cont on Activ space to GatPoly
+    "M1.a": 0.16,     # Metal1 width
+    "M1.b": 0.18,     # Metal1 space
+    "M1.c1": 0.05,    # Metal1 end cap enclosure of Cont
+    "M1.d": 0.09,     # Metal1 area, um2
+    "V1.a": 0.19,     # Via1 width, exact
+    "V1.b": 0.22,     # Via1 space
+    "V1.c1": 0.05,    # Metal1 end cap enclosure of Via1
+    "M2.a": 0.20,     # Metal2 width
+    "M2.b": 0.21,     # Metal2 space
+    "M2.c1": 0.05,    # Metal2 end cap enclosure of Via1
+    "M2.d": 0.144,    # Metal2 area, um2
+    "pSD.a": 0.31,    # pSD width
+    "pSD.c": 0.18,    # pSD enclosure of P+Activ in NWell
+    "pSD.c1": 0.03,   # pSD enclosure of P+Activ in PWell
+    "pSD.d": 0.18,    # pSD space to N+Activ in PWell
+    "pSD.d1": 0.03,   # pSD space to N+Activ in NWell
+    "pSD.i": 0.30,    # pSD enclosure of PFET gate
+    "pSD.j": 0.30,    # pSD space to NFET gate
+    "NW.a": 0.62,     # NWell width
+    "NW.c": 0.31,     # NWell enclosure of P+Activ
+    "NW.d": 0.31,     # NWell space to N+Activ
+    "NW.e": 0.24,     # NWell enclosure of NWell tie
+    "NW.f": 0.24,     # NWell space to substrate tie
+}
+
+GRID = 0.005

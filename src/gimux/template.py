@@ -1,0 +1,128 @@
+"""Row template"""
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .tech import LAYERS, RULES
+
+SITE_WIDTH = 0.48
+HEIGHT = 5.04
+TRACK_PITCH = 0.42
+RAIL_WIDTH = 0.48
+
+# outer strips, centred on the horizontal edges
+PTAP_OUTER = (-0.15, 0.15)
+NTAP_OUTER = (HEIGHT - 0.15, HEIGHT + 0.15)
+
+# inner strips along the well boundary
+PTAP_INNER = (1.69, 1.85)
+NTAP_INNER = (2.33, 2.49)
+NWELL_BOTTOM = 2.09
+NWELL_TOP = NTAP_OUTER[1] + RULES["NW.e"]
+
+# implant of the tap ring in the NMOS half
+PSD_OUTER = (-0.18, 0.18)
+PSD_INNER = (1.62, 1.93)
+SIDE_ACTIV = 0.12
+SIDE_PSD = 0.155
+NWELL_SIDE = SIDE_ACTIV + RULES["NW.e"]
+
+# device windows inside the rings
+NMOS_BOTTOM = PSD_OUTER[1] + RULES["pSD.j"] + 0.03
+NMOS_TOP_LIMIT = PSD_INNER[0] - RULES["pSD.j"]
+PMOS_PSD = (NTAP_INNER[1] + RULES["pSD.d1"], NTAP_OUTER[0] - RULES["pSD.d1"])
+PMOS_TOP_LIMIT = PMOS_PSD[1] - RULES["pSD.i"]
+GATE_KEEPOUT = SIDE_PSD + RULES["pSD.j"]
+DIFFUSION_KEEPOUT = SIDE_PSD + RULES["pSD.d"]
+
+
+def m1_track(index):
+    return 0.21 + TRACK_PITCH * index
+
+
+def m2_track(index):
+    return 0.24 + SITE_WIDTH * index
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    rects: list
+    direction: str = "INPUT"
+    use: str = "SIGNAL"
+
+
+@dataclass
+class CellLayout:
+    name: str
+    sites: int
+    cell: gdstk.Cell
+    pins: list = field(default_factory=list)
+    function: str = ""
+
+    @property
+    def width(self):
+        return round(self.sites * SITE_WIDTH, 3)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYERS[layer]
+        box = gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=number, datatype=datatype)
+        self.cell.add(box)
+        return box
+
+    def pin(self, name, layer, rects, direction="INPUT", use="SIGNAL"):
+        for rect in rects:
+            self.rect(layer + ".pin", *rect)
+        x0, y0, x1, y1 = rects[0]
+        number, datatype = LAYERS[layer + ".text"]
+        self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=datatype))
+        self.pins.append(Pin(name, layer, list(rects), direction, use))
+
+    def shapes(self, layer):
+        number, datatype = LAYERS[layer]
+        return [polygon for polygon in self.cell.polygons if polygon.layer == number and polygon.datatype == datatype]
+
+
+def new_cell(name, sites):
+    if sites < 1 or int(sites) != sites:
+        raise ValueError(f"{name}: width must be a whole number of sites, not {sites}")
+    layout = CellLayout(name, int(sites), gdstk.Cell(name))
+    draw_frame(layout)
+    return layout
+
+
+def draw_frame(layout):
+    """Rails, wells, implants and both closed tap rings."""
+    width = layout.width
+
+    # boundary
+    layout.rect("prBoundary", 0, 0, width, HEIGHT)
+
+    # rails with contacts to the outer strips
+    layout.rect("Metal1", 0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)
+    layout.rect("Metal1", 0, HEIGHT - RAIL_WIDTH / 2, width, HEIGHT + RAIL_WIDTH / 2)
+    half = RULES["Cnt.a"] / 2
+    for index in range(layout.sites):
+        x = m2_track(index)
+        layout.rect("Cont", x - half, -half, x + half, half)
+        layout.rect("Cont", x - half, HEIGHT - half, x + half, HEIGHT + half)
+    layout.pin("VSS", "Metal1", [(0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)], "INOUT", "GROUND")
+    layout.pin("VDD", "Metal1", [(0, HEIGHT - RAIL_WIDTH / 2, width, HEIGHT + RAIL_WIDTH / 2)], "INOUT", "POWER")
+
+    # ptap ring around the NMOS half
+    layout.rect("Activ", -SIDE_ACTIV, PTAP_OUTER[0], width + SIDE_ACTIV, PTAP_OUTER[1])
+    layout.rect("Activ", -SIDE_ACTIV, PTAP_INNER[0], width + SIDE_ACTIV, PTAP_INNER[1])
+    for x in (0, width):
+        layout.rect("Activ", x - SIDE_ACTIV, PTAP_OUTER[0], x + SIDE_ACTIV, PTAP_INNER[1])
+        layout.rect("pSD", x - SIDE_PSD, PSD_OUTER[0], x + SIDE_PSD, PSD_INNER[1])
+    layout.rect("pSD", -SIDE_PSD, PSD_OUTER[0], width + SIDE_PSD, PSD_OUTER[1])
+    layout.rect("pSD", -SIDE_PSD, PSD_INNER[0], width + SIDE_PSD, PSD_INNER[1])
+
+    # ntap ring around the PMOS half
+    layout.rect("Activ", -SIDE_ACTIV, NTAP_OUTER[0], width + SIDE_ACTIV, NTAP_OUTER[1])
+    layout.rect("Activ", -SIDE_ACTIV, NTAP_INNER[0], width + SIDE_ACTIV, NTAP_INNER[1])
+    for x in (0, width):
+        layout.rect("Activ", x - SIDE_ACTIV, NTAP_INNER[0], x + SIDE_ACTIV, NTAP_OUTER[1])
+    layout.rect("NWell", -NWELL_SIDE, NWELL_BOTTOM, width + NWELL_SIDE, NWELL_TOP)
