@@ -1,6 +1,6 @@
 """Device primitives"""
 
-from .tech import RULES
+from .tech import GRID, RULES
 
 
 class RuleError(ValueError):
@@ -16,19 +16,19 @@ def contact_column(layout, x, y0, y1, layer_below="Activ"):
     """Contacts in a column between y0 and y1 on existing Activ or GatPoly, with Metal1 over them."""
     size, space = RULES["Cnt.a"], RULES["Cnt.b"]
     require(y1 - y0 >= size - 1e-9, "Cnt.a", f"a contact needs {size} um, the column has {y1 - y0:.3f} um")
-    count = int((y1 - y0 - size) // (size + space) + 1 + 1e-9)
+    count = int(round(y1 - y0 - size, 6) // (size + space)) + 1
     pitch = (y1 - y0 - size) / (count - 1) if count > 1 else 0
     require(count == 1 or pitch - size >= space - 1e-9, "Cnt.b", f"contact space {pitch - size:.3f} um")
     for index in range(count):
-        bottom = y0 + index * pitch
+        bottom = round((y0 + index * pitch) / GRID) * GRID
         layout.rect("Cont", x - size / 2, bottom, x + size / 2, bottom + size)
     return count
 
 
-def metal1(layout, x0, y0, x1, y1):
+def metal1(layout, x0, y0, x1, y1, net=None):
     require(min(abs(x1 - x0), abs(y1 - y0)) >= RULES["M1.a"] - 1e-9, "M1.a", f"Metal1 width {min(abs(x1 - x0), abs(y1 - y0)):.3f} um")
     require(abs((x1 - x0) * (y1 - y0)) >= RULES["M1.d"] - 1e-9, "M1.d", "Metal1 area below the minimum")
-    return layout.rect("Metal1", x0, y0, x1, y1)
+    return layout.rect("Metal1", x0, y0, x1, y1, net)
 
 
 def gate(layout, x, y0, y1, length=0.13):
@@ -39,7 +39,7 @@ def gate(layout, x, y0, y1, length=0.13):
     layout.rect("GatPoly", x - length / 2, y0 - cap, x + length / 2, y1 + cap)
 
 
-def poly_pad(layout, x, y, length=0.13, reach=None):
+def poly_pad(layout, x, y, net, length=0.13, reach=None):
     """A contacted GatPoly pad centred at (x, y), joined to a gate of the given length by a neck that ends at reach."""
     size, enclosure = RULES["Cnt.a"], RULES["Cnt.d"]
     half = size / 2 + enclosure
@@ -47,18 +47,21 @@ def poly_pad(layout, x, y, length=0.13, reach=None):
     if reach is not None:
         layout.rect("GatPoly", x - length / 2, min(y, reach), x + length / 2, max(y, reach))
     layout.rect("Cont", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    # The pad metal is smaller than M1.d, so every pad must join a wire.
     cap = size / 2 + RULES["M1.c1"]
-    metal1(layout, x - cap, y - cap, x + cap, y + cap)
+    layout.rect("Metal1", x - cap, y - cap, x + cap, y + cap, net)
 
 
-def via1(layout, x, y):
-    """Via1 with end-cap enclosure in Metal1 and Metal2 on every side."""
+def via1(layout, x, y, net, widen=0.02):
+    """Via1 with end-cap enclosure in Metal1 on every side, and in Metal2 along a vertical wire."""
     size = RULES["V1.a"]
     m1 = size / 2 + RULES["V1.c1"]
     m2 = size / 2 + RULES["M2.c1"]
+    side = RULES["M2.a"] / 2
     layout.rect("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    layout.rect("Metal1", x - m1, y - m1, x + m1, y + m1)
-    layout.rect("Metal2", x - m2, y - m2, x + m2, y + m2)
+    # widen the landing to reach M1.d on its own
+    layout.rect("Metal1", x - m1 - widen, y - m1, x + m1 + widen, y + m1, net)
+    layout.rect("Metal2", x - side, y - m2, x + side, y + m2, net)
 
 
 def transistor_row(layout, kind, x0, x1, y0, y1, gates):

@@ -61,13 +61,16 @@ class CellLayout:
     cell: gdstk.Cell
     pins: list = field(default_factory=list)
     function: str = ""
+    metal: list = field(default_factory=list)
 
     @property
     def width(self):
         return round(self.sites * SITE_WIDTH, 3)
 
-    def rect(self, layer, x0, y0, x1, y1):
+    def rect(self, layer, x0, y0, x1, y1, net=None):
         number, datatype = LAYERS[layer]
+        if layer in ("Metal1", "Metal2"):
+            self.metal.append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)), net))
         box = gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=number, datatype=datatype)
         self.cell.add(box)
         return box
@@ -101,8 +104,8 @@ def draw_frame(layout):
     layout.rect("prBoundary", 0, 0, width, HEIGHT)
 
     # rails with contacts to the outer strips
-    layout.rect("Metal1", 0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)
-    layout.rect("Metal1", 0, HEIGHT - RAIL_WIDTH / 2, width, HEIGHT + RAIL_WIDTH / 2)
+    layout.rect("Metal1", 0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2, "VSS")
+    layout.rect("Metal1", 0, HEIGHT - RAIL_WIDTH / 2, width, HEIGHT + RAIL_WIDTH / 2, "VDD")
     half = RULES["Cnt.a"] / 2
     for index in range(layout.sites):
         x = m2_track(index)

@@ -18,7 +18,7 @@ def build():
 
     # tie both fills to their rails
     contact_column(layout, middle, 0.40, t.PTAP_INNER[1] - 0.07)
-    metal1(layout, middle - 0.13, 0, middle + 0.13, t.PTAP_INNER[1] - 0.02)
+    metal1(layout, middle - 0.13, 0, middle + 0.13, t.PTAP_INNER[1] - 0.02, "VSS")
     contact_column(layout, middle, t.NTAP_INNER[0] + 0.07, t.HEIGHT - 0.40)
-    metal1(layout, middle - 0.13, t.NTAP_INNER[0] + 0.02, middle + 0.13, t.HEIGHT)
+    metal1(layout, middle - 0.13, t.NTAP_INNER[0] + 0.02, middle + 0.13, t.HEIGHT, "VDD")
     return layout

@@ -1,0 +1,34 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO gimux_tap
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gimux_tap 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE GimuxSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.800 0.960 5.280 ;
+        RECT 0.350 2.350 0.610 5.040 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
+        RECT 0.350 0.000 0.610 1.830 ;
+    END
+  END VSS
+END gimux_tap
+
+END LIBRARY
