@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gimux (gimux architecture) was reviewed before any design work, and the first table follows that review (Design review of the architecture). Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. Only the DRC of every cell and of abutment is built so far. You run it with ``signoff run signoff/gimux.toml``, which checks ``drc`` and ``abutment``. Every other test below is planned and not built yet, and each has a row in ``signoff/pending``.
+The plan of gimux (gimux architecture) was reviewed before any design work, and the first table follows that review (Design review of the architecture). Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. So far two cells are built, ``gimux_tap`` and ``gimux_mux2_1``. ``signoff run signoff/gimux.toml`` checks their DRC, abutment, LVS, extraction, LEF and the LVS fault. ``make check`` prints the time and run count of each stage. Every other test below is planned and not built yet, and each has a row in ``signoff/pending`` under ``plan:test:``.
 
 Findings of the plan review
 ---------------------------
@@ -49,7 +49,7 @@ Findings of the plan review
      - Characterising every arc, side state and grid point at three corners needs about 28,800 transients and pushes CI past 60 minutes on two cores.
      - blocks the mission
      - Side states are searched at the grid extremes and only the slowest is swept. Both edges share one transient, windows are sized, and ring figures run only inside ``signoff``.
-     - Per-stage times and counts in the CI log, and a two-core run of ``.ci/run`` at each milestone. Not built yet.
+     - Per-stage times and counts in the CI log, printed by ``make check``. The wall time of ``.ci/run`` on two cores is given when each issue is closed. No characterisation runs yet, so the 60 minute budget has not been tested.
    * - R8
      - Ring figures were simulated twice, in the build and again by ``signoff``, and a noise sample time of 1 ps made each window costly.
      - costs rework

@@ -96,12 +96,13 @@ MACRO gimux_mux2_1
       RECT 1.600 0.970 1.760 1.600 ;
       RECT 0.420 3.410 3.680 3.570 ;
       RECT 3.520 2.580 3.680 3.570 ;
-      RECT 2.510 0.530 2.770 1.230 ;
-      RECT 2.510 0.970 4.190 1.130 ;
+      RECT 2.495 0.530 2.785 1.230 ;
+      RECT 2.495 0.970 4.190 1.130 ;
       RECT 4.030 0.970 4.190 1.600 ;
       RECT 4.030 1.340 4.190 2.840 ;
       RECT 2.495 0.635 2.785 0.925 ;
       RECT 2.495 2.935 2.785 3.225 ;
+      RECT 2.495 3.035 2.835 3.225 ;
     LAYER Metal2 ;
       RECT 2.540 0.635 2.740 0.925 ;
       RECT 2.540 2.935 2.740 3.225 ;

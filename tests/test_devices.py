@@ -51,3 +51,24 @@ def test_activ_width(layout):
     transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 0.75, [0.8])
     with pytest.raises(RuleError, match="Act.a"):
         transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 0.745, [0.8])
+
+
+def test_gate_width(layout):
+    gate(layout, 1.0, 0.6, 0.75)
+    with pytest.raises(RuleError, match="Act.a"):
+        gate(layout, 1.0, 0.6, 0.745)
+
+
+def contact_spaces(layout):
+    number, datatype = t.LAYERS["Cont"]
+    boxes = sorted(p.bounding_box() for p in layout.cell.polygons if (p.layer, p.datatype) == (number, datatype))
+    return [round(upper[0][1] - lower[1][1], 4) for lower, upper in zip(boxes, boxes[1:])]
+
+
+def test_contact_space():
+    # A column of 0.50 um holds two contacts at exactly Cnt.b; 5 nm less holds only one.
+    column = t.CellLayout("column", 1, t.gdstk.Cell("column"))
+    assert contact_column(column, 1.0, 0.5, 1.0) == 2
+    assert contact_spaces(column) == [0.18]
+    column = t.CellLayout("column", 1, t.gdstk.Cell("column"))
+    assert contact_column(column, 1.0, 0.5, 0.995) == 1

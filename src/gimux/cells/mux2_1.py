@@ -69,14 +69,19 @@ def build():
     metal1(layout, GATES[0], PMOS_PAD_Y - high, GATES[1], PMOS_PAD_Y + high, "S")
 
     # inner node, to the output inverter gates
-    metal1(layout, NET6_DRAIN - high, NMOS_Y[0] + 0.02, NET6_DRAIN + high, NMOS_Y[1] - 0.02, "NET6")
-    metal1(layout, NET6_DRAIN - high, NMOS_LANE[0], GATES[5] + low, NMOS_LANE[1], "NET6")
+    # the drain strap is as wide as the via landing, so that no notch is left between them
+    strap = 0.145
+    metal1(layout, NET6_DRAIN - strap, NMOS_Y[0] + 0.02, NET6_DRAIN + strap, NMOS_Y[1] - 0.02, "NET6")
+    metal1(layout, NET6_DRAIN - strap, NMOS_LANE[0], GATES[5] + low, NMOS_LANE[1], "NET6")
     metal1(layout, GATES[5] - low, NMOS_LANE[0], GATES[5] + low, NMOS_PAD_Y + high, "NET6")
     metal1(layout, GATES[5] - low, NMOS_PAD_Y - high, GATES[5] + low, PMOS_PAD_Y + high, "NET6")
     net6_low, net6_high = 0.78, PMOS_Y[0] + 0.15
     via1(layout, NET6_DRAIN, net6_low, "NET6", widen=0)
     via1(layout, NET6_DRAIN, net6_high, "NET6", widen=0)
     layout.rect("Metal2", NET6_DRAIN - 0.10, net6_low, NET6_DRAIN + 0.10, net6_high, "NET6")
+    # The upper landing sits between the A0 and A1 pads, so it can't widen there (M1.b);
+    # a shelf above the pads brings it to M1.d.
+    layout.rect("Metal1", NET6_DRAIN - strap, PMOS_PAD_Y + 0.145 + 0.18, NET6_DRAIN + strap + 0.05, net6_high + 0.145, "NET6")
 
     # data inputs on Metal2
     for x, name in ((GATES[2], "A0"), (GATES[3], "A1")):

@@ -1,0 +1,113 @@
+Row template
+============
+
+Every CMOS cell of gimux is drawn on one template, written in ``src/gimux/template.py``. Each number below was set against the kit's DRC rules (SG13G2 layout rules, main and extra rules, in the kit's DRC documentation folder). The rule names and values used by the generators are in ``src/gimux/tech.py``. Lengths are in um, and y runs from the bottom edge of the cell.
+
+Frame
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - number
+     - value
+     - rule or reason
+   * - cell height
+     - 5.04
+     - 12 Metal1 tracks of 0.42. A track holds a wire of M1.a = 0.16 and a space of M1.b = 0.18 (0.34), and a 0.42 pitch leaves room for a 0.29 via landing.
+   * - Metal1 tracks
+     - 0.21 + 0.42 k
+     - track centres, k = 0 to 11
+   * - site ``GimuxSite``
+     - 0.48 x 5.04
+     - One Metal2 track per site, centred at 0.24 + 0.48 k. A Metal2 wire of M2.a = 0.20 and a space of M2.b = 0.21 take 0.41. Cells are a whole number of sites, and the generator refuses any other width.
+   * - VSS and VDD rails
+     - 0.48 wide, centred on y = 0 and y = 5.04
+     - Metal1, fixed width in every cell. They cover the outer tap strips and enclose their contacts by 0.16, above M1.c1 = 0.05.
+
+Tap rings
+---------
+
+Each cell draws a closed ``ptap1`` ring around its NMOS half and a closed ``ntap1`` ring around its PMOS half. The side strips are centred on the vertical edges, so each cell holds half of a side strip, and two cells that abut complete it. ``gimux_tap`` fills both rings with tie diffusion and ties them to the rails with a column of contacts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - edge
+     - value
+     - rule or reason
+   * - outer ptap strip, Activ
+     - -0.15 to 0.15
+     - a contact of Cnt.a = 0.16 on the rail line, enclosed by Cnt.c = 0.07 on each side
+   * - outer pSD
+     - -0.18 to 0.18
+     - pSD.c1 = 0.03 enclosure of the strip; 0.36 wide, above pSD.a = 0.31
+   * - inner ptap strip, Activ
+     - 1.69 to 1.85
+     - 0.16 wide, above Act.a = 0.15
+   * - inner pSD
+     - 1.62 to 1.93
+     - 0.31 wide, set by pSD.a = 0.31; it encloses the strip by more than pSD.c1
+   * - NWell, lower edge
+     - 2.09
+     - NW.f = 0.24 from the inner ptap strip at 1.85
+   * - inner ntap strip, Activ
+     - 2.33 to 2.49
+     - NW.e = 0.24 inside the NWell edge
+   * - outer ntap strip, Activ
+     - 4.89 to 5.19
+     - centred on the VDD rail, like the outer ptap strip
+   * - NWell, upper edge
+     - 5.43
+     - NW.e = 0.24 above the outer ntap strip
+   * - side Activ strips
+     - 0.12 each side of a vertical edge
+     - 0.24 wide in two abutted cells, above Act.a
+   * - side pSD strips
+     - 0.155 each side of a vertical edge
+     - 0.31 wide in two abutted cells, which is pSD.a
+   * - NWell at the sides
+     - 0.36 beyond each vertical edge
+     - NW.e = 0.24 beyond the side ntap Activ at 0.12
+
+Device windows
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - limit
+     - value
+     - rule or reason
+   * - gate keep-out at each vertical edge
+     - 0.455
+     - pSD.j = 0.30 from the side pSD strip at 0.155 for an NMOS gate, and pSD.i = 0.30 for a PMOS gate inside the PMOS pSD, which starts at 0.155 too. The plan (design review R6) gives 0.45. The side pSD strip can't be narrower than half of pSD.a, so the rule forces 0.455, and the template uses it.
+   * - diffusion keep-out at each vertical edge
+     - 0.335
+     - pSD.d = 0.18 from the side pSD strip to NMOS Activ
+   * - NMOS Activ, lower edge
+     - 0.51 or higher
+     - pSD.j = 0.30 from the outer pSD at 0.18 gives 0.48; the template adds 0.03
+   * - NMOS Activ, upper edge
+     - 1.32 or lower
+     - pSD.j = 0.30 below the inner pSD at 1.62
+   * - PMOS pSD
+     - 2.52 to 4.86
+     - pSD.d1 = 0.03 from the inner and outer ntap strips
+   * - PMOS gate ends
+     - 2.82 to 4.56
+     - pSD.i = 0.30 inside the PMOS pSD
+
+No GatPoly crosses from the NMOS half to the PMOS half, because the closed rings lie between them: a poly line over the inner tap strips would make a device there. Each input therefore has an NMOS gate and a PMOS gate with a contact pad each, joined in Metal1 or Metal2.
+
+``tests/test_template.py`` checks these invariants on every cell that the build makes: whole sites, the rail width, the same NWell, pSD and tap edges in every cell, both rings closed, and no gate inside the keep-out. The kit's DRC of each cell and of abutment is run by ``signoff run signoff/gimux.toml``.
+
+Cells
+-----
+
+``gimux_tap`` is two sites (0.96 x 5.04, 4.838 um2).
+
+``gimux_mux2_1`` is eleven sites (5.28 x 5.04, 26.611 um2); the kit's ``sg13g2_mux2_1`` is 18.14 um2. It has twelve devices: an inverter on S that makes SB, two NMOS stacks (SB with A0, S with A1) and two PMOS stacks (S with A0, SB with A1) onto an inner node, and an output inverter; NMOS are 0.74 wide, PMOS 1.12, all 0.13 long. Because the halves can't share poly, S and SB each need their own pads and Metal1 tracks, and the NMOS and PMOS orders of the gates can't both keep every channel of Metal1 planar. A0 and A1 are therefore pins on Metal2 (tracks 4 and 6), and the inner node crosses from the NMOS drains to the PMOS drains on Metal2 (track 5). S and X are pins on Metal1. The extra pads and the 0.455 keep-out at each edge account for most of the area above the kit's cell.

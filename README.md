@@ -10,13 +10,13 @@ To build the cells, run:
 
     make
 
-This creates a virtual environment in `build/venv`, installs the package into it and writes `build/gds/CELL.gds`, `lef/CELL.lef` and `lef/gimux_site.lef`.
+This creates a virtual environment in `build/venv`, installs the package into it and writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/lef/gimux_site.lef`. The LEF files are committed in `lef/`, and sign-off fails when they differ from the built ones; after a change to a cell, `make lef` copies the built files there.
 
 To build, run the tests and sign off, run:
 
     make check
 
-The sign-off output is saved in `build/signoff.txt`, and the open items in `signoff/pending` are printed after it. `make check` fails when the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`signoff` is a tool that the project needs; it is installed on the machine and not part of the repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The sign-off output is saved in `build/signoff.txt`, and the open items in `signoff/pending` are printed after it. `make check` fails when the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 | Verdict | Meaning |
 |---|---|
@@ -47,7 +47,7 @@ The files under `signoff/*.limits.toml` hold the specification and are locked. Y
 | `src/gimux` | the Python package that draws the cells and writes the views |
 | `cdl` | hand-written schematics, one per cell |
 | `lef` | committed LEF views of the cells and the site |
-| `lib` | Liberty views |
+| `lib` | Liberty views, written by the characteriser (not written yet) |
 | `signoff` | sign-off configuration, limits and the list of open items |
 | `tests` | unit tests and the fault patches that sign-off plants |
-| `doc` | design notes and datasheets |
+| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`) and, later, datasheets |
