@@ -43,7 +43,7 @@ Findings of the plan review
    * - R6
      - A two-site CMOS cell has no room for a gate once pSD.j and pSD.i are met at both edges, and a ``gimux_fill_1`` with two side implants breaks pSD.b.
      - costs much rework
-     - The template keeps gates 0.45 um from each vertical edge, so the narrowest CMOS cell is three sites. ``gimux_fill_1`` draws its pSD solid.
+     - The template keeps gates 0.45 um from each vertical edge, so the narrowest CMOS cell is three sites. ``gimux_fill_1`` draws its pSD solid. As built, pSD.a makes the keep-out 0.455 um (Row template, Device windows).
      - DRC of every cell and of abutment, run by ``signoff run signoff/gimux.toml``.
    * - R7
      - Characterising every arc, side state and grid point at three corners needs about 28,800 transients and pushes CI past 60 minutes on two cores.
@@ -74,7 +74,7 @@ Findings of the plan review
 Cases of issue 4
 ----------------
 
-These cases come from a second reading of the plan (issue 4, Cases from a second review of the plan). None of the parts they concern is built, so no simulation was run. The numbers below were worked out for this table, and each case has a row in ``signoff/pending``.
+These cases come from a second reading of the plan (issue 4, Cases from a second review of the plan). None of the parts they concern is built, so no simulation was run. The numbers below were worked out by hand for this table, and each case has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +87,16 @@ These cases come from a second reading of the plan (issue 4, Cases from a second
    * - 1
      - No structure switches a mux by its select
      - not built yet, listed
-     - The ring description now asks for a CMOS ring and an MCML ring with the select in the loop (A0 high, A1 low, S driven by the previous output, an odd stage count). The ``delays`` bench also lists the select arcs.
+     - Nothing to simulate yet: no ring and no ``delays`` bench exist. The rule is written in the pending row ``plan:issue4:case1``: a CMOS ring and an MCML ring with the select in the loop (A0 high, A1 low, S driven by the previous output, an odd stage count), and the select arcs in the ``delays`` bench.
    * - 2
      - The VCO latches over part of its control range
      - not built yet, listed
-     - Computed a cos36 + b cos72 = 0.42 for a = 0 and b = 1.36, which confirms the issue, and b - a = 1.36 is above 1, so the loop latches. With the second tap off (a = 1.36) the sum is 1.10. For VCO sizing the tap and the control range are chosen before sizing, a cos36 + b cos72 >= 1.1 and b - a < 1 hold across that range, and both ends of the range are in the tuning list.
+     - Computed a cos36 + b cos72 = 0.42 for a = 0 and b = 1.36, which confirms the issue, and b - a = 1.36 is above 1, so the loop latches. With the second tap off (a = 1.36) the sum is 1.10. The rule for the VCO is written in the pending row ``plan:issue4:case2``: choose the tap and the control range before sizing, hold a cos36 + b cos72 >= 1.1 and b - a < 1 across that range, and put both ends of the range in the tuning list.
    * - 3
      - The swing row passes at half swing
      - not built yet, listed
-     - Checked the hand case. With VGS - Vth = 0.20 V and I R = 0.24 V the bound is sqrt(2) x 0.20 = 0.283 V. Using 2 I R gives 1.70 and passes, while I R gives 0.85 and fails. The project defines swing_ratio as the smaller one-sided differential peak abs(Y - Y_N) over the bound, with VGS - Vth taken at balance. ``levels`` uses the same definition, and a test on this hand-worked case is planned.
+     - Checked the hand case. With VGS - Vth = 0.20 V and I R = 0.24 V the bound is sqrt(2) x 0.20 = 0.283 V. Using 2 I R gives 1.70 and passes, while I R gives 0.85 and fails. The definition for the MCML bench, written in the pending row ``plan:issue4:case3``: swing_ratio is the smaller one-sided differential peak abs(Y - Y_N) over the bound, with VGS - Vth taken at balance; ``levels`` uses the same definition, and this hand-worked case becomes its test.
    * - 4
      - No MCML library covers the slowest delay
      - not built yet, listed
-     - Computed 1.1/0.9 = 1.22, so the slow library can be about 20% optimistic for a die with high resistance. The locked corners stay. The MCML cells are also characterised at ss, 1.08 V, 125 C, res wcs as a longest-delay library, and sizing checks the tail margin there.
+     - Computed 1.1/0.9 = 1.22, so the slow library can be about 20% optimistic for a die with high resistance. The locked corners stay. The pending row ``plan:issue4:case4`` asks for an extra MCML library at ss, 1.08 V, 125 C, res wcs as the longest-delay library, and for the tail margin to be checked there during sizing.
