@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gimux (gimux architecture) was reviewed before any design work, and the first table follows that review (Design review of the architecture). Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. So far two cells are built, ``gimux_tap`` and ``gimux_mux2_1``. ``signoff run signoff/gimux.toml`` checks their DRC, abutment, LVS, extraction, LEF and the LVS fault. ``make check`` prints the time and run count of each stage. Every other test below is planned and not built yet, and each has a row in ``signoff/pending`` under ``plan:test:``.
+Before any design work, the plan of gimux (gimux architecture) had a review of its own (Design review of the architecture), and the first table follows that document. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run meant to cover it. So far two cells are built, ``gimux_tap`` and ``gimux_mux2_1``. ``signoff run signoff/gimux.toml`` checks their DRC, abutment, LVS, extraction, LEF and the LVS fault. ``make check`` prints the time and run count of each stage. Every other test below is planned and not built yet, and each has a row in ``signoff/pending`` under ``plan:test:``.
 
 Findings of the plan review
 ---------------------------

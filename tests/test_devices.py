@@ -1,8 +1,10 @@
 """Primitive rule checks"""
 
+import gdstk
 import pytest
 
 from gimux import template as t
+from gimux.tech import LAYERS
 from gimux.devices import RuleError, contact_column, gate, metal1, transistor_row
 
 
@@ -60,15 +62,15 @@ def test_gate_width(layout):
 
 
 def contact_spaces(layout):
-    number, datatype = t.LAYERS["Cont"]
+    number, datatype = LAYERS["Cont"]
     boxes = sorted(p.bounding_box() for p in layout.cell.polygons if (p.layer, p.datatype) == (number, datatype))
     return [round(upper[0][1] - lower[1][1], 4) for lower, upper in zip(boxes, boxes[1:])]
 
 
 def test_contact_space():
     # A column of 0.50 um holds two contacts at exactly Cnt.b; 5 nm less holds only one.
-    column = t.CellLayout("column", 1, t.gdstk.Cell("column"))
+    column = t.CellLayout("column", 1, gdstk.Cell("column"))
     assert contact_column(column, 1.0, 0.5, 1.0) == 2
     assert contact_spaces(column) == [0.18]
-    column = t.CellLayout("column", 1, t.gdstk.Cell("column"))
+    column = t.CellLayout("column", 1, gdstk.Cell("column"))
     assert contact_column(column, 1.0, 0.5, 0.995) == 1

@@ -1,5 +1,6 @@
 """Template invariants"""
 
+import gdstk
 import pytest
 
 from gimux import template as t
@@ -12,7 +13,6 @@ def boxes(layout, layer):
 
 @pytest.fixture(scope="module", params=sorted(GENERATORS))
 def layout(request):
-    print(f"building {request.param}")
     return GENERATORS[request.param]()
 
 
@@ -34,13 +34,20 @@ def test_same_well_and_implant_edges(layout):
     wells = boxes(layout, "NWell")
     assert [box[0][1] for box in wells] == pytest.approx([t.NWELL_BOTTOM])
     assert [box[1][1] for box in wells] == pytest.approx([t.NWELL_TOP])
-    ring_implant = [box for box in boxes(layout, "pSD") if box[0][1] == pytest.approx(t.PSD_INNER[0])]
-    assert ring_implant
+    # every cell has the ring's implant at the same edges, whatever else it draws in pSD
+    implant = gdstk.boolean(layout.shapes("pSD"), [], "or")
+    for y0, y1 in (t.PSD_OUTER, t.PSD_INNER):
+        strip = gdstk.rectangle((-t.SIDE_PSD, y0), (layout.width + t.SIDE_PSD, y1))
+        assert not gdstk.boolean(strip, implant, "not")
+    # and none outside them: below the cell, and between the ring and the PMOS implant
+    edge = t.SIDE_PSD + 1.0
+    for y0, y1 in ((t.PSD_OUTER[0] - 1.0, t.PSD_OUTER[0]), (t.PSD_INNER[1], t.PMOS_PSD[0])):
+        outside = gdstk.rectangle((-edge, y0), (layout.width + edge, y1))
+        assert not gdstk.boolean(outside, implant, "and")
 
 
 def ring_closed(layout, bottom, top):
     """The Activ of one ring covers every point of its four strips."""
-    import gdstk
     activ = gdstk.boolean(layout.shapes("Activ"), [], "or")
     width = layout.width
     strips = [
@@ -61,17 +68,11 @@ def test_ntap_ring_closed(layout):
 
 
 def test_gate_keepout(layout):
-    gates = gdstk_gates(layout)
+    gates = [polygon.bounding_box() for polygon in gdstk.boolean(layout.shapes("GatPoly"), layout.shapes("Activ"), "and")]
+    assert gates or layout.name == "gimux_tap"
     for (x0, _), (x1, _) in gates:
         assert x0 >= t.GATE_KEEPOUT - 1e-9
         assert x1 <= layout.width - t.GATE_KEEPOUT + 1e-9
-
-
-def gdstk_gates(layout):
-    import gdstk
-    poly = layout.shapes("GatPoly")
-    activ = layout.shapes("Activ")
-    return [polygon.bounding_box() for polygon in gdstk.boolean(poly, activ, "and")]
 
 
 def test_fractional_sites_refused():

@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 from .cells import GENERATORS
+from .template import HEIGHT
 from .views import lef
 
 
@@ -22,7 +23,7 @@ def main(out="build"):
         library.add(layout.cell)
         library.write_gds(gds_folder / f"{name}.gds")
         (lef_folder / f"{name}.lef").write_text(lef.macro(layout))
-        print(f"built {name}: {layout.width:g} x {5.04:g} um")
+        print(f"built {name}: {layout.width:g} x {HEIGHT:g} um")
     print(f"built {len(GENERATORS)} cells in {time.time() - start:.1f} s")
 
 

@@ -13,7 +13,7 @@ def require(condition, rule, message):
 
 
 def contact_column(layout, x, y0, y1, layer_below="Activ"):
-    """Contacts in a column between y0 and y1 on existing Activ or GatPoly, with Metal1 over them."""
+    """Contacts in a column between y0 and y1 on existing Activ or GatPoly; the caller draws the Metal1 over them."""
     size, space = RULES["Cnt.a"], RULES["Cnt.b"]
     require(y1 - y0 >= size - 1e-9, "Cnt.a", f"a contact needs {size} um, the column has {y1 - y0:.3f} um")
     count = int(round(y1 - y0 - size, 6) // (size + space)) + 1
@@ -59,7 +59,7 @@ def via1(layout, x, y, net, widen=0.02):
     m2 = size / 2 + RULES["M2.c1"]
     side = RULES["M2.a"] / 2
     layout.rect("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    # widen the landing to reach M1.d on its own
+    # With widen of 0.0105 or more the landing reaches M1.d on its own; a narrower one must join a wire.
     layout.rect("Metal1", x - m1 - widen, y - m1, x + m1 + widen, y + m1, net)
     layout.rect("Metal2", x - side, y - m2, x + side, y + m2, net)
 

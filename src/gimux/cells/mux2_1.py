@@ -1,6 +1,7 @@
 """gimux_mux2_1"""
 
 from .. import template as t
+from ..tech import RULES
 from ..devices import contact_column, metal1, poly_pad, transistor_row, via1
 
 SITES = 11
@@ -70,7 +71,7 @@ def build():
 
     # inner node, to the output inverter gates
     # the drain strap is as wide as the via landing, so that no notch is left between them
-    strap = 0.145
+    strap = RULES["V1.a"] / 2 + RULES["V1.c1"]
     metal1(layout, NET6_DRAIN - strap, NMOS_Y[0] + 0.02, NET6_DRAIN + strap, NMOS_Y[1] - 0.02, "NET6")
     metal1(layout, NET6_DRAIN - strap, NMOS_LANE[0], GATES[5] + low, NMOS_LANE[1], "NET6")
     metal1(layout, GATES[5] - low, NMOS_LANE[0], GATES[5] + low, NMOS_PAD_Y + high, "NET6")
@@ -81,7 +82,8 @@ def build():
     layout.rect("Metal2", NET6_DRAIN - 0.10, net6_low, NET6_DRAIN + 0.10, net6_high, "NET6")
     # The upper landing sits between the A0 and A1 pads, so it can't widen there (M1.b);
     # a shelf above the pads brings it to M1.d.
-    layout.rect("Metal1", NET6_DRAIN - strap, PMOS_PAD_Y + 0.145 + 0.18, NET6_DRAIN + strap + 0.05, net6_high + 0.145, "NET6")
+    pad_top = PMOS_PAD_Y + strap
+    layout.rect("Metal1", NET6_DRAIN - strap, pad_top + RULES["M1.b"], NET6_DRAIN + strap + 0.05, net6_high + strap, "NET6")
 
     # data inputs on Metal2
     for x, name in ((GATES[2], "A0"), (GATES[3], "A1")):

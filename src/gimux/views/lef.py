@@ -2,24 +2,19 @@
 
 from .. import template as t
 
-LEF_LAYER = {"Metal1": "Metal1", "Metal2": "Metal2"}
-
-
 def site():
     return (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
             f"SITE GimuxSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {t.SITE_WIDTH:g} BY {t.HEIGHT:g} ;\nEND GimuxSite\n\nEND LIBRARY\n")
 
 
-def rect_line(rect):
-    return "        RECT " + " ".join(f"{value:.3f}" for value in rect) + " ;\n"
-
-
-def layer_block(shapes):
+def layer_block(shapes, indent):
+    """LAYER and RECT lines; the kit's LEF names the metals as its GDS layers do."""
     text = ""
     for layer in ("Metal1", "Metal2"):
         rects = [rect for shape_layer, rect in shapes if shape_layer == layer]
         if rects:
-            text += f"      LAYER {LEF_LAYER[layer]} ;\n" + "".join(rect_line(rect) for rect in rects)
+            text += f"{indent}LAYER {layer} ;\n"
+            text += "".join(f"{indent}  RECT " + " ".join(f"{value:.3f}" for value in rect) + " ;\n" for rect in rects)
     return text
 
 
@@ -35,10 +30,10 @@ def macro(layout):
         shapes = [(layer, rect) for layer, rect, net in layout.metal if net == name]
         text += (f"  PIN {name}\n    DIRECTION {pin.direction} ;\n    USE {pin.use} ;\n"
                  + ("    SHAPE ABUTMENT ;\n" if pin.use in ("POWER", "GROUND") else "")
-                 + "    PORT\n" + layer_block(shapes) + "    END\n" + f"  END {name}\n")
+                 + "    PORT\n" + layer_block(shapes, "      ") + "    END\n" + f"  END {name}\n")
 
     # inner nets as obstructions
     inner = [(layer, rect) for layer, rect, net in layout.metal if net not in pins]
     if inner:
-        text += "  OBS\n" + layer_block(inner).replace("      LAYER", "    LAYER").replace("        RECT", "      RECT") + "  END\n"
+        text += "  OBS\n" + layer_block(inner, "    ") + "  END\n"
     return text + f"END {layout.name}\n\nEND LIBRARY\n"
