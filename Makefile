@@ -6,8 +6,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build lef check clean
+.PHONY: all venv build extract characterise lib lef test check clean
 
 all: build
 
@@ -27,27 +28,54 @@ build: venv
 	$(VPY) -m gimux.build build && \
 	echo "build: $$(( $$(date +%s) - start )) s, $$(ls build/gds/*.gds | wc -l) cells built"
 
-# Copy the built LEF files over the committed ones after a change to a cell.
+# The characteriser simulates exactly the netlist that sign-off extracts.
+extract: build
+	@start=$$(date +%s); \
+	echo "== extract"; \
+	signoff extract signoff/gimux.toml && \
+	echo "extract: $$(( $$(date +%s) - start )) s, $$(ls build/extracted/*.spice | wc -l) netlists"
+
+characterise: extract
+	@start=$$(date +%s); \
+	echo "== characterise"; \
+	$(VPY) -m gimux.charlib && \
+	$(VPY) -m gimux.views.verilog build/lib/gimux_tt.lib build/verilog && \
+	echo "characterise: $$(( $$(date +%s) - start )) s"
+
+# Copy the built views over the committed ones after a change to a cell.
 lef: build
 	cp build/lef/*.lef lef/
 
-# Keep the sign-off output so that the verdict can be read after the run.
-check: build
+lib: characterise
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+test: venv
 	@start=$$(date +%s); \
 	echo "== tests"; \
 	$(VPY) -m pytest -q tests | tee build/pytest.txt && \
 	echo "tests: $$(( $$(date +%s) - start )) s, $$(tail -n 1 build/pytest.txt | grep -o '[0-9]* passed' || echo 'none passed')"
-	@start=$$(date +%s); \
-	echo "== signoff"; \
-	signoff run signoff/gimux.toml 2>&1 | tee build/signoff.txt; \
-	echo "signoff: $$(( $$(date +%s) - start )) s, $$(find build/signoff/gimux -name '*.cmd' | wc -l) tool runs (their command lines are in build/signoff/gimux)"; \
+
+# Sign off every configuration, keep each output and fail on FAIL or ERROR.
+check: characterise test
+	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  start=$$(date +%s); \
+	  echo "== signoff $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.txt; \
+	  echo "signoff $$name: $$(( $$(date +%s) - start )) s, $$(find build/signoff/$$name -name '*.cmd' | wc -l) tool runs (their command lines are in build/signoff/$$name)"; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.txt); \
+	  echo "verdict $$name: $$verdict"; \
+	  case "$$verdict" in \
+	  "SIGNOFF FAIL"*|"SIGNOFF ERROR"*|"") status=1 ;; \
+	  esac; \
+	done; \
 	echo "== pending"; \
 	cat signoff/pending; \
-	verdict=$$(tail -n 1 build/signoff.txt); \
-	echo "verdict: $$verdict"; \
-	case "$$verdict" in \
-	"SIGNOFF FAIL"*|"SIGNOFF ERROR"*|"") exit 1 ;; \
-	esac
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
 Design review
 =============
 
-Before any design work, the plan of gimux (gimux architecture) had a review of its own (Design review of the architecture), and the first table follows that document. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run meant to cover it. So far two cells are built, ``gimux_tap`` and ``gimux_mux2_1``. ``signoff run signoff/gimux.toml`` checks their DRC, abutment, LVS, extraction, LEF and the LVS fault. ``make check`` prints the time and run count of each stage. Every other test below is planned and not built yet, and each has a row in ``signoff/pending`` under ``plan:test:``.
+The plan of gimux (gimux architecture) went through three reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, and the third worked through the changes that the first two brought in. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run meant to cover it. So far two cells are built, ``gimux_tap`` and ``gimux_mux2_1``. ``signoff run signoff/gimux.toml`` checks their DRC, abutment, LVS, extraction, LEF and the LVS fault, and it now also checks their timing views (logic, liberty and arcs) made by the project's characteriser. ``make check`` prints the time and run count of each stage. Apart from these checks and the CI log, the tests below are planned and not built yet, and each has a row in ``signoff/pending`` under ``plan:test:``.
 
-Findings of the plan review
----------------------------
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ Findings of the plan review
      - Characterising every arc, side state and grid point at three corners needs about 28,800 transients and pushes CI past 60 minutes on two cores.
      - blocks the mission
      - Side states are searched at the grid extremes and only the slowest is swept. Both edges share one transient, windows are sized, and ring figures run only inside ``signoff``.
-     - Per-stage times and counts in the CI log, printed by ``make check``. The wall time of ``.ci/run`` on two cores is given when each issue is closed. No characterisation runs yet, so the 60 minute budget has not been tested.
+     - CI log of ``make check``, which prints the time of each stage and the number of characterisation transients. So far characterisation covers only ``gimux_tap`` and ``gimux_mux2_1``. The wall time of ``.ci/run`` on two cores is given when each issue is closed.
    * - R8
      - Ring figures were simulated twice, in the build and again by ``signoff``, and a noise sample time of 1 ps made each window costly.
      - costs rework
@@ -71,32 +71,67 @@ Findings of the plan review
      - MCML delays and slews are measured at each pin's own mid-swing, in a Liberty of their own at each corner, with a one-stage bench and the ring sum as second opinion.
      - MCML delay bench against the MCML Liberty tables. Not built yet.
 
-Cases of issue 4
-----------------
+Second review of the plan
+-------------------------
 
-These cases come from a second reading of the plan (issue 4, Cases from a second review of the plan). None of the parts they concern is built, so no simulation was run. The numbers below were worked out by hand for this table, and each case has a row in ``signoff/pending``.
+A second reading of the plan against the specification found four more cases (Design review of the architecture, Second review of the plan). Nothing was simulated for them, and the numbers below were worked by hand. None of the parts they concern is built yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 24 14 56
+   :widths: 5 30 12 30 23
 
-   * - case
-     - title
-     - status
-     - what was done
-   * - 1
-     - No structure switches a mux by its select
-     - not built yet, listed
-     - Nothing to simulate yet: no ring and no ``delays`` bench exist. The rule is written in the pending row ``plan:issue4:case1``: a CMOS ring and an MCML ring with the select in the loop (A0 high, A1 low, S driven by the previous output, an odd stage count), and the select arcs in the ``delays`` bench.
-   * - 2
-     - The VCO latches over part of its control range
-     - not built yet, listed
-     - Computed a cos36 + b cos72 = 0.42 for a = 0 and b = 1.36, which confirms the issue, and b - a = 1.36 is above 1, so the loop latches. With the second tap off (a = 1.36) the sum is 1.10. The rule for the VCO is written in the pending row ``plan:issue4:case2``: choose the tap and the control range before sizing, hold a cos36 + b cos72 >= 1.1 and b - a < 1 across that range, and put both ends of the range in the tuning list.
-   * - 3
-     - The swing row passes at half swing
-     - not built yet, listed
-     - Checked the hand case. With VGS - Vth = 0.20 V and I R = 0.24 V the bound is sqrt(2) x 0.20 = 0.283 V. Using 2 I R gives 1.70 and passes, while I R gives 0.85 and fails. The definition for the MCML bench, written in the pending row ``plan:issue4:case3``: swing_ratio is the smaller one-sided differential peak abs(Y - Y_N) over the bound, with VGS - Vth taken at balance; ``levels`` uses the same definition, and this hand-worked case becomes its test.
-   * - 4
-     - No MCML library covers the slowest delay
-     - not built yet, listed
-     - Computed 1.1/0.9 = 1.22, so the slow library can be about 20% optimistic for a die with high resistance. The locked corners stay. The pending row ``plan:issue4:case4`` asks for an extra MCML library at ss, 1.08 V, 125 C, res wcs as the longest-delay library, and for the tail margin to be checked there during sizing.
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - S1
+     - No structure switches a mux through its select, although a serialiser holds the data and toggles S. Two muxes with equal A0 delays, one with S-to-X delays of 60 and 60 ps and the other with 60 and 100 ps, give the same rings and the same rows, so a 40 ps edge imbalance on the select path can't be seen on silicon.
+     - breaks a requirement
+     - Two select rings are added, ``ring_mux2_1_sel`` and ``ring_cml_mux2_sel``. Each has an odd number of stages with A0 high and A1 low, and the previous output drives every S. They carry period, spread and wire rows and an edge-imbalance figure taken from the duty cycle. The select arcs are listed in the delay table.
+     - Rows of both select rings, and the select arcs in the delay table. The select rings are not built yet (``plan:test:S1:select_rings``).
+   * - S2
+     - A second VCO tap taken two stages back arrives with the opposite polarity. With the whole share on it (a = 0, b = 1.36), a cos 36 deg + b cos 72 deg is only 0.42, so the ring dies, and five non-inverting stages with a gain of 1.36 latch. With that tap off (a = 1.36, b = 0) the sum is 1.10.
+     - blocks the VCO
+     - Each VCO stage interpolates between the previous stage (the fast path) and the previous stage through a delay mux (the slow path). Both paths cross their pair on the way from the previous stage, so they add at every share. The loop then inverts at DC and can't latch.
+     - VCO start-up bench at both ends of the control range and at three points between them, at every corner. Not built yet (``plan:test:S2:vco_taps``).
+   * - S3
+     - The swing bound sqrt(2) (VGS - Vth) must be met by the one-sided peak I R, but a bench may measure the peak-to-peak 2 I R instead. With VGS - Vth = 0.20 V the bound is 0.283 V, and with I R = 0.24 V such a row reports 1.70 and passes, although the true ratio is 0.85.
+     - breaks a requirement
+     - The locked row ``cml_mux2_swing`` takes the swing as the smaller one-sided differential peak abs(Y - Y_N) and divides it by the bound taken at balance. This follows *Design and Optimization of MOS Current-Mode Logic Circuits Using Mathematical Programming*, section 2.2.3 (Output DC voltage). The ``levels`` of the cell use the same definition.
+     - A test built on this hand case, which must give 0.85 and fail. Not built yet (``plan:test:S3:swing_hand_case``).
+   * - S4
+     - No MCML library covers slow devices with high ``rppd`` resistance. There R C can reach 1.1/0.9 = 1.22 times its value in the slow library, and the mid-swing input level sits I R/2 lower, which leaves the least tail headroom.
+     - breaks a requirement
+     - The MCML cells are signed off in ``signoff/gimux_cml.toml`` with a fourth corner, ss_highres (ss, 1.08 V, 125 C, res wcs), whose Liberty is the longest-delay library. The tail margin is a row at every corner.
+     - Tail margin row ``cml_mux2_tail_margin`` and the ss_highres Liberty. Not built yet (``plan:test:S4:ss_highres_library``).
+
+Review of the plan's changes
+----------------------------
+
+The changes above were then worked in ngspice on the kit's models (Design review of the architecture, Review of the plan's changes). The runs used a stand-in MCML mux with 8 um pairs at 0.13 um, an 8/0.5 um tail, 9 um ``rppd`` loads and 150 uA, not a gimux cell, and the figures below come from that stand-in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - V1
+     - The All-MUX level generator of figure 4.8(d) of the thesis (S = Y, A0 = Y_N, A1 = Y) has a stable balanced state, because its linear terms cancel there. At tt both outputs sit at 1.029 V, kicks below 0.15 V die away, and at every corner it powers up with less than 40 nV between its outputs. A select ring fed from it does not oscillate.
+     - blocks the design
+     - Static levels are made as in figure 3.2 of the thesis. The rails drive a like gate, and a second like gate restores the levels, which gave 0.30 V at ss to 0.41 V at ff on the stand-in. A row reads the differential of the level source from an operating point with no initial condition.
+     - Row ``cml_levels_swing`` at every corner. Not built yet (``plan:test:V1:cml_levels_swing``).
+   * - V2
+     - At its ends the VCO is not a plain ring of Liberty arcs. At the fast end the toggling delay muxes couple through the Cgd of the unselected pair and make the period 12.6 to 12.7% longer at every corner. An MCML data pin loads 12.6 fF when its pair is selected and 8.1 fF when it is not, which shifts a ring's period by 14%.
+     - breaks a requirement
+     - The select of the delay mux is a static mode input, so the fast end is checked in measure mode with the unselected inputs held. The ring sum takes each load pin at its capacitance in its actual select state, and the characteriser measures both values beside the Liberty.
+     - Row ``ring_cml_mux2_period`` at both ends of the control range. Not built yet (``plan:test:V2:vco_select_state_caps``).
+   * - V3
+     - CI signed off two configurations while the plan had three, so the MCML mux was not signed off at all. The ring budget also counted one run for each ring, where the VCO needs 20.
+     - breaks a requirement
+     - ``make check`` runs ``signoff run`` on every configuration file under ``signoff/`` that exists. Today that is ``signoff/gimux.toml`` alone. ``signoff/gimux_cml.toml`` and ``signoff/structures.toml`` are not written yet and have the pending rows ``plan:config:gimux_cml`` and ``plan:config:structures``. The budget counts the 20 VCO runs and gives ``signoff/gimux_cml.toml`` a separate share.
+     - CI log of ``make check``.

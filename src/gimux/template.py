@@ -52,6 +52,8 @@ class Pin:
     rects: list
     direction: str = "INPUT"
     use: str = "SIGNAL"
+    function: str = ""
+    three_state: str = ""
 
 
 @dataclass
@@ -60,8 +62,9 @@ class CellLayout:
     sites: int
     cell: gdstk.Cell
     pins: list = field(default_factory=list)
-    function: str = ""
     metal: list = field(default_factory=list)
+    footprint: str = ""
+    liberty: list = field(default_factory=list)
 
     @property
     def width(self):
@@ -75,13 +78,20 @@ class CellLayout:
         self.cell.add(box)
         return box
 
-    def pin(self, name, layer, rects, direction="INPUT", use="SIGNAL"):
+    def pin(self, name, layer, rects, direction="INPUT", use="SIGNAL", function="", three_state=""):
         for rect in rects:
             self.rect(layer + ".pin", *rect)
         x0, y0, x1, y1 = rects[0]
         number, datatype = LAYERS[layer + ".text"]
         self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=datatype))
-        self.pins.append(Pin(name, layer, list(rects), direction, use))
+        self.pins.append(Pin(name, layer, list(rects), direction, use, function, three_state))
+
+    @property
+    def area(self):
+        return round(self.width * HEIGHT, 4)
+
+    def signal_pins(self, direction):
+        return [pin for pin in self.pins if pin.use == "SIGNAL" and pin.direction == direction]
 
     def shapes(self, layer):
         number, datatype = LAYERS[layer]

@@ -26,8 +26,8 @@ SELECT_TRACK = (2.21, 2.37)
 
 def build():
     layout = t.new_cell("gimux_mux2_1", SITES)
+    layout.footprint = "mux2"
     width = layout.width
-    layout.function = "(S&A1)|(!S&A0)"
     low, high = 0.08, 0.13
 
     # transistor rows
@@ -98,5 +98,5 @@ def build():
 
     # pins on Metal1
     layout.pin("S", "Metal1", [(GATES[0] - low, SELECT_TRACK[0], GATES[4] + low, SELECT_TRACK[1])])
-    layout.pin("X", "Metal1", [(OUTPUT - low, 1.80, OUTPUT + 0.205, 2.40)], "OUTPUT")
+    layout.pin("X", "Metal1", [(OUTPUT - low, 1.80, OUTPUT + 0.205, 2.40)], "OUTPUT", function="(!S&A0)|(S&A1)")
     return layout

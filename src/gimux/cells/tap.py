@@ -8,6 +8,8 @@ SITES = 2
 
 def build():
     layout = t.new_cell("gimux_tap", SITES)
+    layout.footprint = "tap"
+    layout.liberty = ["dont_touch : true", "dont_use : true"]
     width = layout.width
     middle = width / 2
 

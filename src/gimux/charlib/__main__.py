@@ -1,0 +1,122 @@
+"""Characterise the row cells"""
+
+import argparse
+import sys
+import time
+import tomllib
+from collections import Counter
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from ..cells import GENERATORS
+from ..spice import KIT, pdk_root
+from . import liberty
+from .function import arcs, states
+from .run import Job, run_all, workers
+
+COMMAND = "make lib"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def kit_grid():
+    """Input slews (ns) and loads (pF) of the kit's own delay template."""
+    path = pdk_root() / KIT / KIT_LIBERTY
+    template = parse_liberty(path.read_text()).get_group("lu_table_template", liberty.TEMPLATE)
+    if template is None:
+        raise SystemExit(f"{path}: no lu_table_template {liberty.TEMPLATE}")
+    return tuple([float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2"))
+
+
+def corners(limits):
+    data = tomllib.loads(Path(limits).read_text())
+    found = [{key: corner[key] for key in ("name", "process", "vdd", "temp")} for corner in data.get("corner", [])]
+    if not found:
+        raise SystemExit(f"{limits}: no [[corner]]")
+    return found
+
+
+def describe(layout):
+    inputs = [pin.name for pin in layout.signal_pins("INPUT")]
+    outputs = {pin.name: pin.function for pin in layout.signal_pins("OUTPUT")}
+    for name, function in outputs.items():
+        if not function:
+            raise SystemExit(f"{layout.name}: output {name} has no function")
+    return {"name": layout.name, "area": layout.area, "footprint": layout.footprint, "attributes": layout.liberty,
+            "inputs": inputs, "outputs": outputs}
+
+
+def plan(descriptions, corner_list, extracted):
+    """One job for each arc at each corner; input states for leakage are shared out among them."""
+    jobs = []
+    for corner in corner_list:
+        for cell in descriptions:
+            netlist = Path(extracted) / f"{cell['name']}.spice"
+            if not netlist.is_file():
+                raise SystemExit(f"{netlist}: no extracted netlist (run signoff extract first)")
+            cell_arcs = arcs(cell["inputs"], cell["outputs"])
+            cell_jobs = [Job(cell["name"], corner, netlist, cell["inputs"], arc) for arc in cell_arcs] \
+                or [Job(cell["name"], corner, netlist, cell["inputs"])]
+            for number, state in enumerate(states(cell["inputs"])):
+                cell_jobs[number % len(cell_jobs)].leakage_states.append(state)
+            jobs += cell_jobs
+    return jobs
+
+
+def assemble(description, jobs, results):
+    cell = dict(description, arcs=[], capacitance={}, leakage=[])
+    for job, result in zip(jobs, results):
+        cell["leakage"] += result.get("leakage", [])
+        if job.arc:
+            cell["arcs"].append(result)
+            if job.arc.pin not in cell["capacitance"]:
+                cell["capacitance"][job.arc.pin] = {
+                    "rise": result["capacitance"]["rise"], "fall": result["capacitance"]["fall"],
+                    "rise_range": result["capacitance_range"]["rise"], "fall_range": result["capacitance_range"]["fall"]}
+    order = {tuple(state.items()): number for number, state in enumerate(states(description["inputs"]))}
+    cell["leakage"].sort(key=lambda item: order[tuple(item[0].items())])
+    cell["capacitance"] = {pin: cell["capacitance"][pin] for pin in description["inputs"]}
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gimux.charlib")
+    parser.add_argument("--limits", default="signoff/gimux.limits.toml")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--runs", default="build/charlib")
+    parser.add_argument("--workers", type=int, default=workers())
+    parser.add_argument("cells", nargs="*", default=sorted(GENERATORS))
+    options = parser.parse_args(argv)
+    start = time.time()
+
+    unknown = set(options.cells) - set(GENERATORS)
+    if unknown:
+        raise SystemExit(f"no generator for {sorted(unknown)}")
+    descriptions = [describe(GENERATORS[name]()) for name in options.cells]
+    grid = kit_grid()
+    corner_list = corners(options.limits)
+    jobs = plan(descriptions, corner_list, options.extracted)
+    print(f"characterising {len(descriptions)} cells at {len(corner_list)} corners: {len(jobs)} ngspice processes on {options.workers} workers")
+    results = run_all(jobs, grid, options.runs, options.workers, report=lambda line: print(line, flush=True))
+
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    processes, transients = Counter(), Counter()
+    for corner in corner_list:
+        cells = []
+        for description in descriptions:
+            picked = [(job, result) for job, result in zip(jobs, results) if job.corner is corner and job.cell == description["name"]]
+            cells.append(assemble(description, [job for job, _ in picked], [result for _, result in picked]))
+            processes[corner["name"]] += len(picked)
+            transients[corner["name"]] += sum(result["transients"] for _, result in picked)
+        path = out / f"gimux_{corner['name']}.lib"
+        path.write_text(liberty.library(corner, grid, cells, COMMAND))
+        print(f"wrote {path}")
+    for corner in corner_list:
+        print(f"{corner['name']}: {processes[corner['name']]} ngspice processes, {transients[corner['name']]} transients")
+    print(f"characterisation: {sum(transients.values())} transients in {time.time() - start:.0f} s")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+"""ngspice decks and scripts for one arc at one corner"""
+
+import re
+from pathlib import Path
+
+from ..spice import KIT, pdk_root
+
+
+def subckt_ports(netlist, cell):
+    """Port order of the cell's .subckt line, with continuation lines."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*(?:\n\+.*)*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ValueError(f"{netlist}: no .subckt {cell}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def source_name(pin):
+    return f"v{pin.lower()}"
+
+
+def circuit(cell, netlist, corner, inputs, output):
+    """The cell, its supplies, a source on every input and a load on the output."""
+    ports = subckt_ports(netlist, cell)
+    models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    lines = [
+        f"* {cell} at {corner['name']}",
+        f".lib {models} mos_{corner['process']}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner['temp']:g}",
+        ".option noinit",
+        f"xdut {' '.join(ports)} {cell}",
+        f"vvdd VDD 0 {corner['vdd']:g}",
+        "vvss VSS 0 0",
+    ]
+    lines += [f"{source_name(pin)} {pin} 0 pwl(0 0 1 0)" for pin in inputs]
+    if output:
+        lines.append(f"cload {output} 0 1e-15")
+    return "\n".join(lines + [".end", ""])
+
+
+def compose(name, values):
+    return f"compose {name} values " + " ".join(f"{value:.6e}" for value in values)
+
+
+def sweep(tag, pin, output, side, vdd, points):
+    """A .control loop over points, each an input rise then fall in one transient.
+
+    Each point is a dict with edge (start of the rise), ramp, half (time from one
+    edge start to the next), load and step; waveforms go to TAG_K.txt.
+    """
+    source = source_name(pin)
+    lines = ["*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    lines += [f"alter @{source_name(name)}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]" for name, level in side.items()]
+    lines += [
+        compose("rise_start", [point["edge"] for point in points]),
+        compose("rise_end", [point["edge"] + point["ramp"] for point in points]),
+        compose("fall_start", [point["edge"] + point["half"] for point in points]),
+        compose("fall_end", [point["edge"] + point["half"] + point["ramp"] for point in points]),
+        compose("stop_time", [point["edge"] + 2 * point["half"] for point in points]),
+        compose("load_value", [point["load"] for point in points]),
+        compose("max_step", [point["step"] for point in points]),
+        "let point = 0",
+        f"while point < {len(points)}",
+        "  let t1 = rise_start[point]",
+        "  let t2 = rise_end[point]",
+        "  let t3 = fall_start[point]",
+        "  let t4 = fall_end[point]",
+        "  let tend = stop_time[point]",
+        "  let cval = load_value[point]",
+        "  let tmax = max_step[point]",
+        f"  alter @{source}[pwl] = [ 0 0 $&t1 0 $&t2 {vdd:g} $&t3 {vdd:g} $&t4 0 ]",
+        "  alter cload $&cval",
+        "  tran $&tmax $&tend 0 $&tmax",
+        f"  wrdata {tag}_{{$&point}}.txt v({pin}) v({output}) i(vvdd) i({source})",
+        "  destroy all",
+        "  let point = point + 1",
+        "end",
+        ".endc",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def leakage(inputs, vdd, states):
+    """An operating point for every state, with the current of every source on one tagged line."""
+    sources = ["vvdd"] + [source_name(name) for name in inputs]
+    lines = ["*ng_script", ".control"]
+    for number, state in enumerate(states):
+        lines += [f"alter @{source_name(name)}[pwl] = [ 0 {vdd * state[name]:g} 1 {vdd * state[name]:g} ]" for name in inputs]
+        lines.append("op")
+        lines += [f"let current{index} = {source}#branch" for index, source in enumerate(sources)]
+        lines.append(f"echo @@leakage {number} " + " ".join(f"$&current{index}" for index in range(len(sources))))
+        lines.append("destroy all")
+    return "\n".join(lines + [".endc", ""])
+
+
+def leakage_power(lines, inputs, vdd, states):
+    """Power that all sources deliver in each state, from the tagged lines."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields[:1] == ["@@leakage"]:
+            if len(fields) != 3 + len(inputs):
+                raise ValueError(f"leakage line {line.strip()!r} has {len(fields) - 2} currents, expected {1 + len(inputs)}")
+            currents = [float(field) for field in fields[2:]]
+            levels = [vdd] + [vdd * states[int(fields[1])][name] for name in inputs]
+            # a source's branch current flows into its positive node, so delivered power is -V I
+            found[int(fields[1])] = -sum(level * current for level, current in zip(levels, currents))
+    if sorted(found) != list(range(len(states))):
+        raise ValueError(f"leakage lines for states {sorted(found)}, expected 0 to {len(states) - 1}")
+    return [found[number] for number in range(len(states))]

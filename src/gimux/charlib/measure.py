@@ -1,0 +1,113 @@
+"""Waveform measurement"""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class WindowError(MeasureError):
+    """The output did not settle inside its window, so a longer one is needed."""
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file with one shared time column and a header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: {len(lines)} lines, too short for a waveform")
+    header = lines[0].split()
+    if [name.lower() for name in header] != ["time"] + [name.lower() for name in columns]:
+        raise MeasureError(f"{path}: header {header} is not time and {columns}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes back")
+
+    # ngspice can write a breakpoint twice at the printed precision
+    data = data[np.concatenate((steps > 0, [True]))]
+    return {name: data[:, index] for index, name in enumerate(["time"] + list(columns))}
+
+
+def crossing(time, value, level, edge, start, stop):
+    """First time in [start, stop] where the value crosses level on the given edge."""
+    if not time[0] <= start < stop:
+        raise MeasureError(f"window from {start:.4g} to {stop:.4g} s does not lie on the waveform")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    segment_time = np.concatenate(([start], time[inside], [stop]))
+    segment_value = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    if edge == "rise":
+        hits = np.nonzero((segment_value[:-1] < level) & (segment_value[1:] >= level))[0]
+    elif edge == "fall":
+        hits = np.nonzero((segment_value[:-1] > level) & (segment_value[1:] <= level))[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    if len(hits) == 0:
+        raise WindowError(f"no {edge} through {level:.4g} V between {start:.4g} and {stop:.4g} s")
+    index = hits[0]
+    t0, t1 = segment_time[index], segment_time[index + 1]
+    v0, v1 = segment_value[index], segment_value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral over [start, stop], with the ends interpolated."""
+    # ngspice may end a transient a rounding error short of its stop time
+    slack = 1e-6 * (time[-1] - time[0])
+    if not (time[0] <= start < stop <= time[-1] + slack):
+        raise MeasureError(f"integral from {start:.4g} to {stop:.4g} s lies outside the waveform")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, points))
+
+
+def settled(time, value, target, stop, tolerance):
+    """Raise WindowError unless the value is within tolerance of target at stop."""
+    reached = np.interp(stop, time, value)
+    if abs(reached - target) > tolerance:
+        raise WindowError(f"{reached:.4g} V at {stop:.4g} s is not within {tolerance:.3g} V of {target:.4g} V")
+
+
+def edge_figures(wave, vdd, input_edge, output_edge, edge_start, window_end, load, thresholds):
+    """Delay, output slew, input charge and supply energy of one input edge."""
+    time, vin, vout = wave["time"], wave["vin"], wave["vout"]
+    low, middle, high = (vdd * share for share in thresholds)
+    tolerance = 0.01 * vdd
+    settled(time, vout, vdd if output_edge == "rise" else 0.0, window_end, tolerance)
+    settled(time, vin, vdd if input_edge == "rise" else 0.0, window_end, tolerance)
+
+    input_middle = crossing(time, vin, middle, input_edge, edge_start, window_end)
+    output_middle = crossing(time, vout, middle, output_edge, edge_start, window_end)
+    first, second = (low, high) if output_edge == "rise" else (high, low)
+    slew = crossing(time, vout, second, output_edge, edge_start, window_end) - \
+        crossing(time, vout, first, output_edge, edge_start, window_end)
+
+    # Charge from the input source, counted positive into the pin
+    charge = -integral(time, wave["iin"], edge_start, window_end)
+    if input_edge == "fall":
+        charge = -charge
+
+    # Supply energy less the load's own CV2 and the leakage at the window's end
+    supply = -vdd * integral(time, wave["ivdd"], edge_start, window_end)
+    leakage = -vdd * float(np.interp(window_end, time, wave["ivdd"])) * (window_end - edge_start)
+    energy = supply - leakage - (load * vdd * vdd if output_edge == "rise" else 0.0)
+    return {"delay": output_middle - input_middle, "slew": slew, "charge": charge, "energy": energy}

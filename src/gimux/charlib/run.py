@@ -1,0 +1,244 @@
+"""Characterisation jobs and their worker pool"""
+
+import os
+import queue
+import statistics
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..spice import Ngspice
+from . import deck
+from .measure import MeasureError, WindowError, edge_figures, read_wrdata
+
+THRESHOLDS = (0.2, 0.5, 0.8)
+EDGE_START = 20e-12
+MAX_STEP = 10e-12
+ATTEMPTS = 3
+COLUMNS = ["vin", "vout", "ivdd", "iin"]
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: dict
+    netlist: Path
+    inputs: list
+    arc: object = None
+    leakage_states: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        what = f"{self.arc.pin}-{self.arc.output}" if self.arc else "leakage"
+        return f"{self.cell} {what} {self.corner['name']}"
+
+
+def ramp(slew):
+    """Full ramp time of a straight edge whose 20-80% time is slew."""
+    return slew / (THRESHOLDS[2] - THRESHOLDS[0])
+
+
+def picoseconds(value):
+    return round(value * 1e12) * 1e-12
+
+
+def step(slew):
+    return min(MAX_STEP, max(1e-12, ramp(slew) / 20))
+
+
+def first_window(slew, load):
+    """A generous half period before anything is known of the cell."""
+    return ramp(slew) + 0.3e-9 + 40e3 * (load + 10e-15)
+
+
+def sized_window(slew, load, trials):
+    """Half period from the delays and slews seen at the grid's extremes."""
+    (load_low, delay_low, slew_low), (load_high, delay_high, slew_high) = trials
+    share = (load - load_low) / (load_high - load_low) if load_high > load_low else 1.0
+    delay = delay_low + share * (delay_high - delay_low)
+    output_slew = slew_low + share * (slew_high - slew_low)
+    return 1.3 * (max(ramp(slew), ramp(slew) / 2 + max(delay, 0.0)) + 3 * output_slew) + 50e-12
+
+
+def pick_slowest(candidates):
+    """Side states to sweep: the slowest at both extremes, or the slowest at each where they differ."""
+    if not candidates:
+        raise ValueError("no side state to pick from")
+    for side, delays in candidates:
+        if len(delays) != 2:
+            raise ValueError(f"side state {side} has {len(delays)} extreme delays, expected 2")
+    picked = []
+    for extreme in range(2):
+        slowest = max(candidates, key=lambda candidate: candidate[1][extreme])[0]
+        if slowest not in picked:
+            picked.append(slowest)
+    return picked
+
+
+class Runner:
+    """Runs the points of one arc through one ngspice process."""
+
+    def __init__(self, job, sim, grid):
+        self.job, self.sim, self.grid = job, sim, grid
+        self.vdd = job.corner["vdd"]
+        self.transients = 0
+        self.scripts = 0
+
+    def points(self, side, targets):
+        """Measure each (slew index, load index, half period) under one side state, longer windows on retry."""
+        arc = self.job.arc
+        results = {}
+        pending = list(targets)
+        for attempt in range(ATTEMPTS):
+            if not pending:
+                break
+            points = []
+            for slew_index, load_index, half in pending:
+                slew, load = self.grid[0][slew_index] * 1e-9, self.grid[1][load_index] * 1e-12
+                # ngspice substitutes vectors with six digits, so times are kept on a 1 ps grid
+                points.append({"edge": EDGE_START, "ramp": picoseconds(ramp(slew)), "half": picoseconds(half * 2 ** attempt),
+                               "load": load, "step": picoseconds(step(slew))})
+            self.scripts += 1
+            tag = f"s{self.scripts}"
+            self.sim.source(f"{tag}.ngs", deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points))
+            self.transients += len(points)
+            retry = []
+            for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
+                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", [f"v({arc.pin})", f"v({arc.output})", "i(vvdd)", f"i({deck.source_name(arc.pin)})"])
+                wave = dict(zip(["time"] + COLUMNS, wave.values()))
+                rise_start, fall_start = point["edge"], point["edge"] + point["half"]
+                try:
+                    figures = {}
+                    for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"])):
+                        output_edge = arc.output_edge(side, input_edge)
+                        figures[input_edge] = dict(edge_figures(wave, self.vdd, input_edge, output_edge, start, end, point["load"], THRESHOLDS), output_edge=output_edge)
+                except WindowError as error:
+                    if attempt == ATTEMPTS - 1:
+                        raise MeasureError(f"{self.job.name} point ({slew_index}, {load_index}): {error} after {ATTEMPTS} windows") from None
+                    retry.append((slew_index, load_index, half))
+                    continue
+                results[(slew_index, load_index)] = figures
+            pending = retry
+        return results
+
+
+def slowest(candidates):
+    """Figures of the side state with the longest delay at one point."""
+    if not candidates:
+        raise ValueError("no figures to pick from")
+    return max(candidates, key=lambda figures: figures["delay"])
+
+
+def edge_of(point, output_edge):
+    """Figures of the input edge that gives this output edge at one point."""
+    found = [figures for figures in point.values() if figures["output_edge"] == output_edge]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} input edges give an output {output_edge}")
+    return found[0]
+
+
+def characterise_arc(job, sim, grid):
+    runner = Runner(job, sim, grid)
+    arc = job.arc
+    last = (len(grid[0]) - 1, len(grid[1]) - 1)
+    extremes = [(0, 0), last]
+
+    # try every side state at the grid's extremes
+    trials = {}
+    for number, side in enumerate(arc.sides):
+        targets = [(i, j, first_window(grid[0][i] * 1e-9, grid[1][j] * 1e-12)) for i, j in extremes]
+        trials[number] = runner.points(side, targets)
+
+    chosen = {}
+    for output_edge in ("rise", "fall"):
+        candidates = []
+        for number, side in enumerate(arc.sides):
+            delays = [figures["delay"] for point in extremes for figures in trials[number][point].values() if figures["output_edge"] == output_edge]
+            if delays:
+                candidates.append((number, delays))
+        chosen[output_edge] = pick_slowest(candidates)
+
+    # sweep the slowest side states over the whole grid
+    sweeps = {}
+    for number in sorted({number for numbers in chosen.values() for number in numbers}):
+        side = arc.sides[number]
+        estimates = {}
+        for edge in ("rise", "fall"):
+            low, high = (trials[number][point][edge] for point in extremes)
+            estimates[edge] = ((grid[1][0] * 1e-12, low["delay"], low["slew"]), (grid[1][-1] * 1e-12, high["delay"], high["slew"]))
+        targets = []
+        for i, slew in enumerate(grid[0]):
+            for j, load in enumerate(grid[1]):
+                if (i, j) not in extremes:
+                    half = max(sized_window(slew * 1e-9, load * 1e-12, estimates[edge]) for edge in ("rise", "fall"))
+                    targets.append((i, j, half))
+        sweeps[number] = {**trials[number], **runner.points(side, targets)}
+
+    # tables by output edge, from the slower swept side state at each point
+    tables = {}
+    for output_edge, numbers in chosen.items():
+        rows = {key: [] for key in ("delay", "slew", "energy")}
+        for i in range(len(grid[0])):
+            row = {key: [] for key in rows}
+            for j in range(len(grid[1])):
+                figures = slowest([edge_of(sweeps[number][(i, j)], output_edge) for number in numbers])
+                for key in rows:
+                    row[key].append(figures[key])
+            for key in rows:
+                rows[key].append(row[key])
+        tables[f"cell_{output_edge}"] = rows["delay"]
+        tables[f"{output_edge}_transition"] = rows["slew"]
+        tables[f"{output_edge}_power"] = rows["energy"]
+
+    charges = {edge: [figures[edge]["charge"] for sweep in sweeps.values() for figures in sweep.values()] for edge in ("rise", "fall")}
+    return {
+        "pin": arc.pin, "output": arc.output, "sense": arc.sense,
+        "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen.items()},
+        "tables": tables,
+        "capacitance": {edge: statistics.median(values) / job.corner["vdd"] for edge, values in charges.items()},
+        "capacitance_range": {edge: (min(values) / job.corner["vdd"], max(values) / job.corner["vdd"]) for edge, values in charges.items()},
+        "transients": runner.transients,
+    }
+
+
+def execute(job, folder, grid):
+    with Ngspice(folder) as sim:
+        sim.source("circuit.cir", deck.circuit(job.cell, job.netlist, job.corner, job.inputs, job.arc.output if job.arc else None))
+        result = characterise_arc(job, sim, grid) if job.arc else {"transients": 0}
+        if job.leakage_states:
+            lines = sim.source("leakage.ngs", deck.leakage(job.inputs, job.corner["vdd"], job.leakage_states))
+            powers = deck.leakage_power(lines, job.inputs, job.corner["vdd"], job.leakage_states)
+            result["leakage"] = list(zip(job.leakage_states, powers))
+    return result
+
+
+def workers():
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def run_all(jobs, grid, run_folder, count=None, report=print):
+    """Run every job on a pool, one run folder for each worker."""
+    count = count or workers()
+    folders = queue.Queue()
+    for number in range(count):
+        folders.put(Path(run_folder) / f"worker{number}")
+    lock = threading.Lock()
+    done = [0]
+
+    def work(job):
+        folder = folders.get()
+        try:
+            result = execute(job, folder, grid)
+        finally:
+            folders.put(folder)
+        with lock:
+            done[0] += 1
+            report(f"{job.name}: {result['transients']} transients, done {done[0]} of {len(jobs)}")
+        return result
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(work, jobs))

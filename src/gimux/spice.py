@@ -1,0 +1,92 @@
+"""ngspice runner"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / KIT).is_dir():
+        raise SimulationError(f"PDK_ROOT must point at a folder holding {KIT}, not {root!r}")
+    return Path(root)
+
+
+def environment():
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    env.pop("SPICE_SCRIPTS", None)
+    return env
+
+
+def prepare(folder):
+    """Make a run folder with the kit's .spiceinit and one simulation thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SimulationError(f"{init}: the kit's .spiceinit is missing")
+    shutil.copyfile(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as file:
+        # ngspice starts two OpenMP threads for the OSDI models unless told otherwise
+        file.write("\nset num_threads=1\n")
+    return folder
+
+
+class Ngspice:
+    """One ngspice process in pipe mode, fed scripts one at a time."""
+
+    def __init__(self, folder):
+        self.folder = prepare(folder)
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=self.folder, env=environment(), text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.log = open(self.folder / "ngspice.log", "w")
+
+    def source(self, name, text):
+        """Write a deck or script, source it and return what ngspice printed."""
+        self.count += 1
+        (self.folder / name).write_text(text)
+        sentinel = f"@@gimux {self.count} done"
+        self.process.stdin.write(f"source {name}\necho {sentinel}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == sentinel:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"{self.folder / name}: ngspice stopped before the script ended")
+        errors = [line.strip() for line in lines if line.lstrip().lower().startswith(("error", "fatal"))]
+        if errors:
+            raise SimulationError(f"{self.folder / name}: {errors[0]}")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.process.poll() is None and exc[0] is not None:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            return False
+        if self.close() != 0 and exc[0] is None:
+            raise SimulationError(f"{self.folder}: ngspice exited with {self.process.returncode}")
+        return False

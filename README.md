@@ -12,11 +12,23 @@ To build the cells, run:
 
 This creates a virtual environment in `build/venv`, installs the package into it and writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/lef/gimux_site.lef`. The LEF files are committed in `lef/`, and sign-off fails when they differ from the built ones; after a change to a cell, `make lef` copies the built files there.
 
-To build, run the tests and sign off, run:
+## Timing views
+
+The Liberty files `lib/gimux_tt.lib`, `lib/gimux_ss.lib` and `lib/gimux_ff.lib` and the Verilog models `verilog/CELL.v` are written by the characteriser and committed. To remake them after a change to a cell, run:
+
+    make lib
+
+This extracts every cell with `signoff extract` into `build/extracted/`, characterises the extracted netlists at the corners of `signoff/gimux.limits.toml` into `build/lib/`, writes the Verilog models into `build/verilog/` and copies both over the committed files. The characteriser runs one ngspice process for each arc and corner, on as many workers as there are cores, each in its own folder under `build/charlib/`. It prints its progress and, at the end, its count of ngspice processes and transients at each corner. Sign-off fails when the committed views differ from the rebuilt ones.
+
+The tables use the kit's 7 by 7 grid of input slews and loads (its `TIMING_DELAY_7x7ds1` template) and its thresholds: delays at 50% of the supply, slews from 20% to 80%. Each input is driven by a straight ramp. An arc is first simulated in each of its side states at the two extreme points of the grid, and the side state that is slowest there is swept over the grid. Where the two extremes disagree, both side states are swept and each point takes the slower. Each `specify` delay of a Verilog model is the typical table's value at the kit's third input slew and third load, as the file's header states.
+
+## Checking
+
+To build, characterise, run the tests and sign off, run:
 
     make check
 
-`signoff` is a tool that the project needs; it is installed on the machine and not part of the repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The sign-off output is saved in `build/signoff.txt`, and the open items in `signoff/pending` are printed after it. `make check` fails when the verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`signoff` is a tool that the project needs; it is installed on the machine and not part of the repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make check` runs it on every configuration under `signoff/` (each `*.toml` but the locked `*.limits.toml`), saves each output in `build/signoff-NAME.txt` and prints the open items in `signoff/pending` after them. `make check` fails when a verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 | Verdict | Meaning |
 |---|---|
@@ -31,12 +43,14 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 
 | Tool | Used for |
 |---|---|
-| Python 3.10 or later | building the layouts |
+| Python 3.11 or later | building the layouts and characterising |
 | `signoff` | DRC, LVS, extraction, LEF and Liberty checks |
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | KLayout | DRC with the PDK deck, run by `signoff` |
-| ngspice | simulation, run by `signoff` |
+| ngspice | characterisation, and simulation run by `signoff` |
 | OpenROAD | reading Liberty and routed blocks, run by `signoff` |
+
+The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics, and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
 
 The files under `signoff/*.limits.toml` hold the specification and are locked. You can check them with `signoff lock`.
 
@@ -44,10 +58,11 @@ The files under `signoff/*.limits.toml` hold the specification and are locked. Y
 
 | Folder | Contents |
 |---|---|
-| `src/gimux` | the Python package that draws the cells and writes the views |
+| `src/gimux` | the Python package that draws the cells, characterises them (`charlib`) and writes the views |
 | `cdl` | hand-written schematics, one per cell |
 | `lef` | committed LEF views of the cells and the site |
-| `lib` | Liberty views, written by the characteriser (not written yet) |
+| `lib` | Liberty views at tt, ss and ff, written by the characteriser |
+| `verilog` | Verilog models with `specify` blocks, written from the typical Liberty |
 | `signoff` | sign-off configuration, limits and the list of open items |
 | `tests` | unit tests and the fault patches that sign-off plants |
 | `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`) and, later, datasheets |
