@@ -14,7 +14,7 @@ from gimux.cells import GENERATORS
 from gimux.charlib import deck
 from gimux.charlib.__main__ import corners, describe, kit_grid, plan
 from gimux.charlib.function import arcs, evaluate
-from gimux.charlib.measure import MeasureError, WindowError, crossing, edge_figures, read_wrdata, settled
+from gimux.charlib.measure import MeasureError, WindowError, complete, crossing, edge_figures, read_wrdata, settled
 from gimux.charlib.run import THRESHOLDS, pick_slowest, slowest
 from gimux.views.verilog import LOAD_INDEX, SLEW_INDEX
 
@@ -117,6 +117,15 @@ def test_settled_tolerance():
         figures_of("rise", 0.011)
     with pytest.raises(WindowError):
         figures_of("fall", 0.011)
+
+
+def test_complete_transient():
+    time = np.linspace(0, 1e-9, 101)
+    print("a transient that reached its window end")
+    complete(time, 1e-9)
+    print("a transient that ngspice stopped 10 ps short")
+    with pytest.raises(WindowError):
+        complete(time[:-1], 1e-9)
 
 
 BAD_WAVEFORMS = {

@@ -1,11 +1,16 @@
 """ngspice runner"""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+
+# ngspice goes on after most failures, so its output is searched for them
+FAILURE = re.compile(r"^\s*(error|fatal)", re.IGNORECASE)
+ABORT = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -50,8 +55,12 @@ class Ngspice:
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.log = open(self.folder / "ngspice.log", "w")
 
-    def source(self, name, text):
-        """Write a deck or script, source it and return what ngspice printed."""
+    def source(self, name, text, aborts=False):
+        """Write a deck or script, source it and return what ngspice printed.
+
+        With aborts, a transient that stops short is left to the caller, which
+        must find it in the waveform it wrote.
+        """
         self.count += 1
         (self.folder / name).write_text(text)
         sentinel = f"@@gimux {self.count} done"
@@ -65,7 +74,7 @@ class Ngspice:
             lines.append(line)
         else:
             raise SimulationError(f"{self.folder / name}: ngspice stopped before the script ended")
-        errors = [line.strip() for line in lines if line.lstrip().lower().startswith(("error", "fatal"))]
+        errors = [line.strip() for line in lines if FAILURE.search(line) or (ABORT.search(line) and not aborts)]
         if errors:
             raise SimulationError(f"{self.folder / name}: {errors[0]}")
         return lines

@@ -57,7 +57,8 @@ def sweep(tag, pin, output, side, vdd, points):
         compose("rise_end", [point["edge"] + point["ramp"] for point in points]),
         compose("fall_start", [point["edge"] + point["half"] for point in points]),
         compose("fall_end", [point["edge"] + point["half"] + point["ramp"] for point in points]),
-        compose("stop_time", [point["edge"] + 2 * point["half"] for point in points]),
+        # ngspice can abort on a vanishing last step, so the run goes one maximum step past the window
+        compose("stop_time", [point["edge"] + 2 * point["half"] + point["step"] for point in points]),
         compose("load_value", [point["load"] for point in points]),
         compose("max_step", [point["step"] for point in points]),
         "let point = 0",

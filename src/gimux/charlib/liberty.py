@@ -81,19 +81,10 @@ def header(corner, grid, command):
         f"    voltage : {corner['vdd']:g};",
         "  }",
         f"  default_operating_conditions : {name};",
-        f"  lu_table_template ({TEMPLATE}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        index_line("index_1", grid[0], "    "),
-        index_line("index_2", grid[1], "    "),
-        "  }",
-        f"  power_lut_template ({POWER_TEMPLATE}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        index_line("index_1", grid[0], "    "),
-        index_line("index_2", grid[1], "    "),
-        "  }",
     ]
+    for group, template, slew in (("lu_table_template", TEMPLATE, "input_net_transition"), ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
+        lines += [f"  {group} ({template}) {{", f"    variable_1 : {slew};", "    variable_2 : total_output_net_capacitance;",
+                  index_line("index_1", grid[0], "    "), index_line("index_2", grid[1], "    "), "  }"]
     return lines
 
 

@@ -80,6 +80,12 @@ def integral(time, value, start, stop):
     return float(np.trapezoid(values, points))
 
 
+def complete(time, stop):
+    """Raise WindowError where a transient stopped short of its window."""
+    if time[-1] < stop - 1e-6 * stop:
+        raise WindowError(f"the transient stopped at {time[-1]:.4g} s, short of {stop:.4g} s")
+
+
 def settled(time, value, target, stop, tolerance):
     """Raise WindowError unless the value is within tolerance of target at stop."""
     reached = np.interp(stop, time, value)

@@ -8,9 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..spice import Ngspice
+from ..spice import ABORT, Ngspice
 from . import deck
-from .measure import MeasureError, WindowError, edge_figures, read_wrdata
+from .measure import MeasureError, WindowError, complete, edge_figures, read_wrdata
 
 THRESHOLDS = (0.2, 0.5, 0.8)
 EDGE_START = 20e-12
@@ -83,6 +83,8 @@ class Runner:
         self.job, self.sim, self.grid = job, sim, grid
         self.vdd = job.corner["vdd"]
         self.transients = 0
+        self.aborted = 0
+        self.retried = 0
         self.scripts = 0
 
     def points(self, side, targets):
@@ -101,19 +103,26 @@ class Runner:
                                "load": load, "step": picoseconds(step(slew))})
             self.scripts += 1
             tag = f"s{self.scripts}"
-            self.sim.source(f"{tag}.ngs", deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points))
+
+            # a worker's folder keeps the last job's waveforms, which must never be read as this one's
+            for old in self.sim.folder.glob(f"{tag}_*.txt"):
+                old.unlink()
+            lines = self.sim.source(f"{tag}.ngs", deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points), aborts=True)
             self.transients += len(points)
+            self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
             retry = []
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
                 wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", [f"v({arc.pin})", f"v({arc.output})", "i(vvdd)", f"i({deck.source_name(arc.pin)})"])
                 wave = dict(zip(["time"] + COLUMNS, wave.values()))
                 rise_start, fall_start = point["edge"], point["edge"] + point["half"]
                 try:
+                    complete(wave["time"], fall_start + point["half"])
                     figures = {}
                     for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"])):
                         output_edge = arc.output_edge(side, input_edge)
                         figures[input_edge] = dict(edge_figures(wave, self.vdd, input_edge, output_edge, start, end, point["load"], THRESHOLDS), output_edge=output_edge)
                 except WindowError as error:
+                    self.retried += 1
                     if attempt == ATTEMPTS - 1:
                         raise MeasureError(f"{self.job.name} point ({slew_index}, {load_index}): {error} after {ATTEMPTS} windows") from None
                     retry.append((slew_index, load_index, half))
@@ -199,13 +208,15 @@ def characterise_arc(job, sim, grid):
         "capacitance": {edge: statistics.median(values) / job.corner["vdd"] for edge, values in charges.items()},
         "capacitance_range": {edge: (min(values) / job.corner["vdd"], max(values) / job.corner["vdd"]) for edge, values in charges.items()},
         "transients": runner.transients,
+        "aborted": runner.aborted,
+        "retried": runner.retried,
     }
 
 
 def execute(job, folder, grid):
     with Ngspice(folder) as sim:
         sim.source("circuit.cir", deck.circuit(job.cell, job.netlist, job.corner, job.inputs, job.arc.output if job.arc else None))
-        result = characterise_arc(job, sim, grid) if job.arc else {"transients": 0}
+        result = characterise_arc(job, sim, grid) if job.arc else {"transients": 0, "aborted": 0, "retried": 0}
         if job.leakage_states:
             lines = sim.source("leakage.ngs", deck.leakage(job.inputs, job.corner["vdd"], job.leakage_states))
             powers = deck.leakage_power(lines, job.inputs, job.corner["vdd"], job.leakage_states)
@@ -237,7 +248,10 @@ def run_all(jobs, grid, run_folder, count=None, report=print):
             folders.put(folder)
         with lock:
             done[0] += 1
-            report(f"{job.name}: {result['transients']} transients, done {done[0]} of {len(jobs)}")
+            notes = [f"{result['retried']} run again with a longer window"] if result["retried"] else []
+            notes += [f"{result['aborted']} stopped by ngspice before their stop time"] if result["aborted"] else []
+            notes = f" ({', '.join(notes)})" if notes else ""
+            report(f"{job.name}: {result['transients']} transients{notes}, done {done[0]} of {len(jobs)}")
         return result
 
     with ThreadPoolExecutor(max_workers=count) as pool:
