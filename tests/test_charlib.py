@@ -14,9 +14,10 @@ from gimux.cells import GENERATORS
 from gimux.charlib import deck
 from gimux.charlib.__main__ import corners, describe, kit_grid, plan
 from gimux.charlib.function import arcs, evaluate
+from gimux.charlib.liberty import template_grid
 from gimux.charlib.measure import MeasureError, WindowError, complete, crossing, edge_figures, read_wrdata, settled
 from gimux.charlib.run import THRESHOLDS, pick_slowest, slowest
-from gimux.views.verilog import LOAD_INDEX, SLEW_INDEX
+from gimux.views.verilog import LOAD_INDEX, SLEW_INDEX, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "charlib"
@@ -353,3 +354,18 @@ def test_plan_needs_netlists(tmp_path):
     for corner in corner_list:
         states = [state for job in jobs if job.corner is corner and job.cell == "gimux_mux2_1" for state in job.leakage_states]
         assert len(states) == 8 and len({tuple(state.items()) for state in states}) == 8
+
+
+def test_template_grid_missing():
+    print("a library with no delay template")
+    with pytest.raises(ValueError, match="lu_table_template"):
+        template_grid(parse_liberty("library (nokit) {\n  time_unit : \"1ns\";\n}\n"), "nokit.lib")
+
+
+def test_verilog_missing_cell(tmp_path):
+    print("a typical Liberty without gimux_mux2_1")
+    library = tmp_path / "gimux_tt.lib"
+    text = (ROOT / "lib" / "gimux_tt.lib").read_text()
+    library.write_text(text.replace("cell (gimux_mux2_1)", "cell (gimux_other)"))
+    with pytest.raises(ValueError, match="gimux_mux2_1"):
+        write(GENERATORS, library, tmp_path / "verilog")

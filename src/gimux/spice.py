@@ -25,9 +25,7 @@ def pdk_root():
 
 
 def environment():
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    env.pop("SPICE_SCRIPTS", None)
-    return env
+    return dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
 
 
 def prepare(folder):

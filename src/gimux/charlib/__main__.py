@@ -22,10 +22,7 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 def kit_grid():
     """Input slews (ns) and loads (pF) of the kit's own delay template."""
     path = pdk_root() / KIT / KIT_LIBERTY
-    template = parse_liberty(path.read_text()).get_group("lu_table_template", liberty.TEMPLATE)
-    if template is None:
-        raise SystemExit(f"{path}: no lu_table_template {liberty.TEMPLATE}")
-    return tuple([float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2"))
+    return liberty.template_grid(parse_liberty(path.read_text()), path)
 
 
 def corners(limits):

@@ -1,6 +1,7 @@
 """Cell logic for characterisation"""
 
 from dataclasses import dataclass
+from functools import lru_cache
 from itertools import product
 
 import sympy
@@ -13,17 +14,21 @@ class Arc:
     output: str
     sense: str
     sides: list
+    function: str = ""
 
     def output_edge(self, side, input_edge):
         """Output edge for an input edge under one side state."""
         high = evaluate(self.function, {**side, self.pin: input_edge == "rise"})
         return "rise" if high else "fall"
 
-    function: str = ""
+
+@lru_cache
+def parse(function):
+    return parse_boolean_function(function)
 
 
 def evaluate(function, state):
-    expression = parse_boolean_function(function)
+    expression = parse(function)
     missing = {symbol.name for symbol in expression.free_symbols} - set(state)
     if missing:
         raise ValueError(f"function {function!r} names pins with no value: {sorted(missing)}")

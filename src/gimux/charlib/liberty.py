@@ -8,6 +8,16 @@ TABLES = [("cell_rise", TEMPLATE), ("rise_transition", TEMPLATE), ("cell_fall", 
 POWER_TABLES = [("rise_power", POWER_TEMPLATE), ("fall_power", POWER_TEMPLATE)]
 
 
+def template_grid(library, source):
+    """Input slews (ns) and loads (pF) of the delay template of a parsed Liberty library."""
+    # liberty-parser's get_group asserts on a missing group, so the groups are counted here
+    found = library.get_groups("lu_table_template", TEMPLATE)
+    if len(found) != 1:
+        raise ValueError(f"{source}: {len(found)} lu_table_template {TEMPLATE} groups, expected one")
+    template = found[0]
+    return tuple([float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2"))
+
+
 def number(value):
     text = f"{value:.6g}"
     return "0" if text == "-0" else text

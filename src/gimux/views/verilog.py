@@ -6,6 +6,8 @@ from pathlib import Path
 import sympy
 from liberty.parser import parse_boolean_function, parse_liberty
 
+from ..charlib.liberty import template_grid
+
 SLEW_INDEX = 2
 LOAD_INDEX = 2
 ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
@@ -28,10 +30,10 @@ def expression(node):
 
 
 def table_point(timing, name):
-    group = timing.get_group(name)
-    if group is None:
-        raise ValueError(f"timing group of {timing['related_pin']} has no {name}")
-    return float(group.get_array("values")[SLEW_INDEX][LOAD_INDEX])
+    found = timing.get_groups(name)
+    if len(found) != 1:
+        raise ValueError(f"timing group of {timing['related_pin']} has {len(found)} {name} tables, expected one")
+    return float(found[0].get_array("values")[SLEW_INDEX][LOAD_INDEX])
 
 
 def module(layout, cell_group, grid):
@@ -65,14 +67,13 @@ def module(layout, cell_group, grid):
 
 def write(generators, liberty_path, out):
     library = parse_liberty(liberty_path.read_text())
-    template = library.get_group("lu_table_template", "TIMING_DELAY_7x7ds1")
-    grid = [[float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2")]
+    grid = template_grid(library, liberty_path)
     out.mkdir(parents=True, exist_ok=True)
     for name, build in generators.items():
-        cell_group = library.get_group("cell", name)
-        if cell_group is None:
-            raise ValueError(f"{liberty_path}: no cell {name}")
-        (out / f"{name}.v").write_text(module(build(), cell_group, grid))
+        found = library.get_groups("cell", name)
+        if len(found) != 1:
+            raise ValueError(f"{liberty_path}: {len(found)} cells named {name}, expected one")
+        (out / f"{name}.v").write_text(module(build(), found[0], grid))
 
 
 if __name__ == "__main__":
