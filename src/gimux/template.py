@@ -65,6 +65,7 @@ class CellLayout:
     metal: list = field(default_factory=list)
     footprint: str = ""
     liberty: list = field(default_factory=list)
+    drive: int = 1
 
     @property
     def width(self):

@@ -39,8 +39,9 @@ def describe(layout):
     for name, function in outputs.items():
         if not function:
             raise SystemExit(f"{layout.name}: output {name} has no function")
+    three_states = {pin.name: pin.three_state for pin in layout.signal_pins("OUTPUT") if pin.three_state}
     return {"name": layout.name, "area": layout.area, "footprint": layout.footprint, "attributes": layout.liberty,
-            "inputs": inputs, "outputs": outputs}
+            "inputs": inputs, "outputs": outputs, "three_states": three_states, "drive": layout.drive}
 
 
 def plan(descriptions, corner_list, extracted):
@@ -51,9 +52,11 @@ def plan(descriptions, corner_list, extracted):
             netlist = Path(extracted) / f"{cell['name']}.spice"
             if not netlist.is_file():
                 raise SystemExit(f"{netlist}: no extracted netlist (run signoff extract first)")
-            cell_arcs = arcs(cell["inputs"], cell["outputs"])
-            cell_jobs = [Job(cell["name"], corner, netlist, cell["inputs"], arc) for arc in cell_arcs] \
-                or [Job(cell["name"], corner, netlist, cell["inputs"])]
+            three_states = cell.get("three_states", {})
+            cell_arcs = arcs(cell["inputs"], cell["outputs"], three_states)
+            drive = cell.get("drive", 1)
+            cell_jobs = [Job(cell["name"], corner, netlist, cell["inputs"], arc, off=three_states.get(arc.output, ""), drive=drive)
+                         for arc in cell_arcs] or [Job(cell["name"], corner, netlist, cell["inputs"], drive=drive)]
             for number, state in enumerate(states(cell["inputs"])):
                 cell_jobs[number % len(cell_jobs)].leakage_states.append(state)
             jobs += cell_jobs
@@ -66,6 +69,8 @@ def assemble(description, jobs, results):
         cell["leakage"] += result.get("leakage", [])
         if job.arc:
             cell["arcs"].append(result)
+            if "output_capacitance" in result:
+                cell.setdefault("output_capacitance", {})[job.arc.output] = result["output_capacitance"]
             if job.arc.pin not in cell["capacitance"]:
                 cell["capacitance"][job.arc.pin] = {
                     "rise": result["capacitance"]["rise"], "fall": result["capacitance"]["fall"],

@@ -19,8 +19,16 @@ def source_name(pin):
     return f"v{pin.lower()}"
 
 
-def circuit(cell, netlist, corner, inputs, output):
-    """The cell, its supplies, a source on every input and a load on the output."""
+# A three-state output is held at a level by a switch until this time, then left to the cell.
+PRECHARGE_END = 10e-12
+
+
+def circuit(cell, netlist, corner, inputs, output, precharge=False):
+    """The cell, its supplies, a source on every input and a load on the output.
+
+    With precharge, a switch holds the output at the level of vprecharge from the operating
+    point until PRECHARGE_END, so that an output turned on later starts at a known rail.
+    """
     ports = subckt_ports(netlist, cell)
     models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     lines = [
@@ -36,22 +44,49 @@ def circuit(cell, netlist, corner, inputs, output):
     lines += [f"{source_name(pin)} {pin} 0 pwl(0 0 1 0)" for pin in inputs]
     if output:
         lines.append(f"cload {output} 0 1e-15")
+    if precharge:
+        lines += [
+            "vprecharge precharge 0 pwl(0 0 1 0)",
+            f"vhold hold 0 pwl(0 1 {PRECHARGE_END:g} 1 {PRECHARGE_END + 1e-12:g} 0)",
+            f"sprecharge {output} precharge hold 0 precharge_switch",
+            ".model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
+        ]
     return "\n".join(lines + [".end", ""])
+
+
+def level(name, value):
+    """Set a source that holds one level."""
+    return f"alter @{name}[pwl] = [ 0 {value:g} 1 {value:g} ]"
+
+
+def hold(closed):
+    """Close the precharge switch for the whole run, or open it after PRECHARGE_END."""
+    if closed:
+        return level("vhold", 1)
+    return f"alter @vhold[pwl] = [ 0 1 {PRECHARGE_END:g} 1 {PRECHARGE_END + 1e-12:g} 0 ]"
 
 
 def compose(name, values):
     return f"compose {name} values " + " ".join(f"{value:.6e}" for value in values)
 
 
-def sweep(tag, pin, output, side, vdd, points):
+def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False):
     """A .control loop over points, each an input rise then fall in one transient.
 
     Each point is a dict with edge (start of the rise), ramp, half (time from one
-    edge start to the next), load and step; waveforms go to TAG_K.txt.
+    edge start to the next), load and step; waveforms go to TAG_K.txt. Where the
+    circuit has a precharge switch, a precharge level starts the output there, and
+    without one the switch stays open.
     """
     source = source_name(pin)
     lines = ["*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    lines += [f"alter @{source_name(name)}[pwl] = [ 0 {vdd * level:g} 1 {vdd * level:g} ]" for name, level in side.items()]
+    lines += [level(source_name(name), vdd * value) for name, value in side.items()]
+    if switch and precharge is not None:
+        lines += [level("vprecharge", precharge), hold(False)]
+    elif switch:
+        lines.append(level("vhold", 0))
+    elif precharge is not None:
+        raise ValueError("a precharge level needs the circuit's precharge switch")
     lines += [
         compose("rise_start", [point["edge"] for point in points]),
         compose("rise_end", [point["edge"] + point["ramp"] for point in points]),
@@ -83,12 +118,38 @@ def sweep(tag, pin, output, side, vdd, points):
     return "\n".join(lines)
 
 
-def leakage(inputs, vdd, states):
-    """An operating point for every state, with the current of every source on one tagged line."""
+def output_charge(tag, output, side, vdd, ramp, half, step):
+    """One transient that drives an output through the closed precharge switch, up then down."""
+    edge = 20e-12
+    stop = edge + 2 * half + step
+    return "\n".join([
+        "*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        *[level(source_name(name), vdd * value) for name, value in side.items()],
+        level("vhold", 1),
+        "alter cload 1e-21",
+        f"alter @vprecharge[pwl] = [ 0 0 {edge:g} 0 {edge + ramp:g} {vdd:g} {edge + half:g} {vdd:g} {edge + half + ramp:g} 0 ]",
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"wrdata {tag}.txt v({output}) i(vprecharge)",
+        "destroy all",
+        ".endc",
+        "",
+    ])
+
+
+def leakage(inputs, vdd, states, off=None):
+    """An operating point for every state, with the current of every source on one tagged line.
+
+    Where off is given, the precharge switch holds the output low in each state that turns
+    it off, and is open in the others.
+    """
     sources = ["vvdd"] + [source_name(name) for name in inputs]
     lines = ["*ng_script", ".control"]
+    if off is not None:
+        lines.append(level("vprecharge", 0))
     for number, state in enumerate(states):
-        lines += [f"alter @{source_name(name)}[pwl] = [ 0 {vdd * state[name]:g} 1 {vdd * state[name]:g} ]" for name in inputs]
+        lines += [level(source_name(name), vdd * state[name]) for name in inputs]
+        if off is not None:
+            lines.append(level("vhold", 1 if off(state) else 0))
         lines.append("op")
         lines += [f"let current{index} = {source}#branch" for index, source in enumerate(sources)]
         lines.append(f"echo @@leakage {number} " + " ".join(f"$&current{index}" for index in range(len(sources))))

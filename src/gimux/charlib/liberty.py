@@ -1,6 +1,6 @@
 """Liberty writer"""
 
-from .function import when
+from .function import OPPOSITE, when
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
@@ -16,6 +16,13 @@ def template_grid(library, source):
         raise ValueError(f"{source}: {len(found)} lu_table_template {TEMPLATE} groups, expected one")
     template = found[0]
     return tuple([float(value) for value in template.get_array(name)[0]] for name in ("index_1", "index_2"))
+
+
+def drive_grid(grid, drive):
+    """The kit's grid with every load but the first scaled by the drive strength, as the kit's X2 to X16 cells have it."""
+    if drive < 1 or int(drive) != drive:
+        raise ValueError(f"drive strength {drive} is not a whole number of at least 1")
+    return grid[0], [grid[1][0]] + [round(load * drive, 9) for load in grid[1][1:]]
 
 
 def number(value):
@@ -98,8 +105,28 @@ def header(corner, grid, command):
     return lines
 
 
+def capacitance_lines(capacitance, indent):
+    """Pin capacitance by edge, each a value and its (low, high) range in farads."""
+    (rise, (rise_low, rise_high)), (fall, (fall_low, fall_high)) = (
+        (value * 1e12, (low * 1e12, high * 1e12)) for value, (low, high) in (capacitance["rise"], capacitance["fall"]))
+    return [f"{indent}capacitance : {number((rise + fall) / 2)};",
+            f"{indent}rise_capacitance : {number(rise)};", f"{indent}rise_capacitance_range ({number(rise_low)}, {number(rise_high)});",
+            f"{indent}fall_capacitance : {number(fall)};", f"{indent}fall_capacitance_range ({number(fall_low)}, {number(fall_high)});"]
+
+
+def timing_groups(arc):
+    """Timing type, sense and tables of each timing group of one measured arc."""
+    if arc.get("kind", "combinational") == "combinational":
+        return [("combinational", arc["sense"], arc["tables"])]
+    groups = [("three_state_enable", arc["sense"], arc["tables"])]
+    if "disable_tables" in arc:
+        groups.append(("three_state_disable", OPPOSITE[arc["sense"]], arc["disable_tables"]))
+    return groups
+
+
 def cell_group(cell, grid):
     """One cell from its description and its measured arcs, leakage and capacitances."""
+    grid = drive_grid(grid, cell.get("drive", 1))
     lines = [f"  cell ({cell['name']}) {{", f"    area : {number(cell['area'])};"]
     if cell.get("footprint"):
         lines.append(f'    cell_footprint : "{cell["footprint"]}";')
@@ -112,14 +139,19 @@ def cell_group(cell, grid):
         lines.append(f"    {attribute};")
 
     for output, function in cell["outputs"].items():
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
-                  "      min_capacitance : 0.001;", f"      max_capacitance : {number(grid[1][-1])};"]
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";']
+        three_state = cell.get("three_states", {}).get(output)
+        if three_state:
+            lines.append(f'      three_state : "{three_state}";')
+            lines += capacitance_lines(cell["output_capacitance"][output], "      ")
+        lines += ["      min_capacitance : 0.001;", f"      max_capacitance : {number(grid[1][-1])};"]
         arcs = [arc for arc in cell["arcs"] if arc["output"] == output]
         for arc in arcs:
-            lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";', f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-            for name, template in TABLES:
-                lines += table(name, template, grid, arc["tables"][name], 1e9, "        ")
-            lines.append("      }")
+            for kind, sense, tables in timing_groups(arc):
+                lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";', f"        timing_sense : {sense};", f"        timing_type : {kind};"]
+                for name, template in TABLES:
+                    lines += table(name, template, grid, tables[name], 1e9, "        ")
+                lines.append("      }")
         for arc in arcs:
             lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
             for name, template in POWER_TABLES:
@@ -128,13 +160,9 @@ def cell_group(cell, grid):
         lines.append("    }")
 
     for pin, capacitance in cell["capacitance"].items():
-        rise, fall = capacitance["rise"] * 1e12, capacitance["fall"] * 1e12
-        (rise_low, rise_high), (fall_low, fall_high) = ((low * 1e12, high * 1e12) for low, high in (capacitance["rise_range"], capacitance["fall_range"]))
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      max_transition : {number(grid[0][-1])};",
-                  f"      capacitance : {number((rise + fall) / 2)};",
-                  f"      rise_capacitance : {number(rise)};", f"      rise_capacitance_range ({number(rise_low)}, {number(rise_high)});",
-                  f"      fall_capacitance : {number(fall)};", f"      fall_capacitance_range ({number(fall_low)}, {number(fall_high)});",
-                  "    }"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      max_transition : {number(grid[0][-1])};"]
+        lines += capacitance_lines({edge: (capacitance[edge], capacitance[f"{edge}_range"]) for edge in ("rise", "fall")}, "      ")
+        lines.append("    }")
     lines.append("  }")
     return lines
 

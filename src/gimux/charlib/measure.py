@@ -93,6 +93,12 @@ def settled(time, value, target, stop, tolerance):
         raise WindowError(f"{reached:.4g} V at {stop:.4g} s is not within {tolerance:.3g} V of {target:.4g} V")
 
 
+def input_charge(wave, input_edge, edge_start, window_end):
+    """Charge that the input source moves on one edge, positive into the pin on a rise."""
+    charge = -integral(wave["time"], wave["iin"], edge_start, window_end)
+    return -charge if input_edge == "fall" else charge
+
+
 def edge_figures(wave, vdd, input_edge, output_edge, edge_start, window_end, load, thresholds):
     """Delay, output slew, input charge and supply energy of one input edge."""
     time, vin, vout = wave["time"], wave["vin"], wave["vout"]
@@ -107,10 +113,7 @@ def edge_figures(wave, vdd, input_edge, output_edge, edge_start, window_end, loa
     slew = crossing(time, vout, second, output_edge, edge_start, window_end) - \
         crossing(time, vout, first, output_edge, edge_start, window_end)
 
-    # Charge from the input source, counted positive into the pin
-    charge = -integral(time, wave["iin"], edge_start, window_end)
-    if input_edge == "fall":
-        charge = -charge
+    charge = input_charge(wave, input_edge, edge_start, window_end)
 
     # Supply energy less the load's own CV2 and the leakage at the window's end
     supply = -vdd * integral(time, wave["ivdd"], edge_start, window_end)

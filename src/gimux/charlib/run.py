@@ -10,13 +10,18 @@ from pathlib import Path
 
 from ..spice import ABORT, Ngspice
 from . import deck
-from .measure import MeasureError, WindowError, complete, edge_figures, read_wrdata
+from .liberty import drive_grid
+from .function import evaluate, states
+from .measure import MeasureError, WindowError, complete, edge_figures, input_charge, read_wrdata, settled
 
 THRESHOLDS = (0.2, 0.5, 0.8)
 EDGE_START = 20e-12
 MAX_STEP = 10e-12
 ATTEMPTS = 3
 COLUMNS = ["vin", "vout", "ivdd", "iin"]
+
+# input slew of the kit's third index, for the capacitance of a three-state output
+OFF_SLEW_INDEX = 2
 
 
 @dataclass
@@ -27,6 +32,8 @@ class Job:
     inputs: list
     arc: object = None
     leakage_states: list = field(default_factory=list)
+    off: str = ""
+    drive: int = 1
 
     @property
     def name(self):
@@ -47,9 +54,9 @@ def step(slew):
     return min(MAX_STEP, max(1e-12, ramp(slew) / 20))
 
 
-def first_window(slew, load):
-    """A generous half period before anything is known of the cell."""
-    return ramp(slew) + 0.3e-9 + 40e3 * (load + 10e-15)
+def first_window(slew, load, drive=1):
+    """A generous half period before anything is known of the cell, from 40 kohm for a X1 drive."""
+    return ramp(slew) + 0.3e-9 + 40e3 / drive * (load + 10e-15)
 
 
 def sized_window(slew, load, trials):
@@ -87,7 +94,30 @@ class Runner:
         self.retried = 0
         self.scripts = 0
 
-    def points(self, side, targets):
+    def output_capacitance(self, arc):
+        """Charge over swing of a three-state output driven from outside in every state that turns it off."""
+        off_states = [state for state in states(self.job.inputs) if evaluate(arc.three_state, state)]
+        vdd = self.vdd
+        slew = self.grid[0][OFF_SLEW_INDEX] * 1e-9
+        full, half, max_step = picoseconds(ramp(slew)), picoseconds(ramp(slew) + 0.5e-9), picoseconds(step(slew))
+        charges = {"rise": [], "fall": []}
+        for number, state in enumerate(off_states):
+            tag = f"off{number}"
+            path = self.sim.folder / f"{tag}.txt"
+            if path.exists():
+                path.unlink()
+            self.sim.source(f"{tag}.ngs", deck.output_charge(tag, arc.output, state, vdd, full, half, max_step), aborts=True)
+            self.transients += 1
+            columns = [f"v({arc.output})", "i(vprecharge)"]
+            wave = dict(zip(["time", "vout", "iin"], read_wrdata(path, columns).values()))
+            edge = 20e-12
+            complete(wave["time"], edge + 2 * half)
+            for input_edge, start, end in (("rise", edge, edge + half), ("fall", edge + half, edge + 2 * half)):
+                settled(wave["time"], wave["vout"], vdd if input_edge == "rise" else 0.0, end, 0.01 * vdd)
+                charges[input_edge].append(input_charge(wave, input_edge, start, end) / vdd)
+        return {edge: largest(values) for edge, values in charges.items()}
+
+    def points(self, side, targets, precharge=None):
         """Measure each (slew index, load index, half period) under one side state, longer windows on retry."""
         arc = self.job.arc
         results = {}
@@ -107,7 +137,8 @@ class Runner:
             # a worker's folder keeps the last job's waveforms, which must never be read as this one's
             for old in self.sim.folder.glob(f"{tag}_*.txt"):
                 old.unlink()
-            lines = self.sim.source(f"{tag}.ngs", deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points), aborts=True)
+            script = deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off))
+            lines = self.sim.source(f"{tag}.ngs", script, aborts=True)
             self.transients += len(points)
             self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
             retry = []
@@ -120,6 +151,10 @@ class Runner:
                     figures = {}
                     for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"])):
                         output_edge = arc.output_edge(side, input_edge)
+                        if output_edge is None:
+                            settled(wave["time"], wave["vin"], self.vdd if input_edge == "rise" else 0.0, end, 0.01 * self.vdd)
+                            figures[input_edge] = {"charge": input_charge(wave, input_edge, start, end), "output_edge": None}
+                            continue
                         figures[input_edge] = dict(edge_figures(wave, self.vdd, input_edge, output_edge, start, end, point["load"], THRESHOLDS), output_edge=output_edge)
                 except WindowError as error:
                     self.retried += 1
@@ -147,17 +182,27 @@ def edge_of(point, output_edge):
     return found[0]
 
 
+def precharge_level(arc, side, vdd):
+    """The rail opposite to where the enabling edge takes a three-state output."""
+    if arc.kind != "three_state":
+        return None
+    if arc.enabling_edge != "rise":
+        raise MeasureError(f"{arc.pin} turns {arc.output} on with a fall; only enables that rise are characterised")
+    return 0.0 if arc.output_edge(side, "rise") == "rise" else vdd
+
+
 def characterise_arc(job, sim, grid):
     runner = Runner(job, sim, grid)
     arc = job.arc
     last = (len(grid[0]) - 1, len(grid[1]) - 1)
     extremes = [(0, 0), last]
+    precharges = [precharge_level(arc, side, job.corner["vdd"]) for side in arc.sides]
 
     # try every side state at the grid's extremes
     trials = {}
     for number, side in enumerate(arc.sides):
-        targets = [(i, j, first_window(grid[0][i] * 1e-9, grid[1][j] * 1e-12)) for i, j in extremes]
-        trials[number] = runner.points(side, targets)
+        targets = [(i, j, first_window(grid[0][i] * 1e-9, grid[1][j] * 1e-12, job.drive)) for i, j in extremes]
+        trials[number] = runner.points(side, targets, precharges[number])
 
     chosen = {}
     for output_edge in ("rise", "fall"):
@@ -172,17 +217,20 @@ def characterise_arc(job, sim, grid):
     sweeps = {}
     for number in sorted({number for numbers in chosen.values() for number in numbers}):
         side = arc.sides[number]
+
+        # an edge that turns the output off is given the window of the other edge
+        timed = [edge for edge in ("rise", "fall") if trials[number][extremes[0]][edge]["output_edge"]]
         estimates = {}
-        for edge in ("rise", "fall"):
+        for edge in timed:
             low, high = (trials[number][point][edge] for point in extremes)
             estimates[edge] = ((grid[1][0] * 1e-12, low["delay"], low["slew"]), (grid[1][-1] * 1e-12, high["delay"], high["slew"]))
         targets = []
         for i, slew in enumerate(grid[0]):
             for j, load in enumerate(grid[1]):
                 if (i, j) not in extremes:
-                    half = max(sized_window(slew * 1e-9, load * 1e-12, estimates[edge]) for edge in ("rise", "fall"))
+                    half = max(sized_window(slew * 1e-9, load * 1e-12, estimates[edge]) for edge in timed)
                     targets.append((i, j, half))
-        sweeps[number] = {**trials[number], **runner.points(side, targets)}
+        sweeps[number] = {**trials[number], **runner.points(side, targets, precharges[number])}
 
     # tables by output edge, from the slower swept side state at each point
     tables = {}
@@ -201,24 +249,34 @@ def characterise_arc(job, sim, grid):
         tables[f"{output_edge}_power"] = rows["energy"]
 
     charges = {edge: [figures[edge]["charge"] for sweep in sweeps.values() for figures in sweep.values()] for edge in ("rise", "fall")}
-    return {
-        "pin": arc.pin, "output": arc.output, "sense": arc.sense,
+    result = {
+        "pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": arc.kind,
         "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen.items()},
         "tables": tables,
         "capacitance": {edge: statistics.median(values) / job.corner["vdd"] for edge, values in charges.items()},
         "capacitance_range": {edge: (min(values) / job.corner["vdd"], max(values) / job.corner["vdd"]) for edge, values in charges.items()},
-        "transients": runner.transients,
-        "aborted": runner.aborted,
-        "retried": runner.retried,
     }
+    if arc.kind == "three_state":
+        result["output_capacitance"] = runner.output_capacitance(arc)
+    result.update(transients=runner.transients, aborted=runner.aborted, retried=runner.retried)
+    return result
+
+
+def largest(values):
+    """Capacitance of the state that loads the most, and the range over all states."""
+    if not values:
+        raise MeasureError("no state to take an output capacitance from")
+    return max(values), (min(values), max(values))
 
 
 def execute(job, folder, grid):
     with Ngspice(folder) as sim:
-        sim.source("circuit.cir", deck.circuit(job.cell, job.netlist, job.corner, job.inputs, job.arc.output if job.arc else None))
-        result = characterise_arc(job, sim, grid) if job.arc else {"transients": 0, "aborted": 0, "retried": 0}
+        output = job.arc.output if job.arc else None
+        sim.source("circuit.cir", deck.circuit(job.cell, job.netlist, job.corner, job.inputs, output, precharge=bool(job.off)))
+        result = characterise_arc(job, sim, drive_grid(grid, job.drive)) if job.arc else {"transients": 0, "aborted": 0, "retried": 0}
         if job.leakage_states:
-            lines = sim.source("leakage.ngs", deck.leakage(job.inputs, job.corner["vdd"], job.leakage_states))
+            off = (lambda state: evaluate(job.off, state)) if job.off else None
+            lines = sim.source("leakage.ngs", deck.leakage(job.inputs, job.corner["vdd"], job.leakage_states, off))
             powers = deck.leakage_power(lines, job.inputs, job.corner["vdd"], job.leakage_states)
             result["leakage"] = list(zip(job.leakage_states, powers))
     return result

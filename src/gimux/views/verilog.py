@@ -6,7 +6,7 @@ from pathlib import Path
 import sympy
 from liberty.parser import parse_boolean_function, parse_liberty
 
-from ..charlib.liberty import template_grid
+from ..charlib.liberty import drive_grid, template_grid
 
 SLEW_INDEX = 2
 LOAD_INDEX = 2
@@ -37,6 +37,7 @@ def table_point(timing, name):
 
 
 def module(layout, cell_group, grid):
+    grid = drive_grid(grid, layout.drive)
     inputs = [pin.name for pin in layout.signal_pins("INPUT")]
     outputs = [pin for pin in layout.signal_pins("OUTPUT")]
     ports = [pin.name for pin in outputs] + inputs
@@ -50,15 +51,32 @@ def module(layout, cell_group, grid):
     ]
     lines += [f"  output {pin.name};" for pin in outputs] + [f"  input {name};" for name in inputs]
     for pin in outputs:
-        lines.append(f"  assign {pin.name} = {expression(parse_boolean_function(pin.function))};")
+        value = expression(parse_boolean_function(pin.function))
+        if pin.three_state:
+            enable = expression(parse_boolean_function(f"!({pin.three_state})"))
+            value = f"{enable} ? {value} : 1'bz"
+        lines.append(f"  assign {pin.name} = {value};")
     arcs = []
     for pin in outputs:
         liberty_pin = cell_group.get_group("pin", pin.name)
+        three_state = {}
         for timing in liberty_pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
             sense = str(timing["timing_sense"])
+            kind = str(timing["timing_type"]) if "timing_type" in timing else "combinational"
             rise, fall = table_point(timing, "cell_rise"), table_point(timing, "cell_fall")
-            arcs.append(f"    ({related} {ARROWS[sense]} {pin.name}) = ({rise:.4f}, {fall:.4f});")
+            if kind == "combinational":
+                arcs.append(f"    ({related} {ARROWS[sense]} {pin.name}) = ({rise:.4f}, {fall:.4f});")
+            else:
+                three_state.setdefault(related, {})[kind] = (rise, fall)
+        for related, groups in three_state.items():
+            if set(groups) != {"three_state_enable", "three_state_disable"}:
+                raise ValueError(f"{layout.name}: {related} to {pin.name} has {sorted(groups)}, expected an enable and a disable group")
+
+            # the six delays are 01, 10, 0z, z1, 1z and z0
+            (on_rise, on_fall), (off_rise, off_fall) = groups["three_state_enable"], groups["three_state_disable"]
+            delays = ", ".join(f"{value:.4f}" for value in (on_rise, on_fall, off_rise, on_rise, off_fall, on_fall))
+            arcs.append(f"    ({related} => {pin.name}) = ({delays});")
     if arcs:
         lines += ["  specify"] + arcs + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
