@@ -132,3 +132,34 @@ Its output inverter has the kit cell's sizes, NMOS 0.74 and PMOS 1.12, so its dr
      - 112.7
 
 The third row is a hand interpolation of the kit's tables at the probe's slew and load, which agrees with the simulated kit cell within 3%. The probe is not part of CI; the characteriser of the next step will measure these arcs for every corner.
+
+``gimux_inv_2`` is five sites (2.40 x 5.04, 12.096 um2). Each row has two fingers around a shared drain, NMOS 0.74 and PMOS 1.12 per finger, all 0.13 long. Three sites can't hold a contacted gate, and four hold only one, so two fingers take five. The fingers of each row are joined in GatPoly to one pad over the left source column, and a Metal1 wire over that column joins the two pads into the input A. The output Y is a Metal1 strap up the shared drain column, under Metal2 track 2. The source contacts below and above the pads stop short of them to keep M1.b.
+
+``gimux_tie`` is five sites (2.40 x 5.04, 12.096 um2) with four devices of the same sizes. A diode-connected NMOS holds node NL near VSS and turns on the PMOS that drives HI, and a diode-connected PMOS holds node PH near VDD and turns on the NMOS that drives LO, so no gate is tied to a rail. NL uses the left gate column and PH the right one in both rows, so the two nodes never cross.
+
+``gimux_fill_1``, ``gimux_fill_2`` and ``gimux_fill_4`` are one, two and four sites and hold only the frame. In ``gimux_fill_1`` the two side pSD strips would be 0.17 apart, below pSD.b = 0.31, and the kit's DRC also reports pSD.l (enclosed area 0.25 um2) there, so its NMOS half has one solid pSD from the outer strip to the inner strip. The strips of ``gimux_fill_2`` are 0.65 apart and pass DRC and abutment without it.
+
+One probe run, ``ngspice -b tests/cases/inv_2_tie_probe.sp`` after ``signoff extract`` of both cells (tt, 1.2 V, 25 C, 40 ps input ramps), gave these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - quantity
+     - value
+   * - ``gimux_inv_2`` A to Y at 50%, 20 fF, fall and rise
+     - 40.2 ps and 46.6 ps
+   * - ``sg13g2_inv_2``, the kit's schematic netlist, same conditions
+     - 39.8 ps and 45.9 ps
+   * - ``gimux_inv_2`` output transition 20% to 80%, fall and rise
+     - 34.4 ps and 46.3 ps
+   * - ``gimux_tie`` HI and LO, unloaded
+     - 1.200 V and 8.5 nV
+   * - ``gimux_tie`` HI and LO, with 10 uA drawn from each
+     - 1.182 V and 10.1 mV
+   * - ``gimux_tie`` NL and PH, unloaded
+     - 51.9 mV and 1.174 V
+   * - ``gimux_tie`` supply current, unloaded
+     - 30 pA
+   * - ``gimux_tie`` HI and LO 4 ns after a 1 ns supply ramp from 0 V
+     - 1.200 V and 8.2 uV

@@ -44,6 +44,7 @@ RULES = {
     "M2.c1": 0.05,    # Metal2 end cap enclosure of Via1
     "M2.d": 0.144,    # Metal2 area, um2
     "pSD.a": 0.31,    # pSD width
+    "pSD.b": 0.31,    # pSD space or notch
     "pSD.c": 0.18,    # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,   # pSD enclosure of P+Activ in PWell
     "pSD.d": 0.18,    # pSD space to N+Activ in PWell

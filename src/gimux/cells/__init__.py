@@ -1,5 +1,13 @@
 """Cell generators"""
 
-from . import mux2_1, tap
+from . import fill, inv_2, mux2_1, tap, tie
 
-GENERATORS = {"gimux_tap": tap.build, "gimux_mux2_1": mux2_1.build}
+GENERATORS = {
+    "gimux_tap": tap.build,
+    "gimux_mux2_1": mux2_1.build,
+    "gimux_inv_2": inv_2.build,
+    "gimux_tie": tie.build,
+    "gimux_fill_1": fill.builder(1),
+    "gimux_fill_2": fill.builder(2),
+    "gimux_fill_4": fill.builder(4),
+}
