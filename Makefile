@@ -8,7 +8,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build extract characterise lib lef test check clean
+.PHONY: all venv build extract characterise lib lef delays doc test check clean
 
 all: build
 
@@ -50,6 +50,19 @@ lib: characterise
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Tables and datasheets read the committed Liberty, not build/lib.
+delays: venv
+	@start=$$(date +%s); \
+	echo "== delays"; \
+	$(VPY) -m gimux.views.delays && \
+	echo "delays: $$(( $$(date +%s) - start )) s"
+
+doc: build delays
+	@start=$$(date +%s); \
+	echo "== doc"; \
+	$(VPY) -m gimux.views.datasheet && \
+	echo "doc: $$(( $$(date +%s) - start )) s, $$(ls doc/cells/gimux_*.rst | wc -l) datasheets"
 
 test: venv
 	@start=$$(date +%s); \

@@ -22,6 +22,20 @@ This extracts every cell with `signoff extract` into `build/extracted/`, charact
 
 The tables use the kit's 7 by 7 grid of input slews and loads (its `TIMING_DELAY_7x7ds1` template) and its thresholds: delays at 50% of the supply, slews from 20% to 80%. Each input is driven by a straight ramp. An arc is first simulated in each of its side states at the two extreme points of the grid, and the side state that is slowest there is swept over the grid. Where the two extremes disagree, both side states are swept and each point takes the slower. Each `specify` delay of a Verilog model is the typical table's value at the kit's third input slew and third load, as the file's header states.
 
+## Delays and datasheets
+
+To print the delay of every timing arc of every cell, run:
+
+    make delays
+
+This reads the committed Liberty files and writes the table into `doc/delays.rst`, which is committed. Each arc is given at tt, ss and ff, for both output edges, at the kit's third input slew and at three loads: the first load index, a fan-out of three (three times the capacitance of the arc's input pin at that corner, interpolated linearly along the load axis) and the fifth load index. Cells without timing arcs, such as the tap, are named below the table. The command fails on a missing Liberty file or table, a missing pin capacitance or a fan-out load outside the table.
+
+To write the datasheets, run:
+
+    make doc
+
+This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty, and the commit it was written at. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed.
+
 ## Checking
 
 To build, characterise, run the tests and sign off, run:
@@ -46,7 +60,7 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | Python 3.11 or later | building the layouts and characterising |
 | `signoff` | DRC, LVS, extraction, LEF and Liberty checks |
 | Magic, netgen | extraction and LVS, run by `signoff` |
-| KLayout | DRC with the PDK deck, run by `signoff` |
+| KLayout | DRC with the PDK deck, run by `signoff`, and the layout pictures of the datasheets |
 | ngspice | characterisation, and simulation run by `signoff` |
 | OpenROAD | reading Liberty and routed blocks, run by `signoff` |
 
@@ -65,4 +79,4 @@ The files under `signoff/*.limits.toml` hold the specification and are locked. Y
 | `verilog` | Verilog models with `specify` blocks, written from the typical Liberty |
 | `signoff` | sign-off configuration, limits and the list of open items |
 | `tests` | unit tests and the fault patches that sign-off plants |
-| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`) and, later, datasheets |
+| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`), the delay table (`doc/delays.rst`) and the datasheets (`doc/cells/`) |
