@@ -66,7 +66,7 @@ def test_missing_liberty_fails(tmp_path):
 def test_cell_missing_from_liberty_fails(kit, libraries):
     layout = mux2_1.build()
     layout.name = "gimux_absent"
-    with pytest.raises(LibertyError, match=r"gimux_tt\.lib: 0 cells named gimux_absent"):
+    with pytest.raises(LibertyError, match=r"gimux_tt\.lib: no cell gimux_absent, which the generators build"):
         datasheet(layout, libraries, kit, RUN, {"gimux_absent": ()})
 
 

@@ -66,6 +66,8 @@ def check_cell(layout, libraries):
     """The Liberty cell at every corner matches the layout's area and signal pins."""
     signal = {pin.name: pin.direction.lower() for pin in layout.pins if pin.use == "SIGNAL"}
     for liberty in libraries.values():
+        if layout.name not in liberty.cells():
+            liberty.fail(f"no cell {layout.name}, which the generators build (run make lib)")
         cell = liberty.cell(layout.name)
         area = liberty.number(cell, "area", f"cell {layout.name}")
         if abs(area - layout.area) > 1e-4:
@@ -168,9 +170,7 @@ def leakage_rows(name, libraries):
     for liberty, column in zip(libraries.values(), columns):
         if [state for state, _ in column] != first:
             liberty.fail(f"cell {name} has leakage states {[state for state, _ in column]}, expected {first}")
-    header = ["State"] + [f"{corner} (pW)" for corner in libraries]
-    rows = [[state] + [f"{column[number][1]:.1f}" for column in columns] for number, state in enumerate(first)]
-    return rst_table(header, rows)
+    return [[state] + [f"{column[number][1]:.1f}" for column in columns] for number, state in enumerate(first)]
 
 
 def run_note():
@@ -223,9 +223,13 @@ def datasheet(layout, libraries, kit, run, kit_cells=KIT_CELLS):
         lines += rst_table(["Arc", "Corner", "Rise (fJ)", "Fall (fJ)"], energy)
     else:
         lines.append("The cell has no internal power tables.")
-    lines += ["", "Leakage", "-------", "",
-              "The first row is the Liberty's ``cell_leakage_power``, and the others are its leakage in each input state.", ""]
-    lines += leakage_rows(name, libraries)
+    leakage = leakage_rows(name, libraries)
+    lines += ["", "Leakage", "-------", ""]
+    if len(leakage) > 1:
+        lines += ["The first row is the Liberty's ``cell_leakage_power``, and the others are its leakage in each input state.", ""]
+    else:
+        lines += ["The Liberty gives the cell's ``cell_leakage_power`` only.", ""]
+    lines += rst_table(["State"] + [f"{corner} (pW)" for corner in libraries], leakage)
 
     # name the run
     lines += ["", "Source", "------", "",
@@ -282,6 +286,7 @@ def main(argv=None):
         kit = read_liberty(pdk_file(KIT_LIBERTY), "kit")
         run = run_note()
         layouts = [build() for build in GENERATORS.values()]
+        render(list(GENERATORS), Path(arguments.gds), Path(arguments.pictures))
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         for layout in layouts:
@@ -290,7 +295,6 @@ def main(argv=None):
             print(f"wrote {path}")
         (out / "index.rst").write_text(index_page(layouts, libraries))
         print(f"wrote {out / 'index.rst'}")
-        render(list(GENERATORS), Path(arguments.gds), Path(arguments.pictures))
     except LibertyError as error:
         sys.exit(f"datasheet: {error}")
 
