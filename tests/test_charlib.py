@@ -339,7 +339,7 @@ def test_a0_capacitance_by_hand():
 
 
 def test_plan_needs_netlists(tmp_path):
-    descriptions = [describe(GENERATORS[name]()) for name in sorted(GENERATORS)]
+    descriptions = [describe(GENERATORS[name]()) for name in ("gimux_mux2_1", "gimux_tap")]
     corner_list = corners(LIMITS)
     print(f"planning without netlists in {tmp_path}")
     with pytest.raises(SystemExit, match=re.escape(str(tmp_path / "gimux_mux2_1.spice"))):

@@ -69,7 +69,8 @@ def test_ntap_ring_closed(layout):
 
 def test_gate_keepout(layout):
     gates = [polygon.bounding_box() for polygon in gdstk.boolean(layout.shapes("GatPoly"), layout.shapes("Activ"), "and")]
-    assert gates or layout.name == "gimux_tap"
+    # the tap and the fillers hold no device
+    assert gates or layout.footprint in ("tap", "fill")
     for (x0, _), (x1, _) in gates:
         assert x0 >= t.GATE_KEEPOUT - 1e-9
         assert x1 <= layout.width - t.GATE_KEEPOUT + 1e-9

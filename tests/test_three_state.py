@@ -177,3 +177,40 @@ def test_liberty_and_verilog_of_a_three_state_buffer():
     cell = parse_liberty(library(CORNER, GRID, [broken], "a test")).get_groups("cell", "gimux_tbuf_8")[0]
     with pytest.raises(ValueError, match="disable"):
         module(layout, cell, GRID)
+
+
+def test_output_capacitance_against_small_signal(tmp_path):
+    """Z's capacitance with the driver off, from charge over swing, against an AC run at mid-rail."""
+    from pathlib import Path
+
+    import math
+
+    from gimux.spice import Ngspice
+
+    root = Path(__file__).resolve().parent.parent
+    netlist = root / "build" / "extracted" / "gimux_tbuf_8.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist}: no extracted netlist (run make extract first)")
+    cell = parse_liberty((root / "lib" / "gimux_tt.lib").read_text()).get_groups("cell", "gimux_tbuf_8")
+    assert len(cell) == 1, "lib/gimux_tt.lib holds no gimux_tbuf_8"
+    liberty_value = float(cell[0].get_group("pin", "Z")["capacitance"]) * 1e-12
+
+    # drive Z from a source at half the supply, with EN low and A at each level
+    frequency = 1e6
+    measured = []
+    with Ngspice(tmp_path) as sim:
+        circuit = deck.circuit("gimux_tbuf_8", netlist, CORNER, ["A", "EN"], None)
+        circuit = circuit.replace(".end\n", f"vz Z 0 dc {VDD / 2:g} ac 1\n.end\n")
+        sim.source("circuit.cir", circuit)
+        for level in (0, 1):
+            lines = sim.source(f"ac{level}.ngs", "\n".join([
+                "*ng_script", ".control", deck.level("va", VDD * level), deck.level("ven", 0),
+                f"ac lin 1 {frequency:g} {frequency:g}", "let current = imag(vz#branch)",
+                f"echo @@ac {level} $&current", "destroy all", ".endc", ""]))
+            values = [float(line.split()[2]) for line in lines if line.startswith("@@ac")]
+            assert len(values) == 1, f"no AC current printed for A = {level}"
+            measured.append(abs(values[0]) / (2 * math.pi * frequency))
+    print(f"Z with the driver off: AC {[f'{value * 1e15:.2f}' for value in measured]} fF, Liberty {liberty_value * 1e15:.2f} fF")
+
+    # junction capacitance falls with reverse bias, so the mid-rail figure and the full-swing charge differ a little
+    assert liberty_value == pytest.approx(max(measured), rel=0.25)

@@ -34,6 +34,7 @@ def contacts(layout, x, y0, y1):
 def build():
     layout = t.new_cell("gimux_inv_2", SITES)
     layout.footprint = "inv"
+    layout.drive = 2
     grid = Grid.centred(layout, COLUMNS)
     left, drain, right = (grid.diffusion(index) for index in range(3))
     gates = [grid.gate(index) for index in range(grid.gates)]

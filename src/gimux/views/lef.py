@@ -18,17 +18,21 @@ def layer_block(shapes, indent):
     return text
 
 
+CLASSES = {"fill": "CORE SPACER"}
+
+
 def macro(layout):
     pins = {pin.name: pin for pin in layout.pins}
     text = (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
-            f"MACRO {layout.name}\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN {layout.name} 0 0 ;\n"
+            f"MACRO {layout.name}\n  CLASS {CLASSES.get(layout.footprint, 'CORE')} ;\n  ORIGIN 0 0 ;\n  FOREIGN {layout.name} 0 0 ;\n"
             f"  SIZE {layout.width:g} BY {t.HEIGHT:g} ;\n  SYMMETRY X Y ;\n  SITE GimuxSite ;\n")
 
     # pins with every shape of their net
     for name in sorted(pins, key=lambda name: (name in ("VDD", "VSS"), name)):
         pin = pins[name]
         shapes = [(layer, rect) for layer, rect, net in layout.metal if net == name]
-        text += (f"  PIN {name}\n    DIRECTION {pin.direction} ;\n    USE {pin.use} ;\n"
+        direction = f"{pin.direction} TRISTATE" if pin.three_state else pin.direction
+        text += (f"  PIN {name}\n    DIRECTION {direction} ;\n    USE {pin.use} ;\n"
                  + ("    SHAPE ABUTMENT ;\n" if pin.use in ("POWER", "GROUND") else "")
                  + "    PORT\n" + layer_block(shapes, "      ") + "    END\n" + f"  END {name}\n")
 
