@@ -110,7 +110,7 @@ Cells
 
 ``gimux_tap`` is two sites (0.96 x 5.04, 4.838 um2).
 
-``gimux_mux2_1`` is eleven sites (5.28 x 5.04, 26.611 um2); the kit's ``sg13g2_mux2_1`` is 18.14 um2. It has twelve devices: an inverter on S that makes SB, two NMOS stacks (SB with A0, S with A1) and two PMOS stacks (S with A0, SB with A1) onto an inner node, and an output inverter; NMOS are 0.74 wide, PMOS 1.12, all 0.13 long. Because the halves can't share poly, S and SB each need their own pads and Metal1 tracks, and the NMOS and PMOS orders of the gates can't both keep every channel of Metal1 planar. A0 and A1 are therefore pins on Metal2 (tracks 4 and 6), and the inner node crosses from the NMOS drains to the PMOS drains on Metal2 (track 5). S and X are pins on Metal1. The extra pads and the 0.455 keep-out at each edge account for most of the area above the kit's cell.
+``gimux_mux2_1`` is ten sites (4.80 x 5.04, 24.192 um2); the kit's ``sg13g2_mux2_1`` is 18.14 um2. It has twelve devices: an inverter on S that makes SB, two NMOS stacks (SB with A0, S with A1) and two PMOS stacks (S with A0, SB with A1) onto an inner node, and an output inverter; NMOS are 0.74 wide, PMOS 1.12, all 0.13 long. The generator places them on thirteen columns of the placement grid (``src/gimux/grid.py``), centred in the cell, so the inner node's drain column lies midway between Metal2 tracks 4 and 5 and the A0 and A1 gates lie 0.015 from those tracks. A0 and A1 are pins on Metal2 on tracks 4 and 5, with a via on each of their gate pads. Because the halves can't share poly, S and SB each need their own pads, and the NMOS and PMOS orders of the gates can't both keep every channel of Metal1 planar. SB therefore reaches its NMOS gate on Metal1 track 2 below the pads and its PMOS gate on track 7 above them, and S joins its gates on track 4 between the pad rows. The PMOS drain of the inner node crosses the right VDD tie on Metal2 to a via on the output inverter's PMOS pad. S and X are pins on Metal1, and X is widened between the pad rows to take a Via1 on Metal2 track 8. The extra pads and the 0.455 keep-out at each edge account for most of the area above the kit's cell.
 
 Its output inverter has the kit cell's sizes, NMOS 0.74 and PMOS 1.12, so its drive is that of an X1 cell. One probe run, ``ngspice -b tests/cases/mux2_1_vs_kit.sp`` after ``make check`` (tt, 1.2 V, 25 C, S = A1 = 0, 40 ps input ramps, 5 fF load), gave these A0 to X delays at 50%:
 
@@ -122,8 +122,8 @@ Its output inverter has the kit cell's sizes, NMOS 0.74 and PMOS 1.12, so its dr
      - rise, ps
      - fall, ps
    * - ``gimux_mux2_1``, extracted by ``signoff``
-     - 97.9
-     - 115.3
+     - 88.7
+     - 103.3
    * - ``sg13g2_mux2_1``, the kit's schematic netlist
      - 92.4
      - 115.5

@@ -4,7 +4,7 @@ import pytest
 
 from gimux import template as t
 from gimux.devices import RuleError
-from gimux.grid import DIFFUSION_EDGE, HALF_PITCH, POLY_PITCH, Grid
+from gimux.grid import DIFFUSION_EDGE, HALF_PITCH, PAD_CLEARANCE, POLY_PITCH, Grid
 
 
 def cell(sites):
@@ -17,6 +17,8 @@ def test_pitch_from_rules():
     assert POLY_PITCH == pytest.approx(0.51)
     # diffusion keep-out 0.335, Cnt.c 0.07, half a contact 0.08
     assert DIFFUSION_EDGE == pytest.approx(0.485)
+    # half a pad 0.13 (Cnt.a and M1.c1), M1.b 0.18, half a wire 0.08
+    assert PAD_CLEARANCE == pytest.approx(0.39)
 
 
 def test_columns_alternate_and_centre():
@@ -79,3 +81,33 @@ def test_tracks():
     assert grid.m2_near(2.45) == 5
     assert grid.m2_near(-1) == 0
     assert Grid.along_lane(2, 1.0, 0.5) == pytest.approx((0.5, 0.97, 1.0, 1.13))
+
+
+def test_track_beside_pads():
+    grid = Grid.centred(cell(10), 13)
+    # gate 0 at 1.125 and gate 5 at 3.675 clear tracks 1 (0.72) and 8 (4.08)
+    assert grid.m2_beside(0, -1) == 1
+    assert grid.m2_beside(5, 1) == 8
+    with pytest.raises(ValueError):
+        grid.m2_beside(0, 0)
+
+
+def test_track_beside_pads_at_the_limit():
+    layout = cell(10)
+    # gate 0 exactly PAD_CLEARANCE right of track 1 (0.72) still takes it, 0.005 closer does not
+    assert Grid(layout.width, 13, 0.855).m2_beside(0, -1) == 1
+    assert Grid(layout.width, 13, 0.85).m2_beside(0, -1) == 0
+    # the same on the right of the last gate, against track 8 (4.08)
+    last = 4.08 - PAD_CLEARANCE - 11 * HALF_PITCH
+    assert Grid(layout.width, 13, round(last, 3)).m2_beside(5, 1) == 8
+    assert Grid(layout.width, 13, round(last + 0.005, 3)).m2_beside(5, 1) == 9
+
+
+def test_vertical_rectangles():
+    grid = Grid.centred(cell(10), 13)
+    assert grid.along_track(4, 2.71, 1.47) == pytest.approx((2.06, 1.47, 2.26, 2.71))
+    assert grid.along_track(0, 0, 1, width=0.3) == pytest.approx((0.09, 0, 0.39, 1))
+    assert Grid.along_column(1.125, 2.71, 1.47) == pytest.approx((1.045, 1.47, 1.205, 2.71))
+    assert Grid.along_column(1.0, 0, 1, width=0.26) == pytest.approx((0.87, 0, 1.13, 1))
+    with pytest.raises(IndexError):
+        grid.along_track(10, 0, 1)

@@ -15,6 +15,9 @@ POLY_PITCH = round(2 * HALF_PITCH, 3)
 DIFFUSION_EDGE = round(t.DIFFUSION_KEEPOUT + RULES["Cnt.c"] + RULES["Cnt.a"] / 2, 3)
 GATE_EDGE = round(t.GATE_KEEPOUT + RULES["Gat.a"] / 2, 3)
 
+# least distance from a gate column to a Metal1 wire centre that passes its contacted pad
+PAD_CLEARANCE = round(RULES["Cnt.a"] / 2 + RULES["M1.c1"] + RULES["M1.b"] + RULES["M1.a"] / 2, 3)
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -82,9 +85,33 @@ class Grid:
         track = round((x - t.m2_track(0)) / t.SITE_WIDTH)
         return min(max(track, 0), round(self.width / t.SITE_WIDTH) - 1)
 
+    def m2_beside(self, gate, side):
+        """The nearest Metal2 track beside gate column gate where a Metal1 wire clears its pad; side is -1 (left) or 1 (right)."""
+        if side not in (-1, 1):
+            raise ValueError(f"side must be -1 or 1, not {side}")
+        limit = self.gate(gate) + side * PAD_CLEARANCE
+        track = self.m2_near(limit)
+        if (t.m2_track(track) - limit) * side < -1e-9:
+            track += side
+        # refuse a track outside the cell
+        self.m2(track)
+        return track
+
     @staticmethod
     def along_lane(track, x0, x1, width=None):
         """A rectangle on Metal1 lane track from x0 to x1."""
         half = (width or RULES["M1.a"]) / 2
         y = Grid.lane(track)
         return (min(x0, x1), round(y - half, 3), max(x0, x1), round(y + half, 3))
+
+    def along_track(self, track, y0, y1, width=None):
+        """A rectangle on Metal2 track number track from y0 to y1."""
+        half = (width or RULES["M2.a"]) / 2
+        x = self.m2(track)
+        return (round(x - half, 3), min(y0, y1), round(x + half, 3), max(y0, y1))
+
+    @staticmethod
+    def along_column(x, y0, y1, width=None):
+        """A vertical Metal1 rectangle centred on x, usually a gate or diffusion column, from y0 to y1."""
+        half = (width or RULES["M1.a"]) / 2
+        return (round(x - half, 3), min(y0, y1), round(x + half, 3), max(y0, y1))

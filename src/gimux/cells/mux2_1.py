@@ -1,102 +1,159 @@
 """gimux_mux2_1"""
 
 from .. import template as t
+from ..devices import contact_column, poly_pad, require, transistor_row, via1
+from ..grid import Grid
 from ..tech import RULES
-from ..devices import contact_column, metal1, poly_pad, transistor_row, via1
 
-SITES = 11
+SITES = 10
+COLUMNS = 13
 
-# gate columns: N gates S Sb A0 A1 S NET6, P gates S S A0 A1 SB NET6
-GATES = [0.89, 1.68, 2.16, 3.12, 3.60, 4.11]
+# gate columns: select inverter, SB or S with A0, A0, A1, S or SB with A1, output inverter
 NMOS_NETS = ["S", "SB", "A0", "A1", "S", "NET6"]
 PMOS_NETS = ["S", "S", "A0", "A1", "SB", "NET6"]
+SELECT, LEFT_STACK, DATA0, DATA1, RIGHT_STACK, INNER = range(6)
 
-# diffusion columns with contacts
-SB_DRAIN, RAIL_LEFT, NET6_DRAIN, RAIL_RIGHT, OUTPUT = 0.50, 1.285, 2.64, 3.855, 4.50
-ACTIV_X = (0.35, 4.65)
+# diffusion columns with contacts; 2 and 4 are the stack nodes N1/P4 and N3/P5
+SB_DRAIN, RAIL_LEFT, NET6_DRAIN, RAIL_RIGHT, OUTPUT = 0, 1, 3, 5, 6
 
 NMOS_Y = (0.51, 1.25)
 PMOS_Y = (2.93, 4.05)
 NMOS_PAD_Y = 1.47
 PMOS_PAD_Y = 2.71
-NMOS_LANE = (0.97, 1.13)
-PMOS_LANE = (3.41, 3.57)
-SELECT_TRACK = (2.21, 2.37)
+
+# Metal1 lanes
+NMOS_LANE = 2
+SELECT_LANE = 4
+PMOS_LANE = 7
+HOP_LANE = 8
+
+# half a lane wire, half a via landing, and the space from a wire to the next contact
+LANE_HALF = RULES["M1.a"] / 2
+LANDING = RULES["V1.a"] / 2 + RULES["V1.c1"]
+CLEAR = RULES["M1.b"] + RULES["M1.c1"]
+
+# contact windows, bottom and top of the contacts
+# Drain contacts in the NMOS row end under the lane, so that their metal stays M1.b clear of the pads.
+NMOS_DRAIN = (NMOS_Y[0] + RULES["Cnt.c"], round(Grid.lane(NMOS_LANE) + LANE_HALF - RULES["M1.c1"], 3))
+NMOS_TIE = (NMOS_Y[0] + RULES["Cnt.c"], NMOS_Y[0] + RULES["Cnt.c"] + RULES["Cnt.a"])
+PMOS_DRAIN = (round(PMOS_PAD_Y + LANDING + CLEAR, 3), PMOS_Y[1] - RULES["Cnt.c"])
+# NET6 and the VDD ties keep their contacts above the PMOS lane, which passes beneath them.
+PMOS_INNER = (round(Grid.lane(PMOS_LANE) + LANE_HALF + CLEAR, 3), PMOS_Y[1] - 0.09)
+PMOS_TIE = (PMOS_Y[1] - 0.25, PMOS_Y[1] - 0.09)
+
+# Metal1 added beside each data via landing, which alone is below M1.d
+DATA_WIDEN = 0.03
+
+
+def contacts(layout, x, window, net, reach=None):
+    """A contact column with end-capped Metal1, widened sideways to a wire centred on reach."""
+    contact_column(layout, x, *window)
+    x0, x1 = x - RULES["Cnt.a"] / 2, x + RULES["Cnt.a"] / 2
+    if reach is not None:
+        x0, x1 = min(x0, reach - LANE_HALF), max(x1, reach + LANE_HALF)
+    cap = RULES["M1.c1"]
+    return wire(layout, (x0, window[0] - cap, x1, window[1] + cap), net)
+
+
+def wire(layout, rect, net):
+    """A Metal1 piece of a longer wire, so its own area may fall below M1.d."""
+    x0, y0, x1, y1 = rect
+    require(min(x1 - x0, y1 - y0) >= RULES["M1.a"] - 1e-9, "M1.a", f"Metal1 width {min(x1 - x0, y1 - y0):.3f} um")
+    return layout.rect("Metal1", *rect, net)
 
 
 def build():
     layout = t.new_cell("gimux_mux2_1", SITES)
     layout.footprint = "mux2"
     width = layout.width
-    low, high = 0.08, 0.13
+    grid = Grid.centred(layout, COLUMNS)
+    gates = [grid.gate(index) for index in range(grid.gates)]
+    diffusion = [grid.diffusion(index) for index in range(grid.gates + 1)]
+    lane = Grid.lane
+    pad = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
 
-    # transistor rows
-    transistor_row(layout, "nmos", *ACTIV_X, *NMOS_Y, GATES)
-    transistor_row(layout, "pmos", *ACTIV_X, *PMOS_Y, GATES)
+    # pick the Metal2 track positions where SB and X pass the end pads
+    sb_x = grid.m2(grid.m2_beside(SELECT, -1))
+    x_x = grid.m2(grid.m2_beside(INNER, 1))
+
+    # draw both transistor rows
+    enclosure = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
+    activ = (diffusion[0] - enclosure, diffusion[-1] + enclosure)
+    transistor_row(layout, "nmos", *activ, *NMOS_Y, gates)
+    transistor_row(layout, "pmos", *activ, *PMOS_Y, gates)
     layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], width - t.SIDE_PSD, t.PMOS_PSD[1])
 
-    # gate pads
-    for x, net in zip(GATES, NMOS_NETS):
+    # give every gate a contacted pad on the side of its row that faces the wells' boundary
+    for x, net in zip(gates, NMOS_NETS):
         poly_pad(layout, x, NMOS_PAD_Y, net)
-    for x, net in zip(GATES, PMOS_NETS):
+    for x, net in zip(gates, PMOS_NETS):
         poly_pad(layout, x, PMOS_PAD_Y, net)
 
-    # NMOS diffusion contacts
-    for x in (SB_DRAIN, NET6_DRAIN, OUTPUT):
-        contact_column(layout, x, NMOS_Y[0] + 0.07, NMOS_Y[1] - 0.07)
-    for x in (RAIL_LEFT, RAIL_RIGHT):
-        contact_column(layout, x, NMOS_Y[0] + 0.07, NMOS_Y[0] + 0.23)
-        metal1(layout, x - low, 0, x + low, NMOS_Y[0] + 0.28, "VSS")
+    # tie both rail columns to the rails
+    for index in (RAIL_LEFT, RAIL_RIGHT):
+        x = diffusion[index]
+        contact_column(layout, x, *NMOS_TIE)
+        wire(layout, Grid.along_column(x, 0, NMOS_TIE[1] + RULES["M1.c1"]), "VSS")
+        contact_column(layout, x, *PMOS_TIE)
+        wire(layout, Grid.along_column(x, PMOS_TIE[0] - RULES["M1.c1"], t.HEIGHT), "VDD")
 
-    # PMOS diffusion contacts
-    for x in (SB_DRAIN, OUTPUT):
-        contact_column(layout, x, PMOS_Y[0] + 0.07, PMOS_Y[1] - 0.07)
-    contact_column(layout, NET6_DRAIN, PMOS_Y[0] + 0.07, PMOS_Y[0] + 0.23)
-    for x in (RAIL_LEFT, RAIL_RIGHT):
-        contact_column(layout, x, PMOS_Y[1] - 0.25, PMOS_Y[1] - 0.09)
-        metal1(layout, x - low, PMOS_Y[1] - 0.30, x + low, t.HEIGHT, "VDD")
+    # route SB to its NMOS gate under the pads and to its PMOS gate over them
+    sb = diffusion[SB_DRAIN]
+    contacts(layout, sb, NMOS_DRAIN, "SB", sb_x)
+    contacts(layout, sb, PMOS_DRAIN, "SB", sb_x)
+    wire(layout, Grid.along_column(sb_x, NMOS_DRAIN[0] - RULES["M1.c1"], PMOS_DRAIN[1] + RULES["M1.c1"]), "SB")
+    wire(layout, Grid.along_lane(NMOS_LANE, sb_x - LANE_HALF, gates[LEFT_STACK] + LANE_HALF), "SB")
+    wire(layout, Grid.along_column(gates[LEFT_STACK], lane(NMOS_LANE), NMOS_PAD_Y), "SB")
+    wire(layout, Grid.along_lane(PMOS_LANE, sb_x - LANE_HALF, gates[RIGHT_STACK] + LANE_HALF), "SB")
+    wire(layout, Grid.along_column(gates[RIGHT_STACK], PMOS_PAD_Y, lane(PMOS_LANE)), "SB")
 
-    # select inverter output, both drains and both gates
-    metal1(layout, SB_DRAIN - low, NMOS_Y[0] + 0.02, SB_DRAIN + low, PMOS_Y[1] - 0.02, "SB")
-    metal1(layout, SB_DRAIN - low, NMOS_LANE[0], GATES[1] + low, NMOS_LANE[1], "SB")
-    metal1(layout, GATES[1] - low, NMOS_LANE[0], GATES[1] + low, NMOS_PAD_Y + high, "SB")
-    metal1(layout, SB_DRAIN - low, PMOS_LANE[0], GATES[4] + low, PMOS_LANE[1], "SB")
-    metal1(layout, GATES[4] - low, PMOS_PAD_Y - high, GATES[4] + low, PMOS_LANE[1], "SB")
+    # join the S gates across the middle band
+    wire(layout, Grid.along_column(gates[SELECT], NMOS_PAD_Y, PMOS_PAD_Y), "S")
+    wire(layout, (gates[SELECT], PMOS_PAD_Y - LANE_HALF, gates[LEFT_STACK], PMOS_PAD_Y + LANE_HALF), "S")
+    select = Grid.along_lane(SELECT_LANE, gates[SELECT] - LANE_HALF, gates[RIGHT_STACK] + LANE_HALF)
+    wire(layout, select, "S")
+    wire(layout, Grid.along_column(gates[RIGHT_STACK], NMOS_PAD_Y, lane(SELECT_LANE)), "S")
 
-    # select input
-    metal1(layout, GATES[0] - low, NMOS_PAD_Y - high, GATES[0] + low, PMOS_PAD_Y + high, "S")
-    metal1(layout, GATES[0] - low, SELECT_TRACK[0], GATES[4] + low, SELECT_TRACK[1], "S")
-    metal1(layout, GATES[4] - low, NMOS_PAD_Y - high, GATES[4] + low, SELECT_TRACK[1], "S")
-    metal1(layout, GATES[0], PMOS_PAD_Y - high, GATES[1], PMOS_PAD_Y + high, "S")
+    # bring NET6 to the output gates, from the PMOS drain on Metal2 over the VDD tie
+    net6 = diffusion[NET6_DRAIN]
+    inner = gates[INNER]
+    contacts(layout, net6, NMOS_DRAIN, "NET6")
+    contacts(layout, net6, PMOS_INNER, "NET6")
+    wire(layout, Grid.along_lane(NMOS_LANE, net6 - LANE_HALF, inner + LANE_HALF), "NET6")
+    wire(layout, Grid.along_column(inner, lane(NMOS_LANE), PMOS_PAD_Y), "NET6")
+    via1(layout, inner, PMOS_PAD_Y, "NET6", widen=0)
+    via1(layout, net6, lane(HOP_LANE), "NET6", widen=0)
+    m2_half = RULES["M2.a"] / 2
+    hop = lane(HOP_LANE)
+    layout.rect("Metal2", inner - m2_half, PMOS_PAD_Y, inner + m2_half, hop + m2_half, "NET6")
+    layout.rect("Metal2", net6 - m2_half, hop - m2_half, inner + m2_half, hop + m2_half, "NET6")
 
-    # inner node, to the output inverter gates
-    # the drain strap is as wide as the via landing, so that no notch is left between them
-    strap = RULES["V1.a"] / 2 + RULES["V1.c1"]
-    metal1(layout, NET6_DRAIN - strap, NMOS_Y[0] + 0.02, NET6_DRAIN + strap, NMOS_Y[1] - 0.02, "NET6")
-    metal1(layout, NET6_DRAIN - strap, NMOS_LANE[0], GATES[5] + low, NMOS_LANE[1], "NET6")
-    metal1(layout, GATES[5] - low, NMOS_LANE[0], GATES[5] + low, NMOS_PAD_Y + high, "NET6")
-    metal1(layout, GATES[5] - low, NMOS_PAD_Y - high, GATES[5] + low, PMOS_PAD_Y + high, "NET6")
-    net6_low, net6_high = 0.78, PMOS_Y[0] + 0.15
-    via1(layout, NET6_DRAIN, net6_low, "NET6", widen=0)
-    via1(layout, NET6_DRAIN, net6_high, "NET6", widen=0)
-    layout.rect("Metal2", NET6_DRAIN - 0.10, net6_low, NET6_DRAIN + 0.10, net6_high, "NET6")
-    # The upper landing sits between the A0 and A1 pads, so it can't widen there (M1.b);
-    # a shelf above the pads brings it to M1.d.
-    pad_top = PMOS_PAD_Y + strap
-    layout.rect("Metal1", NET6_DRAIN - strap, pad_top + RULES["M1.b"], NET6_DRAIN + strap + 0.05, net6_high + strap, "NET6")
+    # land A0 and A1 on the Metal2 tracks nearest their gates, widening each landing away from the other
+    data = {"A0": (DATA0, -1), "A1": (DATA1, 1)}
+    for name, (index, outward) in data.items():
+        track = grid.m2_near(gates[index])
+        x = grid.m2(track)
+        edge = x + outward * (LANDING + DATA_WIDEN)
+        clearance = abs(gates[index + outward] - edge) - pad
+        require(clearance >= RULES["M1.b"] - 1e-9, "M1.b", f"{name} landing {clearance:.3f} um from the next pad")
+        for y in (NMOS_PAD_Y, PMOS_PAD_Y):
+            via1(layout, x, y, name, widen=0)
+            layout.rect("Metal1", x - outward * LANDING, y - LANDING, edge, y + LANDING, name)
+        layout.rect("Metal2", *grid.along_track(track, NMOS_PAD_Y, PMOS_PAD_Y), name)
+        layout.pin(name, "Metal2", [grid.along_track(track, NMOS_PAD_Y - LANDING, PMOS_PAD_Y + LANDING)])
 
-    # data inputs on Metal2
-    for x, name in ((GATES[2], "A0"), (GATES[3], "A1")):
-        via1(layout, x, NMOS_PAD_Y, name)
-        via1(layout, x, PMOS_PAD_Y, name)
-        layout.rect("Metal2", x - 0.10, NMOS_PAD_Y, x + 0.10, PMOS_PAD_Y, name)
-        layout.pin(name, "Metal2", [(x - 0.10, NMOS_PAD_Y - 0.145, x + 0.10, PMOS_PAD_Y + 0.145)])
+    # run X up beside the output gate's pads
+    out = diffusion[OUTPUT]
+    contacts(layout, out, NMOS_TIE, "X", x_x)
+    contacts(layout, out, PMOS_DRAIN, "X", x_x)
+    wire(layout, Grid.along_column(x_x, NMOS_TIE[0] - RULES["M1.c1"], PMOS_DRAIN[1] + RULES["M1.c1"]), "X")
 
-    # output
-    metal1(layout, OUTPUT - low, NMOS_Y[0] + 0.02, OUTPUT + low, PMOS_Y[1] - 0.02, "X")
-    metal1(layout, OUTPUT - low, 1.80, OUTPUT + 0.205, 2.40, "X")
+    # widen X in the middle band to take a Via1 on its Metal2 track
+    space = RULES["M1.b"]
+    output = (x_x - LANDING, NMOS_PAD_Y + pad + space, x_x + LANDING, PMOS_PAD_Y - pad - space)
+    wire(layout, output, "X")
 
-    # pins on Metal1
-    layout.pin("S", "Metal1", [(GATES[0] - low, SELECT_TRACK[0], GATES[4] + low, SELECT_TRACK[1])])
-    layout.pin("X", "Metal1", [(OUTPUT - low, 1.80, OUTPUT + 0.205, 2.40)], "OUTPUT", function="(!S&A0)|(S&A1)")
+    # label the Metal1 pins
+    layout.pin("S", "Metal1", [select])
+    layout.pin("X", "Metal1", [output], "OUTPUT", function="(!S&A0)|(S&A1)")
     return layout
