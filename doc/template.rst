@@ -132,3 +132,36 @@ Its output inverter has the kit cell's sizes, NMOS 0.74 and PMOS 1.12, so its dr
      - 112.7
 
 The third row is a hand interpolation of the kit's tables at the probe's slew and load, which agrees with the simulated kit cell within 3%. The probe is not part of CI; the characteriser of the next step will measure these arcs for every corner.
+
+``gimux_tbuf_8`` is eighteen sites (8.64 x 5.04, 43.546 um2); the kit's ``sg13g2_ebufn_8`` is 45.36 um2 and has an active-low enable, while ours drives Z from A when EN is high. An inverter makes ENB from EN, a NAND2 of A and EN drives the gates of the output PMOS, and a NOR2 of A and ENB drives the gates of the output NMOS. The output stage has eight NMOS fingers of 0.74 and eight PMOS fingers of 1.24, and every predriver device is a single finger of the same widths, all 0.13 long. The PMOS are 1.24 rather than the mux's 1.12 because the PG wire runs across the PMOS row between the low landings and the VDD contacts, which are kept at the top of their columns.
+
+Its columns come from the placement grid (31 columns). The output gates are joined by GatPoly bars along both pad rows and contacted in one column next to the predrivers, so that Z can cross the cell in every other output column. A Metal1 block between the output rails joins those columns and is the Z pin. ENB crosses the cell outside the first diffusion column and runs under the NMOS pads to the NOR2. The NAND2's NMOS drain reaches PG, and the NOR2's drains reach the NG bar, over short Metal2 hops.
+
+One probe run, ``ngspice -b tests/cases/tbuf_8_transient.sp`` on the netlist that ``signoff extract`` writes (tt, 1.2 V, 25 C, input ramps of 0.29 ns from rail to rail, which is the kit's 0.174 ns slew between 20% and 80%), gave these delays at 50%:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - load
+     - A to Z rise, ps
+     - A to Z fall, ps
+     - EN to Z rise, ps
+     - EN to Z fall, ps
+   * - 0.33 pF
+     - 281
+     - 278
+     - 280
+     - 310
+   * - 0.5 pF
+     - 335
+     - 327
+     - 334
+     - 358
+   * - 0.54 pF
+     - 348
+     - 338
+     - 346
+     - 369
+
+The kit's typical Liberty gives ``sg13g2_ebufn_8`` an A to Z delay of 381 ps rise and 331 ps fall at 0.33 pF, and 531 ps and 439 ps at 0.536 pF, both at 0.174 ns input slew. The output slew of ``gimux_tbuf_8`` at 0.54 pF is 262 ps rising and 226 ps falling, against the kit's 547 ps and 378 ps, so its output stage is roughly twice as strong. With EN low, Z held its charge within 15 mV while A toggled.
