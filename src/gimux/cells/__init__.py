@@ -1,10 +1,11 @@
 """Cell generators"""
 
-from . import fill, inv_2, mux2_1, tap, tie
+from . import fill, inv_2, mux2_1, tap, tbuf_8, tie
 
 GENERATORS = {
     "gimux_tap": tap.build,
     "gimux_mux2_1": mux2_1.build,
+    "gimux_tbuf_8": tbuf_8.build,
     "gimux_inv_2": inv_2.build,
     "gimux_tie": tie.build,
     "gimux_fill_1": fill.builder(1),
