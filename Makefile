@@ -8,7 +8,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build extract characterise lib lef delays doc test check clean
+.PHONY: all venv build extract characterise lib lef delays doc doc-build test check clean
 
 all: build
 
@@ -64,6 +64,14 @@ doc: build delays
 	$(VPY) -m gimux.views.datasheet && \
 	echo "doc: $$(( $$(date +%s) - start )) s, $$(ls doc/cells/gimux_*.rst | wc -l) datasheets"
 
+# The same pages and pictures under build/doc, which a test compares with the committed ones.
+doc-build: build
+	@start=$$(date +%s); \
+	echo "== doc-build"; \
+	$(VPY) -m gimux.views.delays --out build/doc/delays.rst && \
+	$(VPY) -m gimux.views.datasheet --out build/doc/cells --pictures build/doc && \
+	echo "doc-build: $$(( $$(date +%s) - start )) s, $$(ls build/doc/*.png | wc -l) pictures"
+
 test: venv
 	@start=$$(date +%s); \
 	echo "== tests"; \
@@ -71,7 +79,7 @@ test: venv
 	echo "tests: $$(( $$(date +%s) - start )) s, $$(tail -n 1 build/pytest.txt | grep -o '[0-9]* passed' || echo 'none passed')"
 
 # Sign off every configuration, keep each output and fail on FAIL or ERROR.
-check: characterise test
+check: characterise doc-build test
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }; \
 	status=0; \
 	for config in $(CONFIGS); do \

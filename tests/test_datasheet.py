@@ -40,7 +40,7 @@ def test_mux2_datasheet(kit, libraries):
 
     # area beside the kit's 18.144 um2
     size = {line.split()[0]: line.split()[1:] for line in section(page, "Size") if line.startswith(("gimux_", "sg13g2_"))}
-    assert size["gimux_mux2_1"][:2] == ["26.61", "11"]
+    assert size["gimux_mux2_1"][:2] == ["24.19", "10"]
     assert size["sg13g2_mux2_1"][:2] == ["18.14", "10"]
 
     # pin capacitance against the Liberty text, in fF
@@ -83,7 +83,7 @@ def test_cell_without_kit_entry_fails(kit, libraries):
 def test_stale_area_fails(kit, libraries):
     layout = mux2_1.build()
     layout.sites += 1
-    with pytest.raises(LibertyError, match="cell gimux_mux2_1 has area 26.6112, the layout 29.03"):
+    with pytest.raises(LibertyError, match="cell gimux_mux2_1 has area 24.192, the layout 26.61"):
         datasheet(layout, libraries, kit, RUN)
 
 

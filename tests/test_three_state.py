@@ -214,3 +214,106 @@ def test_output_capacitance_against_small_signal(tmp_path):
 
     # junction capacitance falls with reverse bias, so the mid-rail figure and the full-swing charge differ a little
     assert liberty_value == pytest.approx(max(measured), rel=0.25)
+
+
+def release_wave():
+    """The input falls 100 to 200 ps; the pull-down gate falls 200 to 300 ps, the pull-up gate rises 210 to 250 ps."""
+    import numpy as np
+
+    time = np.linspace(0, 1e-9, 1001)
+    return {
+        "time": time,
+        "vin": np.interp(time, [100e-12, 200e-12], [VDD, 0.0]),
+        "pull_down": np.interp(time, [200e-12, 300e-12], [VDD, 0.0]),
+        "pull_up": np.interp(time, [210e-12, 250e-12], [0.0, VDD]),
+    }
+
+
+def test_release_by_hand():
+    from gimux.charlib.measure import release_figures
+
+    wave = release_wave()
+    # held low: the pull-down gate is at 50% at 250 ps, 100 ps after the input, and takes 60 ps from 80% to 20%
+    low = release_figures(wave, VDD, "fall", "fall", 100e-12, 900e-12, (0.2, 0.5, 0.8))
+    assert low["released"] == "rise"
+    assert low["delay"] == pytest.approx(100e-12, abs=0.5e-12)
+    assert low["slew"] == pytest.approx(60e-12, abs=0.5e-12)
+    # held high: the pull-up gate is at 50% at 230 ps and takes 24 ps from 20% to 80%
+    high = release_figures(wave, VDD, "fall", "rise", 100e-12, 900e-12, (0.2, 0.5, 0.8))
+    assert high["released"] == "fall"
+    assert high["delay"] == pytest.approx(80e-12, abs=0.5e-12)
+    assert high["slew"] == pytest.approx(24e-12, abs=0.5e-12)
+
+
+def test_release_refuses():
+    import numpy as np
+
+    from gimux.charlib.measure import WindowError, release_figures
+
+    with pytest.raises(ValueError, match="held"):
+        release_figures(release_wave(), VDD, "fall", "z", 100e-12, 900e-12, (0.2, 0.5, 0.8))
+    print("a pull-down gate that stops at 30% of the supply")
+    wave = release_wave()
+    wave["pull_down"] = np.interp(wave["time"], [200e-12, 300e-12], [VDD, 0.3 * VDD])
+    with pytest.raises(WindowError):
+        release_figures(wave, VDD, "fall", "fall", 100e-12, 900e-12, (0.2, 0.5, 0.8))
+
+
+def test_release_tables_take_the_slower_side():
+    from gimux.charlib.run import release_tables
+
+    grid = ([0.1], [0.01])
+    quick = {"rise": {"output_edge": "rise"}, "fall": {"output_edge": None, "released": "rise", "delay": 10e-12, "slew": 5e-12}}
+    slow = {"rise": {"output_edge": "fall"}, "fall": {"output_edge": None, "released": "rise", "delay": 20e-12, "slew": 7e-12}}
+    other = {"rise": {"output_edge": "rise"}, "fall": {"output_edge": None, "released": "fall", "delay": 15e-12, "slew": 6e-12}}
+    for order in ((quick, slow), (slow, quick)):
+        sweeps = {number: {(0, 0): figures} for number, figures in enumerate(order + (other,))}
+        tables = release_tables(sweeps, grid)
+        assert tables["cell_rise"] == [[20e-12]] and tables["rise_transition"] == [[7e-12]]
+        assert tables["cell_fall"] == [[15e-12]]
+    with pytest.raises(MeasureError, match="from high"):
+        release_tables({0: {(0, 0): quick}}, grid)
+
+
+def test_disable_against_ngspice_measure(tmp_path):
+    """The typical disable tables at one point against ngspice's own .meas on a deck written apart."""
+    from pathlib import Path
+
+    from gimux.charlib.liberty import template_grid
+    from gimux.spice import Ngspice
+
+    root = Path(__file__).resolve().parent.parent
+    netlist = root / "build" / "extracted" / "gimux_tbuf_8.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist}: no extracted netlist (run make extract first)")
+    liberty = parse_liberty((root / "lib" / "gimux_tt.lib").read_text())
+    cells = liberty.get_groups("cell", "gimux_tbuf_8")
+    assert len(cells) == 1, "lib/gimux_tt.lib holds no gimux_tbuf_8"
+    disable, = [timing for timing in cells[0].get_group("pin", "Z").get_groups("timing") if str(timing["timing_type"]) == "three_state_disable"]
+    slews, loads = template_grid(liberty, "lib/gimux_tt.lib")
+    slew, load = slews[2], loads[0]
+    full = slew / 0.6
+
+    # EN falls from the enabled state; A low leaves Z held low by NG, A high leaves it held high by PG
+    found = {}
+    with Ngspice(tmp_path) as sim:
+        sim.source("circuit.cir", "\n".join([
+            "* disable delay",
+            f".lib {deck.pdk_root() / deck.KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+            f".include {netlist}", ".temp 25",
+            f"xdut {' '.join(deck.subckt_ports(netlist, 'gimux_tbuf_8'))} gimux_tbuf_8",
+            f"vvdd VDD 0 {VDD}", "vvss VSS 0 0", "va A 0 0",
+            f"ven EN 0 pwl(0 {VDD} 0.2n {VDD} {0.2 + full:.4f}n 0)",
+            f"cload Z 0 {load}p", ".end", ""]))
+        for level, gate, edge, table in ((0, "ng", "fall", "cell_rise"), (1, "pg", "rise", "cell_fall")):
+            lines = sim.source(f"m{level}.ngs", "\n".join([
+                "*ng_script", ".control", f"alter va dc = {VDD * level}", "tran 1p 2n",
+                f"meas tran released trig v(en) val={VDD / 2} fall=1 targ v(xdut.{gate}) val={VDD / 2} {edge}=1",
+                "echo @@released $&released", "destroy all", ".endc", ""]))
+            values = [float(line.split()[1]) for line in lines if line.startswith("@@released")]
+            assert len(values) == 1, f"no measure for A = {level}"
+            expected = float(disable.get_groups(table)[0].get_array("values")[2][0]) * 1e-9
+            print(f"A = {level}: {table} Liberty {expected * 1e12:.1f} ps, ngspice .meas {values[0] * 1e12:.1f} ps")
+            found[table] = (values[0], expected)
+    for table, (measured, expected) in found.items():
+        assert expected == pytest.approx(measured, rel=0.02, abs=2e-12), table

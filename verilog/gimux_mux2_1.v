@@ -9,9 +9,9 @@ module gimux_mux2_1 (X, A0, A1, S);
   input S;
   assign X = ((A0 & ~S) | (A1 & S));
   specify
-    (A0 +=> X) = (0.2519, 0.2555);
-    (A1 +=> X) = (0.2520, 0.2561);
-    (S => X) = (0.2801, 0.2826);
+    (A0 +=> X) = (0.2409, 0.2410);
+    (A1 +=> X) = (0.2413, 0.2418);
+    (S => X) = (0.2707, 0.2697);
   endspecify
 endmodule
 `endcelldefine

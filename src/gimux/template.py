@@ -66,6 +66,8 @@ class CellLayout:
     footprint: str = ""
     liberty: list = field(default_factory=list)
     drive: int = 1
+    # gate nets of the pull-up and pull-down devices of each three-state output
+    drivers: dict = field(default_factory=dict)
 
     @property
     def width(self):

@@ -41,7 +41,7 @@ def describe(layout):
             raise SystemExit(f"{layout.name}: output {name} has no function")
     three_states = {pin.name: pin.three_state for pin in layout.signal_pins("OUTPUT") if pin.three_state}
     return {"name": layout.name, "area": layout.area, "footprint": layout.footprint, "attributes": layout.liberty,
-            "inputs": inputs, "outputs": outputs, "three_states": three_states, "drive": layout.drive}
+            "inputs": inputs, "outputs": outputs, "three_states": three_states, "drive": layout.drive, "drivers": layout.drivers}
 
 
 def plan(descriptions, corner_list, extracted):
@@ -55,7 +55,12 @@ def plan(descriptions, corner_list, extracted):
             three_states = cell.get("three_states", {})
             cell_arcs = arcs(cell["inputs"], cell["outputs"], three_states)
             drive = cell.get("drive", 1)
-            cell_jobs = [Job(cell["name"], corner, netlist, cell["inputs"], arc, off=three_states.get(arc.output, ""), drive=drive)
+            drivers = cell.get("drivers", {})
+            for output in three_states:
+                if output not in drivers:
+                    raise SystemExit(f"{cell['name']}: three-state output {output} names no driver gate nets")
+            cell_jobs = [Job(cell["name"], corner, netlist, cell["inputs"], arc, off=three_states.get(arc.output, ""), drive=drive,
+                             drivers=tuple(drivers.get(arc.output, ())) if arc.kind == "three_state" else ())
                          for arc in cell_arcs] or [Job(cell["name"], corner, netlist, cell["inputs"], drive=drive)]
             for number, state in enumerate(states(cell["inputs"])):
                 cell_jobs[number % len(cell_jobs)].leakage_states.append(state)

@@ -70,7 +70,7 @@ def compose(name, values):
     return f"compose {name} values " + " ".join(f"{value:.6e}" for value in values)
 
 
-def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False):
+def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, probes=()):
     """A .control loop over points, each an input rise then fall in one transient.
 
     Each point is a dict with edge (start of the rise), ramp, half (time from one
@@ -108,7 +108,7 @@ def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False):
         f"  alter @{source}[pwl] = [ 0 0 $&t1 0 $&t2 {vdd:g} $&t3 {vdd:g} $&t4 0 ]",
         "  alter cload $&cval",
         "  tran $&tmax $&tend 0 $&tmax",
-        f"  wrdata {tag}_{{$&point}}.txt v({pin}) v({output}) i(vvdd) i({source})",
+        f"  wrdata {tag}_{{$&point}}.txt v({pin}) v({output}) i(vvdd) i({source})" + "".join(f" v(xdut.{net.lower()})" for net in probes),
         "  destroy all",
         "  let point = point + 1",
         "end",

@@ -99,6 +99,25 @@ def input_charge(wave, input_edge, edge_start, window_end):
     return -charge if input_edge == "fall" else charge
 
 
+def release_figures(wave, vdd, input_edge, held, edge_start, window_end, thresholds):
+    """Delay and slew of the driver that held a three-state output, as the output is turned off.
+
+    An output held high is released when its pull-up gate rises, and one held low when its
+    pull-down gate falls. Liberty files a release from low under the rise tables.
+    """
+    if held not in ("rise", "fall"):
+        raise ValueError(f"held must be rise or fall, not {held!r}")
+    time = wave["time"]
+    gate, edge = (wave["pull_up"], "rise") if held == "rise" else (wave["pull_down"], "fall")
+    low, middle, high = (vdd * share for share in thresholds)
+    settled(time, gate, vdd if edge == "rise" else 0.0, window_end, 0.01 * vdd)
+    input_middle = crossing(time, wave["vin"], middle, input_edge, edge_start, window_end)
+    first, second = (low, high) if edge == "rise" else (high, low)
+    slew = crossing(time, gate, second, edge, edge_start, window_end) - crossing(time, gate, first, edge, edge_start, window_end)
+    return {"delay": crossing(time, gate, middle, edge, edge_start, window_end) - input_middle, "slew": slew,
+            "released": "fall" if held == "rise" else "rise"}
+
+
 def edge_figures(wave, vdd, input_edge, output_edge, edge_start, window_end, load, thresholds):
     """Delay, output slew, input charge and supply energy of one input edge."""
     time, vin, vout = wave["time"], wave["vin"], wave["vout"]

@@ -12,7 +12,7 @@ from ..spice import ABORT, Ngspice
 from . import deck
 from .liberty import drive_grid
 from .function import evaluate, states
-from .measure import MeasureError, WindowError, complete, edge_figures, input_charge, read_wrdata, settled
+from .measure import MeasureError, WindowError, complete, edge_figures, input_charge, read_wrdata, release_figures, settled
 
 THRESHOLDS = (0.2, 0.5, 0.8)
 EDGE_START = 20e-12
@@ -34,6 +34,7 @@ class Job:
     leakage_states: list = field(default_factory=list)
     off: str = ""
     drive: int = 1
+    drivers: tuple = ()
 
     @property
     def name(self):
@@ -137,14 +138,15 @@ class Runner:
             # a worker's folder keeps the last job's waveforms, which must never be read as this one's
             for old in self.sim.folder.glob(f"{tag}_*.txt"):
                 old.unlink()
-            script = deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off))
+            script = deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=self.job.drivers)
             lines = self.sim.source(f"{tag}.ngs", script, aborts=True)
             self.transients += len(points)
             self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
             retry = []
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
-                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", [f"v({arc.pin})", f"v({arc.output})", "i(vvdd)", f"i({deck.source_name(arc.pin)})"])
-                wave = dict(zip(["time"] + COLUMNS, wave.values()))
+                probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
+                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", [f"v({arc.pin})", f"v({arc.output})", "i(vvdd)", f"i({deck.source_name(arc.pin)})"] + probes)
+                wave = dict(zip(["time"] + COLUMNS + ["pull_up", "pull_down"][:len(probes)], wave.values()))
                 rise_start, fall_start = point["edge"], point["edge"] + point["half"]
                 try:
                     complete(wave["time"], fall_start + point["half"])
@@ -154,6 +156,9 @@ class Runner:
                         if output_edge is None:
                             settled(wave["time"], wave["vin"], self.vdd if input_edge == "rise" else 0.0, end, 0.01 * self.vdd)
                             figures[input_edge] = {"charge": input_charge(wave, input_edge, start, end), "output_edge": None}
+                            if arc.kind == "three_state":
+                                held = arc.output_edge(side, arc.enabling_edge)
+                                figures[input_edge].update(release_figures(wave, self.vdd, input_edge, held, start, end, THRESHOLDS))
                             continue
                         figures[input_edge] = dict(edge_figures(wave, self.vdd, input_edge, output_edge, start, end, point["load"], THRESHOLDS), output_edge=output_edge)
                 except WindowError as error:
@@ -258,8 +263,29 @@ def characterise_arc(job, sim, grid):
     }
     if arc.kind == "three_state":
         result["output_capacitance"] = runner.output_capacitance(arc)
+        result["disable_tables"] = release_tables(sweeps, grid)
     result.update(transients=runner.transients, aborted=runner.aborted, retried=runner.retried)
     return result
+
+
+def release_tables(sweeps, grid):
+    """Disable tables from the edges that turn the output off, the slower swept side state at each point."""
+    tables = {}
+    for released in ("rise", "fall"):
+        delays, slews = [], []
+        for i in range(len(grid[0])):
+            row_delay, row_slew = [], []
+            for j in range(len(grid[1])):
+                found = [figures for sweep in sweeps.values() for figures in sweep[(i, j)].values() if figures.get("released") == released]
+                if not found:
+                    raise MeasureError(f"no swept side state releases the output from {'low' if released == 'rise' else 'high'}")
+                figures = slowest(found)
+                row_delay.append(figures["delay"])
+                row_slew.append(figures["slew"])
+            delays.append(row_delay)
+            slews.append(row_slew)
+        tables[f"cell_{released}"], tables[f"{released}_transition"] = delays, slews
+    return tables
 
 
 def largest(values):
