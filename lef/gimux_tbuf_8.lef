@@ -38,7 +38,7 @@ MACRO gimux_tbuf_8
     END
   END EN
   PIN Z
-    DIRECTION OUTPUT ;
+    DIRECTION OUTPUT TRISTATE ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;

@@ -22,6 +22,8 @@ This extracts every cell with `signoff extract` into `build/extracted/`, charact
 
 The tables use the kit's 7 by 7 grid of input slews and loads (its `TIMING_DELAY_7x7ds1` template) and its thresholds: delays at 50% of the supply, slews from 20% to 80%. Each input is driven by a straight ramp. An arc is first simulated in each of its side states at the two extreme points of the grid, and the side state that is slowest there is swept over the grid. Where the two extremes disagree, both side states are swept and each point takes the slower. Each `specify` delay of a Verilog model is the typical table's value at the kit's third input slew and third load, as the file's header states.
 
+A cell of drive strength N (its generator's `drive`) has every load of the grid but the first multiplied by N, as the kit's X2 to X16 cells have. The three-state method, and the figures that `signoff` does not simulate again, are described in `doc/characterisation.rst`.
+
 ## Delays and datasheets
 
 To print the delay of every timing arc of every cell, run:
@@ -34,7 +36,7 @@ To write the datasheets, run:
 
     make doc
 
-This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty, and the commit it was written at. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed.
+This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty, and the commit it was written at. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed. `make check` writes the same pages under `build/doc` (`make doc-build`), and a test fails when a committed page differs from them apart from its commit.
 
 ## Checking
 
