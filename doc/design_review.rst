@@ -43,7 +43,7 @@ First review of the plan
    * - R6
      - A two-site CMOS cell has no room for a gate once pSD.j and pSD.i are met at both edges, and a ``gimux_fill_1`` with two side implants breaks pSD.b.
      - costs much rework
-     - The template keeps gates 0.45 um from each vertical edge, so the narrowest CMOS cell is three sites. ``gimux_fill_1`` draws its pSD solid. As built, pSD.a makes the keep-out 0.455 um (Row template, Device windows).
+     - The template keeps gates 0.45 um from each vertical edge, so the narrowest CMOS cell is three sites. ``gimux_fill_1`` draws its pSD solid. As built, pSD.a makes the keep-out 0.455 um (Row template, Device windows), and a gate with a contacted diffusion column on each side needs four sites, so ``gimux_inv_2`` with two fingers takes five. A trial ``gimux_fill_1`` with two side implants failed pSD.b and pSD.l in the kit's DRC, and ``gimux_fill_2`` passes with them.
      - DRC of every cell and of abutment, run by ``signoff run signoff/gimux.toml``.
    * - R7
      - Characterising every arc, side state and grid point at three corners needs about 28,800 transients and pushes CI past 60 minutes on two cores.
