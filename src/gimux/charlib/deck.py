@@ -118,9 +118,8 @@ def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, pro
     return "\n".join(lines)
 
 
-def output_charge(tag, output, side, vdd, ramp, half, step):
-    """One transient that drives an output through the closed precharge switch, up then down."""
-    edge = 20e-12
+def output_charge(tag, output, side, vdd, edge, ramp, half, step):
+    """One transient that drives an output through the closed precharge switch, up from edge, then down."""
     stop = edge + 2 * half + step
     return "\n".join([
         "*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",

@@ -10,8 +10,8 @@ from pathlib import Path
 
 from ..spice import ABORT, Ngspice
 from . import deck
-from .liberty import drive_grid
 from .function import evaluate, states
+from .liberty import drive_grid
 from .measure import MeasureError, WindowError, complete, edge_figures, input_charge, read_wrdata, release_figures, settled
 
 THRESHOLDS = (0.2, 0.5, 0.8)
@@ -107,13 +107,12 @@ class Runner:
             path = self.sim.folder / f"{tag}.txt"
             if path.exists():
                 path.unlink()
-            self.sim.source(f"{tag}.ngs", deck.output_charge(tag, arc.output, state, vdd, full, half, max_step), aborts=True)
+            self.sim.source(f"{tag}.ngs", deck.output_charge(tag, arc.output, state, vdd, EDGE_START, full, half, max_step), aborts=True)
             self.transients += 1
             columns = [f"v({arc.output})", "i(vprecharge)"]
             wave = dict(zip(["time", "vout", "iin"], read_wrdata(path, columns).values()))
-            edge = 20e-12
-            complete(wave["time"], edge + 2 * half)
-            for input_edge, start, end in (("rise", edge, edge + half), ("fall", edge + half, edge + 2 * half)):
+            complete(wave["time"], EDGE_START + 2 * half)
+            for input_edge, start, end in (("rise", EDGE_START, EDGE_START + half), ("fall", EDGE_START + half, EDGE_START + 2 * half)):
                 settled(wave["time"], wave["vout"], vdd if input_edge == "rise" else 0.0, end, 0.01 * vdd)
                 charges[input_edge].append(input_charge(wave, input_edge, start, end) / vdd)
         return {edge: largest(values) for edge, values in charges.items()}
@@ -143,8 +142,8 @@ class Runner:
             self.transients += len(points)
             self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
             retry = []
+            probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
-                probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
                 wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", [f"v({arc.pin})", f"v({arc.output})", "i(vvdd)", f"i({deck.source_name(arc.pin)})"] + probes)
                 wave = dict(zip(["time"] + COLUMNS + ["pull_up", "pull_down"][:len(probes)], wave.values()))
                 rise_start, fall_start = point["edge"], point["edge"] + point["half"]
