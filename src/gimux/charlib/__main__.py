@@ -16,12 +16,11 @@ from .function import arcs, states
 from .run import Job, run_all, workers
 
 COMMAND = "make lib"
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def kit_grid():
     """Input slews (ns) and loads (pF) of the kit's own delay template."""
-    path = pdk_root() / KIT / KIT_LIBERTY
+    path = pdk_root() / KIT / liberty.KIT_LIBERTY
     return liberty.template_grid(parse_liberty(path.read_text()), path)
 
 

@@ -21,6 +21,7 @@ def source_name(pin):
 
 # A three-state output is held at a level by a switch until this time, then left to the cell.
 PRECHARGE_END = 10e-12
+RELEASE = f"0 1 {PRECHARGE_END:g} 1 {PRECHARGE_END + 1e-12:g} 0"
 
 
 def circuit(cell, netlist, corner, inputs, output, precharge=False):
@@ -47,7 +48,7 @@ def circuit(cell, netlist, corner, inputs, output, precharge=False):
     if precharge:
         lines += [
             "vprecharge precharge 0 pwl(0 0 1 0)",
-            f"vhold hold 0 pwl(0 1 {PRECHARGE_END:g} 1 {PRECHARGE_END + 1e-12:g} 0)",
+            f"vhold hold 0 pwl({RELEASE})",
             f"sprecharge {output} precharge hold 0 precharge_switch",
             ".model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
         ]
@@ -59,11 +60,9 @@ def level(name, value):
     return f"alter @{name}[pwl] = [ 0 {value:g} 1 {value:g} ]"
 
 
-def hold(closed):
-    """Close the precharge switch for the whole run, or open it after PRECHARGE_END."""
-    if closed:
-        return level("vhold", 1)
-    return f"alter @vhold[pwl] = [ 0 1 {PRECHARGE_END:g} 1 {PRECHARGE_END + 1e-12:g} 0 ]"
+def release():
+    """Open the precharge switch at PRECHARGE_END."""
+    return f"alter @vhold[pwl] = [ {RELEASE} ]"
 
 
 def compose(name, values):
@@ -82,7 +81,7 @@ def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, pro
     lines = ["*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     lines += [level(source_name(name), vdd * value) for name, value in side.items()]
     if switch and precharge is not None:
-        lines += [level("vprecharge", precharge), hold(False)]
+        lines += [level("vprecharge", precharge), release()]
     elif switch:
         lines.append(level("vhold", 0))
     elif precharge is not None:

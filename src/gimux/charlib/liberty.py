@@ -2,6 +2,7 @@
 
 from .function import OPPOSITE, when
 
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 TABLES = [("cell_rise", TEMPLATE), ("rise_transition", TEMPLATE), ("cell_fall", TEMPLATE), ("fall_transition", TEMPLATE)]

@@ -1,20 +1,20 @@
 """Cell datasheets"""
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from ..charlib.liberty import KIT_LIBERTY
+from ..spice import KIT, SimulationError, pdk_root
 from ..template import HEIGHT
 from .delays import FIRST_LOAD, POWER_AXES, SLEW_INDEX, LibertyError, conditions_text, corner_arcs, \
     corners_text, delay_rows, read_corners, read_liberty, rst_table, text
 
 COMMAND = "make doc"
 MODULE = "python -m gimux.views.datasheet"
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+KIT_LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
 KIT_ROW_HEIGHT = 3.78
 KIT_SITE_WIDTH = 0.48
 FLAGS = ("is_filler_cell", "dont_touch", "dont_use")
@@ -34,10 +34,11 @@ KIT_CELLS = {
 
 
 def pdk_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LibertyError("PDK_ROOT is not set")
-    path = Path(root) / relative
+    """A file of the kit, relative to its folder under PDK_ROOT."""
+    try:
+        path = pdk_root() / KIT / relative
+    except SimulationError as error:
+        raise LibertyError(str(error)) from None
     if not path.is_file():
         raise LibertyError(f"{path}: no such file in the PDK")
     return path
