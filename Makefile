@@ -8,7 +8,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build extract characterise lib lef delays doc doc-build test check clean
+.PHONY: all venv build extract characterise lib lef delays doc doc-build block test check clean
 
 all: build
 
@@ -72,6 +72,18 @@ doc-build: build
 	$(VPY) -m gimux.views.datasheet --out build/doc/cells --pictures build/doc && \
 	echo "doc-build: $$(( $$(date +%s) - start )) s, $$(ls build/doc/*.png | wc -l) pictures"
 
+# Place and route the block in one OpenROAD run, then stream its GDS with the drawn cells.
+block: build
+	@start=$$(date +%s); \
+	echo "== block"; \
+	mkdir -p build/block && \
+	openroad -exit -no_init flow/block/block.tcl > build/block/openroad.log 2>&1 \
+	  || { tail -n 30 build/block/openroad.log; exit 1; }; \
+	grep -E '^block |DRT-0199' build/block/openroad.log | tail -n 11 && \
+	klayout -zz -r flow/block/stream.py -rd root=. && \
+	cat build/block/summary.txt && \
+	echo "block: $$(( $$(date +%s) - start )) s, 1 OpenROAD run"
+
 test: venv
 	@start=$$(date +%s); \
 	echo "== tests"; \
@@ -79,7 +91,7 @@ test: venv
 	echo "tests: $$(( $$(date +%s) - start )) s, $$(tail -n 1 build/pytest.txt | grep -o '[0-9]* passed' || echo 'none passed')"
 
 # Sign off every configuration, keep each output and fail on FAIL or ERROR.
-check: characterise doc-build test
+check: characterise doc-build block test
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }; \
 	status=0; \
 	for config in $(CONFIGS); do \

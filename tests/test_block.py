@@ -1,0 +1,105 @@
+"""Routed block: the routing gate, the GDS streaming and the block summary"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow" / "block"
+BLOCK = ROOT / "build" / "block"
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path}: not written (run make block)")
+    return path
+
+
+def route_gate(violations, folder):
+    # Stand in for the routers so that only the gate of route.tcl runs
+    script = folder / "gate.tcl"
+    script.write_text(
+        "proc set_routing_layers args {}\n"
+        "proc global_route args {}\n"
+        "proc detailed_route args {}\n"
+        f"proc detailed_route_num_drvs {{}} {{ return {violations} }}\n"
+        f"set out {folder}\n"
+        f"source {FLOW / 'route.tcl'}\n"
+        "puts routed\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+
+
+def stream(root):
+    return subprocess.run(["klayout", "-zz", "-r", str(FLOW / "stream.py"), "-rd", f"root={root}"],
+                          capture_output=True, text=True, timeout=300)
+
+
+def summary():
+    text = built(BLOCK / "summary.txt").read_text()
+    core = re.search(r"^core area: ([\d.]+) um2", text, re.M)
+    utilisation = re.search(r"^utilisation: ([\d.]+)%", text, re.M)
+    counts = {name: int(count) for name, count in re.findall(r"^cells (\S+): (\d+)$", text, re.M)}
+    assert core and utilisation and counts, f"summary.txt is not in its format:\n{text}"
+    return float(core.group(1)), float(utilisation.group(1)), counts
+
+
+def test_route_gate_passes_a_clean_route(tmp_path):
+    result = route_gate(0, tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0 and "routed" in result.stdout
+
+
+def test_route_gate_refuses_one_violation(tmp_path):
+    result = route_gate(1, tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "left 1 violations" in result.stderr
+
+
+def test_stream_refuses_a_missing_def(tmp_path):
+    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    result = stream(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "missing" in result.stdout + result.stderr
+
+
+def test_stream_refuses_a_layer_without_gds_number(tmp_path):
+    # Move one Metal2 wire of the routed DEF onto TopMetal1, which the map leaves out
+    definition = built(BLOCK / "gimux_block.def").read_text()
+    wire = re.search(r"NEW Metal2 \( \d+ \d+ \) \( \S+ \S+ \)\n", definition)
+    assert wire, "no Metal2 wire in the routed DEF"
+    (tmp_path / "build" / "block").mkdir(parents=True)
+    (tmp_path / "build" / "block" / "gimux_block.def").write_text(
+        definition.replace(wire.group(0), wire.group(0).replace("Metal2", "TopMetal1"), 1))
+    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    shutil.copytree(ROOT / "build" / "gds", tmp_path / "build" / "gds")
+    result = stream(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "layer TopMetal1 of the DEF has no GDS layer" in result.stdout + result.stderr
+
+
+def test_summary_against_lef_sizes():
+    core, utilisation, counts = summary()
+    area = 0.0
+    for name, count in counts.items():
+        lef = (ROOT / "lef" / f"{name}.lef").read_text()
+        width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef).groups())
+        if "CORE SPACER" not in lef:
+            area += count * width * height
+    print(f"cells and taps {area:.3f} um2 over {core:.2f} um2")
+    assert 100 * area / core == pytest.approx(utilisation, abs=0.05)
+
+
+def test_summary_by_hand():
+    # 8 mux2_1 x 24.192 + 2 tbuf_8 x 43.546 + 3 inv_2 x 12.096 + 1 tie x 12.096
+    # + 10 taps x 4.838 = 377.395 um2, over 19.20 x 25.20 = 483.84 um2, is 78.0%
+    core, utilisation, counts = summary()
+    assert core == pytest.approx(483.84)
+    assert utilisation == pytest.approx(78.0, abs=0.05)
+    assert counts["gimux_mux2_1"] == 8 and counts["gimux_tap"] == 10

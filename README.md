@@ -38,9 +38,17 @@ To write the datasheets, run:
 
 This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty, and the commit it was written at. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed. `make check` writes the same pages under `build/doc` (`make doc-build`), and a test fails when a committed page differs from them apart from its commit.
 
+## Routed block
+
+To place and route the block that shows the row cells in use, run:
+
+    make block
+
+The block in `flow/block/gimux_block.v` is structural Verilog, so no synthesis is involved. It holds a data ring and a select ring of `gimux_mux2_1`, two `gimux_tbuf_8` that drive a shared bus and an output buffer, and it uses every row cell. One OpenROAD run (`openroad -exit flow/block/block.tcl`) runs one script per step: read (the kit's technology LEF, the committed LEF in `lef/` and the netlist), floorplan, tracks, taps, pins, power, place, fill, route and write. KLayout then streams `build/block/gimux_block.gds` from the DEF with the built cell layouts merged in (`flow/block/stream.py`). The log is `build/block/openroad.log`, and `build/block/summary.txt` gives the core area, the cells and the utilisation. Nothing of the routed result is committed. `doc/block.rst` describes the floorplan and the power grid.
+
 ## Checking
 
-To build, characterise, run the tests and sign off, run:
+To build, characterise, place and route the block, run the tests and sign off, run:
 
     make check
 
@@ -62,9 +70,10 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | Python 3.11 or later | building the layouts and characterising |
 | `signoff` | DRC, LVS, extraction, LEF and Liberty checks |
 | Magic, netgen | extraction and LVS, run by `signoff` |
-| KLayout | DRC with the PDK deck, run by `signoff`, and the layout pictures of the datasheets |
+| KLayout | DRC with the PDK deck, run by `signoff`, the layout pictures of the datasheets and the block's GDS |
 | ngspice | characterisation, and simulation run by `signoff` |
-| OpenROAD | reading Liberty and routed blocks, run by `signoff` |
+| OpenROAD | placing and routing the block, and reading Liberty and routed blocks in `signoff` |
+| tclsh | the test of the block's routing gate |
 
 The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics, and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
 
@@ -79,6 +88,7 @@ The files under `signoff/*.limits.toml` hold the specification and are locked. Y
 | `lef` | committed LEF views of the cells and the site |
 | `lib` | Liberty views at tt, ss and ff, written by the characteriser |
 | `verilog` | Verilog models with `specify` blocks, written from the typical Liberty |
+| `flow/block` | the routed block's Verilog, its OpenROAD scripts and the KLayout streaming script |
 | `signoff` | sign-off configuration, limits and the list of open items |
 | `tests` | unit tests and the fault patches that sign-off plants |
-| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`), the delay table (`doc/delays.rst`) and the datasheets (`doc/cells/`) |
+| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`), the delay table (`doc/delays.rst`), the datasheets (`doc/cells/`) and the routed block (`doc/block.rst`) |
