@@ -79,7 +79,7 @@ block: build
 	mkdir -p build/block && \
 	openroad -exit -no_init flow/block/block.tcl > build/block/openroad.log 2>&1 \
 	  || { tail -n 30 build/block/openroad.log; exit 1; }; \
-	grep -E '^block |DRT-0199' build/block/openroad.log | tail -n 11 && \
+	grep -E '^block ' build/block/openroad.log && \
 	klayout -zz -r flow/block/stream.py -rd root=. && \
 	cat build/block/summary.txt && \
 	echo "block: $$(( $$(date +%s) - start )) s, 1 OpenROAD run"

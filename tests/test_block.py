@@ -84,6 +84,18 @@ def test_stream_refuses_a_layer_without_gds_number(tmp_path):
     assert "layer TopMetal1 of the DEF has no GDS layer" in result.stdout + result.stderr
 
 
+def test_stream_refuses_a_cell_without_layout(tmp_path):
+    (tmp_path / "build" / "block").mkdir(parents=True)
+    shutil.copy(built(BLOCK / "gimux_block.def"), tmp_path / "build" / "block")
+    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    shutil.copytree(ROOT / "build" / "gds", tmp_path / "build" / "gds")
+    (tmp_path / "build" / "gds" / "gimux_tie.gds").unlink()
+    result = stream(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "cell gimux_tie has no geometry" in result.stdout + result.stderr
+
+
 def test_summary_against_lef_sizes():
     core, utilisation, counts = summary()
     area = 0.0

@@ -27,8 +27,8 @@ cell_gds = sorted(glob.glob(os.path.join(build, "gds", "gimux_*.gds")))
 for path in [tech_lef, os.path.join(block, "gimux_block.def")] + cell_lefs + cell_gds:
     if not os.path.isfile(path):
         raise RuntimeError(f"missing {path}")
-if not cell_gds:
-    raise RuntimeError("no cell GDS under build/gds")
+if not cell_lefs or not cell_gds:
+    raise RuntimeError("no cell LEF under lef or no cell GDS under build/gds")
 
 # list the DEF's own layers, read alone, and refuse one that has no GDS layer here
 alone = pya.LoadLayoutOptions()
