@@ -59,7 +59,7 @@ Flow
 Results
 -------
 
-The figures below are the ones that ``make block`` printed in ``.ci/run`` on a fresh clone of the commit that added the block (2026-12-22). A test compares the utilisation with the committed LEF sizes and with the same sum worked by hand.
+The figures below come from ``.ci/run`` on a fresh clone of commit ``e04a9f8`` (2026-12-22). The core area, cells and utilisation are the summary that ``make block`` printed, and the wire lengths are from that run's ``build/block/openroad.log``. A test compares the utilisation with the committed LEF sizes and with the same sum worked by hand.
 
 .. list-table::
    :header-rows: 1
