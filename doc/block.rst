@@ -54,7 +54,7 @@ Flow
    * - write
      - Writes ``build/block/gimux_block.def`` and ``gimux_block.odb``, and the summary ``build/block/summary.txt``.
 
-``stream.py`` reads the DEF with the same LEF files and takes each cell's geometry from ``build/gds``, not from its LEF view. Routing, via, pin and label shapes go to the kit's GDS numbers (drawing, datatype 2 for pins and 25 for text). Before streaming, the DEF is read alone and any layer that has no GDS number in the script is refused, because the LEF/DEF reader would otherwise drop it with only a warning. The result is ``build/block/gimux_block.gds``. Nothing of the routed result is committed.
+``stream.py`` reads the DEF with the same LEF files and takes each cell's geometry from ``build/gds``, not from its LEF view. Routing, via, pin and label shapes go to the kit's GDS numbers from the project's layer table in ``src/gimux/tech.py`` (drawing, datatype 2 for pins and 25 for text). Before streaming, the DEF is read alone and any layer outside Metal1 to Metal5 and their vias is refused, because the LEF/DEF reader would otherwise drop it with only a warning. The result is ``build/block/gimux_block.gds``. Nothing of the routed result is committed.
 
 Results
 -------

@@ -38,6 +38,12 @@ def stream(root):
                           capture_output=True, text=True, timeout=300)
 
 
+def project(folder):
+    # A copy of the committed LEF and a link to the sources, which the stream script reads its layer table from
+    shutil.copytree(ROOT / "lef", folder / "lef")
+    (folder / "src").symlink_to(ROOT / "src")
+
+
 def summary():
     text = built(BLOCK / "summary.txt").read_text()
     core = re.search(r"^core area: ([\d.]+) um2", text, re.M)
@@ -61,7 +67,7 @@ def test_route_gate_refuses_one_violation(tmp_path):
 
 
 def test_stream_refuses_a_missing_def(tmp_path):
-    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    project(tmp_path)
     result = stream(tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode != 0
@@ -76,7 +82,7 @@ def test_stream_refuses_a_layer_without_gds_number(tmp_path):
     (tmp_path / "build" / "block").mkdir(parents=True)
     (tmp_path / "build" / "block" / "gimux_block.def").write_text(
         definition.replace(wire.group(0), wire.group(0).replace("Metal2", "TopMetal1"), 1))
-    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    project(tmp_path)
     shutil.copytree(ROOT / "build" / "gds", tmp_path / "build" / "gds")
     result = stream(tmp_path)
     print(result.stdout, result.stderr)
@@ -87,7 +93,7 @@ def test_stream_refuses_a_layer_without_gds_number(tmp_path):
 def test_stream_refuses_a_cell_without_layout(tmp_path):
     (tmp_path / "build" / "block").mkdir(parents=True)
     shutil.copy(built(BLOCK / "gimux_block.def"), tmp_path / "build" / "block")
-    shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    project(tmp_path)
     shutil.copytree(ROOT / "build" / "gds", tmp_path / "build" / "gds")
     (tmp_path / "build" / "gds" / "gimux_tie.gds").unlink()
     result = stream(tmp_path)

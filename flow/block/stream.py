@@ -5,18 +5,23 @@
 
 import glob
 import os
+import sys
 
 import pya
 
-# GDS layer of each routing and cut layer, with the kit's pin and text datatypes
-ROUTING = {
-    "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30,
-    "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-}
-PIN, TEXT = 2, 25
-OUTLINE = (189, 4)
-
+# Read the project's layer table, which KLayout's Python finds under src
 root = os.path.abspath(root)
+sys.path.insert(0, os.path.join(root, "src"))
+from gimux.tech import LAYERS  # noqa: E402
+
+# routing and cut layers that the block may use
+ROUTING = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+
+
+def gds(name):
+    return " ".join(str(number) for number in LAYERS[name])
+
+
 build = os.path.join(root, "build")
 block = os.path.join(build, "block")
 if "PDK_ROOT" not in os.environ:
@@ -46,14 +51,14 @@ for index in listing.layer_indexes():
 # write the LEF/DEF layer map
 map_path = os.path.join(block, "gimux_block.map")
 with open(map_path, "w") as out:
-    for name, number in ROUTING.items():
+    for name in ROUTING:
         if name.startswith("Via"):
-            out.write(f"{name} VIA,PIN {number} 0\n")
+            out.write(f"{name} VIA,PIN {gds(name)}\n")
         else:
-            out.write(f"{name} NET,SPNET,VIA {number} 0\n")
-            out.write(f"{name} PIN {number} {PIN}\n")
-            out.write(f"NAME {name}/PIN {number} {TEXT}\n")
-    out.write(f"DIEAREA ALL {OUTLINE[0]} {OUTLINE[1]}\n")
+            out.write(f"{name} NET,SPNET,VIA {gds(name)}\n")
+            out.write(f"{name} PIN {gds(name + '.pin')}\n")
+            out.write(f"NAME {name}/PIN {gds(name + '.text')}\n")
+    out.write(f"DIEAREA ALL {gds('prBoundary')}\n")
 
 # load the drawn cells, which replace the LEF views of the macros
 cells = pya.Layout()
