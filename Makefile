@@ -8,7 +8,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build extract characterise lib lef delays doc doc-build block test check clean
+.PHONY: all venv build extract characterise lib lef delays doc doc-build block mcml-sizing vco mcml-build mcml test check clean
 
 all: build
 
@@ -84,6 +84,31 @@ block: build
 	cat build/block/summary.txt && \
 	echo "block: $$(( $$(date +%s) - start )) s, 1 OpenROAD run"
 
+# MCML study: fit, sizing and schematics under build/mcml, which a test compares with the committed ones.
+mcml-sizing: venv
+	@start=$$(date +%s); \
+	echo "== mcml sizing"; \
+	mkdir -p build/mcml && \
+	$(VPY) -m gimux.mcml.fit --out build/mcml/fit.toml && \
+	$(VPY) -m gimux.mcml.sizing --fit build/mcml/fit.toml --out build/mcml/sizing.toml && \
+	$(VPY) -m gimux.mcml.schematic --sizing build/mcml/sizing.toml --out build/mcml/cdl && \
+	echo "mcml sizing: $$(( $$(date +%s) - start )) s"
+
+# Check the VCO on the committed schematics before any layout.
+vco: venv
+	@start=$$(date +%s); \
+	echo "== vco"; \
+	$(VPY) benches/cml_vco.py --out build/mcml/vco.txt && \
+	echo "vco: $$(( $$(date +%s) - start )) s, $$(ls -d build/mcml/vco/*/ | wc -l) runs"
+
+mcml-build: mcml-sizing vco
+
+# Copy the fit, the sizing and the schematics over the committed ones, then check the VCO on them.
+mcml: mcml-sizing
+	cp build/mcml/fit.toml build/mcml/sizing.toml src/gimux/mcml/
+	cp build/mcml/cdl/*.cdl cdl/
+	$(MAKE) vco
+
 test: venv
 	@start=$$(date +%s); \
 	echo "== tests"; \
@@ -91,7 +116,7 @@ test: venv
 	echo "tests: $$(( $$(date +%s) - start )) s, $$(tail -n 1 build/pytest.txt | grep -o '[0-9]* passed' || echo 'none passed')"
 
 # Sign off every configuration, keep each output and fail on FAIL or ERROR.
-check: characterise doc-build block test
+check: characterise doc-build block mcml-build test
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gimux (gimux architecture) went through three reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, and the third worked through the changes that the first two brought in. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run meant to cover it. So far two cells are built, ``gimux_tap`` and ``gimux_mux2_1``. ``signoff run signoff/gimux.toml`` checks their DRC, abutment, LVS, extraction, LEF and the LVS fault, and it now also checks their timing views (logic, liberty and arcs) made by the project's characteriser. ``make check`` prints the time and run count of each stage. Apart from these checks and the CI log, the tests below are planned and not built yet, and each has a row in ``signoff/pending`` under ``plan:test:``.
+The plan of gimux (gimux architecture) went through four reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, and the fourth read steps 6 to 8 against the cells as built. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized and exist as schematics, which ``signoff run signoff/gimux_cml.toml`` holds to every row of the specification at four corners. A row whose test is not built yet names its entry in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -24,12 +24,12 @@ First review of the plan
      - The MCML select pair sits in triode at the data levels. Sizing it with the saturation form misplaces the tail node, passes a tail margin of about 23 mV at the slow corner and leaves the select path a gain of 0.81.
      - costs much rework
      - The select level uses the triode form (equation 5.7). Every input path, select included, has a gain of at least 1, and the sized schematic is simulated at every corner before layout.
-     - Sizing test against an ngspice operating point, and the gain bench on every input path. Not built yet.
+     - ``tests/test_mcml.py`` holds the sizing model against an ngspice operating point of the sized schematic at ss (tail node, and the select pair in triode at data balance). The ``cml_mux2`` bench measures the gain of every input path, select included, and ``signoff run signoff/gimux_cml.toml`` holds the least of them to the row ``cml_mux2_gain`` on the schematic at four corners. On the extracted netlist this waits for the MCML layout (``gimux_cml:spec:cml_mux2_gain``).
    * - R3
      - A five-stage MCML ring with a stage gain of 1.06 does not start, because it needs more than sec(pi/N), which is 1.24 for N = 5.
      - blocks the VCO
      - The ring path is sized to at least 1.1 sec(pi/N) at the slow corner over the whole control range. A start-up bench begins balanced and fails if the amplitude has not grown within a fixed count of periods.
-     - VCO start-up bench at every corner. Not built yet.
+     - The sizing holds every mux path to 1.1 sec(pi/5) = 1.36 at ss (``src/gimux/mcml/sizing.py``), and ``make vco`` starts a five-stage VCO of the sized schematics from its balanced state at ss and ss_highres (``benches/cml_vco.py``). The start-up bench of the extracted ring at every corner waits for ``ring_cml_mux2`` (``plan:test:R3:vco_startup``).
    * - R4
      - Tail current barely tunes the VCO, because with ``rppd`` loads the stage delay stays near 0.69 R C. At low current the ring stops.
      - costs much rework
@@ -39,7 +39,7 @@ First review of the plan
      - Typical resistors at the slow corner hide the MCML worst case. Low ``rppd`` resistance lowers gain (1.33 to 1.13) and swing (0.283 V to 0.234 V).
      - breaks a requirement
      - The slow corner takes res bcs and the fast corner res wcs in the locked limits. Sizing, the swing pass mark and eta use them.
-     - Every MCML spec row at the slow corner. Not built yet.
+     - The locked corners of ``signoff/gimux_cml.limits.toml``, which the fit, the sizing and every bench of ``signoff/gimux_cml.toml`` use. Every MCML row is met on the schematic at ss with res bcs. On the extracted netlist the rows wait for the MCML layout (``gimux_cml:spec:*``).
    * - R6
      - A two-site CMOS cell has no room for a gate once pSD.j and pSD.i are met at both edges, and a ``gimux_fill_1`` with two side implants breaks pSD.b.
      - costs much rework
@@ -99,12 +99,12 @@ A second reading of the plan against the specification found four more cases (De
      - The swing bound sqrt(2) (VGS - Vth) must be met by the one-sided peak I R, but a bench may measure the peak-to-peak 2 I R instead. With VGS - Vth = 0.20 V the bound is 0.283 V, and with I R = 0.24 V such a row reports 1.70 and passes, although the true ratio is 0.85.
      - breaks a requirement
      - The locked row ``cml_mux2_swing`` takes the swing as the smaller one-sided differential peak abs(Y - Y_N) and divides it by the bound taken at balance. This follows *Design and Optimization of MOS Current-Mode Logic Circuits Using Mathematical Programming*, section 2.2.3 (Output DC voltage). The ``levels`` of the cell use the same definition.
-     - A test built on this hand case, which must give 0.85 and fail. Not built yet (``plan:test:S3:swing_hand_case``).
+     - ``tests/test_mcml.py`` works the hand case through the swing ratio and through a square wave of plus and minus 0.24 V, and gets 0.85. The row ``cml_mux2_swing`` takes the smaller one-sided peak in ``benches/cml_mux2.py``.
    * - S4
      - No MCML library covers slow devices with high ``rppd`` resistance. There R C can reach 1.1/0.9 = 1.22 times its value in the slow library, and the mid-swing input level sits I R/2 lower, which leaves the least tail headroom.
      - breaks a requirement
      - The MCML cells are signed off in ``signoff/gimux_cml.toml`` with a fourth corner, ss_highres (ss, 1.08 V, 125 C, res wcs), whose Liberty is the longest-delay library. The tail margin is a row at every corner.
-     - Tail margin row ``cml_mux2_tail_margin`` and the ss_highres Liberty. Not built yet (``plan:test:S4:ss_highres_library``).
+     - Row ``cml_mux2_tail_margin`` is met on the schematic at ss_highres (75.2 mV, ``signoff run signoff/gimux_cml.toml``), where the sizing checks it. The ss_highres Liberty waits for the MCML layout (``plan:test:S4:ss_highres_library``).
 
 Review of the plan's changes
 ----------------------------
@@ -124,14 +124,54 @@ The changes above were then worked in ngspice on the kit's models (Design review
      - The All-MUX level generator of figure 4.8(d) of the thesis (S = Y, A0 = Y_N, A1 = Y) has a stable balanced state, because its linear terms cancel there. At tt both outputs sit at 1.029 V, kicks below 0.15 V die away, and at every corner it powers up with less than 40 nV between its outputs. A select ring fed from it does not oscillate.
      - blocks the design
      - Static levels are made as in figure 3.2 of the thesis. The rails drive a like gate, and a second like gate restores the levels, which gave 0.30 V at ss to 0.41 V at ff on the stand-in. A row reads the differential of the level source from an operating point with no initial condition.
-     - Row ``cml_levels_swing`` at every corner. Not built yet (``plan:test:V1:cml_levels_swing``).
+     - ``make vco`` prints the level source's differential from an operating point with no initial condition at ss and ss_highres. The row ``cml_levels_swing`` at every corner comes with the rings (``plan:test:V1:cml_levels_swing``).
    * - V2
      - At its ends the VCO is not a plain ring of Liberty arcs. At the fast end the toggling delay muxes couple through the Cgd of the unselected pair and make the period 12.6 to 12.7% longer at every corner. An MCML data pin loads 12.6 fF when its pair is selected and 8.1 fF when it is not, which shifts a ring's period by 14%.
      - breaks a requirement
      - The select of the delay mux is a static mode input, so the fast end is checked in measure mode with the unselected inputs held. The ring sum takes each load pin at its capacitance in its actual select state, and the characteriser measures both values beside the Liberty.
-     - Row ``ring_cml_mux2_period`` at both ends of the control range. Not built yet (``plan:test:V2:vco_select_state_caps``).
+     - ``make vco`` runs the schematic VCO in measure mode at the fast end. The ``cml_mux2`` bench prints the A0 capacitance with its pair selected and unselected (13.4 and 8.3 fF at tt). The ring row and the capacitances beside the Liberty wait for ``ring_cml_mux2`` and the MCML layout (``plan:test:V2:vco_select_state_caps``, ``plan:figure:cml_pin_caps_by_select``).
    * - V3
      - CI signed off two configurations while the plan had three, so the MCML mux was not signed off at all. The ring budget also counted one run for each ring, where the VCO needs 20.
      - breaks a requirement
      - ``make check`` runs ``signoff run`` on every configuration file under ``signoff/`` that exists. Today that is ``signoff/gimux.toml`` alone. ``signoff/gimux_cml.toml`` and ``signoff/structures.toml`` are not written yet and have the pending rows ``plan:config:gimux_cml`` and ``plan:config:structures``. The budget counts the 20 VCO runs and gives ``signoff/gimux_cml.toml`` a separate share.
-     - CI log of ``make check``.
+     - ``make check`` runs ``signoff run`` on ``signoff/gimux.toml`` and ``signoff/gimux_cml.toml``, and prints the time of each. ``signoff/structures.toml`` is not written yet (``plan:config:structures``).
+
+Review of steps 6 to 8 against the built cells
+----------------------------------------------
+
+A fourth review read the plan, the lock and ``signoff help`` against the cells as built, and probed the CMOS rings with the extracted cells and the VCO with the stand-in MCML mux (Design review of the architecture, Review of steps 6 to 8 against the built cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - T1
+     - A locked corner takes no parameters, so the MCML ``levels`` must be one expression in ``vdd``, while ss and ss_highres share 1.08 V with swings of 0.311 and 0.378 V. Levels fitted to ss give a VCO period error of -10.8% at ss_highres.
+     - breaks a requirement
+     - The input levels take the ss_highres swing and the characteriser drives exactly those. The output levels are the logic margins at ss, and the swing pass mark stays in ``cml_mux2_swing`` alone.
+     - ``signoff/gimux_cml.toml`` declares the inputs at ``vdd - 0.38`` and the outputs at ``vdd - 0.23`` and ``vdd - 0.08``, from ``src/gimux/mcml/sizing.toml``, and ``tests/test_mcml.py`` holds the two equal. The arcs check on the MCML Liberty waits for it (``plan:test:T1:cml_levels_arcs``).
+   * - T2
+     - The Liberty period counted each cell's pin metal twice, once in the cell's extracted netlist and again in the flat net, which moves the data ring's error from +3.3 to +3.8% to -4.4 to -5.1%.
+     - breaks a requirement
+     - A stage's routing capacitance is the flat net's less each cell's own capacitance on that pin. The wire spread row keeps the flat net.
+     - Waits for the ring bench (``plan:test:T2:pin_metal_once``).
+   * - T3
+     - At the VCO's slow end the unselected A0 pairs toggle one delay-mux delay ahead of A1 and lengthen the period by 5.1%, which leaves about 2% of the 10% limit against a Liberty sum.
+     - breaks a requirement at a limit
+     - Sizing holds the slow-end error of the sized schematic to 6% at all four corners.
+     - ``make vco`` prints the schematic VCO's periods at both ends. The error against the Liberty sum waits for the MCML Liberty (``plan:test:T3:vco_slow_end_error``).
+   * - T4
+     - Characterisation cost 0.26 s of CPU per transient, not 0.05 to 0.1 s, and the VCO needs 48 runs, which put CI at about 59 minutes on two cores.
+     - breaks the budget
+     - Characterisation is bounded at 3,700 transients, the loads of a slew share a transient before step 9, start-up runs stop once grown, and the budget table is restated.
+     - CI log of ``make check``, with the characteriser's transient count, and the two-core run given when each issue is closed.
+   * - T5
+     - The select ring's edge imbalance is 33 to 36% off the S arc's fall less rise in Liberty, while the period agrees within 1.6%.
+     - a check that would fail a good design
+     - The two are compared in ps, within 4% of one stage delay.
+     - Waits for ``ring_mux2_1_sel`` (``plan:test:T5:edge_imbalance_ps``).

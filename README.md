@@ -38,6 +38,16 @@ To write the datasheets, run:
 
 This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty, and the commit it was written at. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed. `make check` writes the same pages under `build/doc` (`make doc-build`), and a test fails when a committed page differs from them apart from its commit.
 
+## MCML study
+
+The MCML mux `gimux_cml_mux2` and its bias cell `gimux_cml_bias` are sized before any layout, after the method of the thesis "Design and Optimization of MOS Current-Mode Logic Circuits Using Mathematical Programming" (chapter 5). To redo the study, run:
+
+    make mcml
+
+This fits the alpha-power current forms and the capacitance forms of `sg13_lv_nmos` to ngspice sweeps at the four corners of `signoff/gimux_cml.limits.toml` (`src/gimux/mcml/fit.py`), sizes the mux with SciPy against the RC delay objective under the gain, swing and tail-margin bounds (`src/gimux/mcml/sizing.py`), writes both schematics from the sizing result (`src/gimux/mcml/schematic.py`) and checks a five-stage VCO built from them (`benches/cml_vco.py`). The fit table `src/gimux/mcml/fit.toml`, the sizing result `src/gimux/mcml/sizing.toml` and the schematics `cdl/gimux_cml_*.cdl` are committed. `make check` writes the same files under `build/mcml` (`make mcml-sizing`), a test compares them with the committed ones, and it runs the VCO check on the committed schematics (`make vco`). `doc/mcml_study.rst` gives the results.
+
+`signoff/gimux_cml.toml` signs off the MCML cells at tt, ss, ff and ss_highres. Until their layouts exist, each row of the specification is judged on the schematic by the benches `benches/cml_mux2.py` and `benches/cml_bias.py`, and the layout checks stand in `signoff/pending`.
+
 ## Routed block
 
 To place and route the block that shows the row cells in use, run:
@@ -48,7 +58,7 @@ The block in `flow/block/gimux_block.v` is structural Verilog, so no synthesis i
 
 ## Checking
 
-To build, characterise, place and route the block, run the tests and sign off, run:
+To build, characterise, place and route the block, redo the MCML sizing into `build/mcml`, run the tests and sign off, run:
 
     make check
 
@@ -75,7 +85,7 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | OpenROAD | placing and routing the block, and reading Liberty and routed blocks in `signoff` |
 | tclsh | the test of the block's routing gate |
 
-The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics, and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
+The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics (SciPy's least squares fits the MCML device forms and its SLSQP sizes the MCML mux), and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
 
 The files under `signoff/*.limits.toml` hold the specification and are locked. You can check them with `signoff lock`.
 
@@ -84,11 +94,12 @@ The files under `signoff/*.limits.toml` hold the specification and are locked. Y
 | Folder | Contents |
 |---|---|
 | `src/gimux` | the Python package that draws the cells, characterises them (`charlib`) and writes the views |
-| `cdl` | hand-written schematics, one per cell |
+| `cdl` | schematics, one per cell: hand-written for the CMOS cells, written from the sizing result for the MCML cells |
+| `benches` | the MCML benches that `signoff` runs, and the VCO check |
 | `lef` | committed LEF views of the cells and the site |
 | `lib` | Liberty views at tt, ss and ff, written by the characteriser |
 | `verilog` | Verilog models with `specify` blocks, written from the typical Liberty |
 | `flow/block` | the routed block's Verilog, its OpenROAD scripts and the KLayout streaming script |
 | `signoff` | sign-off configuration, limits and the list of open items |
 | `tests` | unit tests and the fault patches that sign-off plants |
-| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`), the delay table (`doc/delays.rst`), the datasheets (`doc/cells/`) and the routed block (`doc/block.rst`) |
+| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`), the delay table (`doc/delays.rst`), the datasheets (`doc/cells/`), the routed block (`doc/block.rst`) and the MCML study (`doc/mcml_study.rst`) |
