@@ -1,5 +1,6 @@
 """MCML figures, benches and sizing"""
 
+import importlib.util
 import math
 import os
 import re
@@ -392,6 +393,30 @@ def test_a0_capacitance(typical):
     print(f"A0 by hand {expected:.2f} fF, bench {selected:.2f} fF selected and {unselected:.2f} fF unselected")
     assert selected == pytest.approx(expected, rel=0.35)
     assert unselected < selected
+
+
+def test_delay_against_ngspice_measure(typical):
+    """The bench's crossings against ngspice's own measure on the same transient."""
+    specification = importlib.util.spec_from_file_location("cml_mux2", ROOT / "benches" / "cml_mux2.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    environment = bench.schematic_environment("tt", typical["folder"] / "delay")
+    step = module.EDGE / 10
+    edges = module.PERIODS
+    script = [f"tran {step:g} {module.PERIODS * module.PERIOD:g} 0 {step:g}",
+              "let input = v(d) - v(d_n)", "let output = v(y) - v(y_n)"]
+    for edge in ("rise", "fall"):
+        script += [f"meas tran input_{edge} when input=0 {edge}={edges}",
+                   f"meas tran output_{edge} when output=0 {edge}={edges}"]
+    print("ngspice measure of the last rise and fall at tt")
+    values = bench.run(typical["folder"] / "delay", "delay", module.transient_deck(environment, typical["sizing"]),
+                       "\n".join(script))
+    for edge in ("rise", "fall"):
+        arrival, departure = bench.need(values, f"input_{edge}", f"output_{edge}")
+        delay = (departure - arrival) * 1e12
+        printed_delay = typical["printed"][f"delay_{edge}_ps"]
+        print(f"  {edge}: ngspice {delay:.2f} ps, bench {printed_delay:.2f} ps")
+        assert delay == pytest.approx(printed_delay, abs=0.5)
 
 
 def test_mirror_error(typical):
