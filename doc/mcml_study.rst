@@ -131,7 +131,7 @@ Every other point of each sweep is held out of the fit. The table gives the cons
      - 5.04, 0.620
      - 0.04 / 0.03 / 0.06%
 
-The rms errors are 2 to 11%. Note three differences from the thesis. The fitted exponent is 2.4 to 2.75, not 1.2 to 1.4, and the fitted threshold sits about 0.11 V below the kit's own, because the sweeps start 50 mV above threshold where the alpha-power form bends. Without its VDS term (equation 5.5) the data form misses by up to a quarter, so the sizing uses equation 5.6. The kit's threshold falls by about 19 mV each time a finger doubles in width, so the forms hold for 4 um fingers only (two 4 um fingers match the 4 um device exactly, one 8 um finger carries 29 to 33% more), and every MCML device is drawn in 4 um fingers. The fit refuses a form whose largest error on the points used passes 40%, which a broken sweep would cause.
+The rms errors are 2 to 11%. Note three differences from the thesis. The fitted exponent is 2.4 to 2.75, not 1.2 to 1.4, and the fitted threshold sits about 0.11 V below the kit's own, because the sweeps start 50 mV above threshold where the alpha-power form bends. Without its VDS term (equation 5.5) the data form misses by up to a quarter, so the sizing uses equation 5.6. The kit's threshold falls as a finger widens, so the forms hold for 4 um fingers only. Two 4 um fingers carry exactly twice the current of one, while a single 8 um finger carries 29 to 33% more than that, so every MCML device is drawn in 4 um fingers. The fit refuses a form whose largest error on the points used passes 40%, which a broken sweep would cause.
 
 Sizing
 ------
@@ -161,7 +161,7 @@ Sizing
      - bounds
      - 1 to 6, 4 to 24, 1 to 20 um
 
-The margins above the specification's limits cover the model's errors: on a trial mux the fit put the data gain 17 to 23% above ngspice, the tail node within 10 mV and the saturation voltage within 8.5 mV. The tail current is fixed at 160 uA, because the RC objective does not change when every width and the current scale together (section 5.5.1.1). The continuous optimum (1.42 data fingers) is rounded both ways, the shortest load on the 10 nm grid that meets every bound is found for each, and the faster one is kept. The tail and select finger counts, which the objective does not see, are then cut to the least that still meets every bound. At 1 um the tail ran 10.3% above its mirrored current at ff with its inputs held, so its length is 2 um, as section 5.3.1.1 sets the tail length by the mirror error.
+The margins above the specification's limits cover the model's errors, which the next section gives for the sized mux: the data gain 9 to 19% above ngspice and the tail margin within 14 mV. The tail current is fixed at 160 uA, because the RC objective does not change when every width and the current scale together (section 5.5.1.1). The continuous optimum (1.42 data fingers) is rounded both ways, the shortest load on the 10 nm grid that meets every bound is found for each, and the faster one is kept. The tail and select finger counts, which the objective does not see, are then cut to the least that still meets every bound. With an earlier sizing whose tail was 1 um long, the tail ran 10.3% above its mirrored current at ff with its inputs held (``signoff sim signoff/gimux_cml.toml cml_bias --corner ff --schematic``), so the tail is 2 um long, as section 5.3.1.1 sets the tail length by the mirror error.
 
 The thesis solved the same kind of problem with MATLAB and then moved the sizes by up to 15% by hand to balance the outputs. Here no size is moved by hand, and the rounding to whole fingers is part of the method.
 

@@ -1,7 +1,6 @@
 """MCML mux sizing against the RC delay objective"""
 
 import argparse
-import itertools
 import math
 import tomllib
 from pathlib import Path
@@ -15,7 +14,6 @@ from . import fit
 ROOT = Path(__file__).resolve().parents[3]
 RESULT = Path(__file__).with_name("sizing.toml")
 RUNS = ROOT / "build" / "mcml" / "sizing"
-COMMAND = "make mcml"
 
 # Design parameters
 LENGTH = fit.SWITCH_LENGTH
@@ -34,13 +32,14 @@ OBJECTIVE = "tt"
 
 # The alpha-power forms put the data gain up to a fifth above ngspice, so the sizing holds
 # each bound with room to spare and ngspice on the sized schematic has the last word. The tail
-# node came within 10 mV of ngspice on a trial mux, and the saturation line within 8.5 mV.
+# margin comes within 15 mV of ngspice, and the fitted saturation line within 8.5 mV of PSP's.
 GAIN_ROOM = 1.25
 SWING_ROOM = 1.10
 TAIL_ROOM = 0.015
 MIRROR_ROOM = 0.9
 
-# Bounds from the kit's rules and the block's size
+# Bounds of the search; the loads stay above the 0.5 um that Rppd.a and Rppd.e set for an rppd's
+# width and length, and every gate at Gat.a's 0.13 um or longer
 FINGERS = {"data": (1, 6), "select": (1, 6), "tail": (4, 24)}
 LOAD_LENGTH = (1e-6, 20e-6)
 GRID = 0.01e-6
@@ -402,6 +401,8 @@ class Problem:
 def size(fit_table, corner_list, resistances, start=(2.0, 2.0, 8.0, 9.0)):
     problem = Problem(fit_table, corner_list, resistances)
     continuous = problem.solve(np.array(start, dtype=float))
+    if not continuous.success:
+        raise SizingError(f"the continuous optimisation stopped: {continuous.message}")
     print(f"continuous optimum: {np.round(continuous.x, 3)} ({continuous.message}), "
           f"objective {continuous.fun:.2f} ps")
 
