@@ -85,8 +85,8 @@ def test_reader_takes_a_sweep():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("missing.txt", "no sweep file"),
-    ("empty.txt", "empty"),
+    ("missing.txt", "no waveform file"),
+    ("empty.txt", "too short"),
     ("fields.txt", "fields"),
     ("garbled.txt", "not a number"),
     ("nan.txt", "not finite"),

@@ -13,8 +13,12 @@ class WindowError(MeasureError):
     """The output did not settle inside its window, so a longer one is needed."""
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file with one shared time column and a header line."""
+def read_wrdata(path, columns, scale="time"):
+    """Read an ngspice wrdata file with one shared scale column and a header line.
+
+    A time scale must not go back, and a breakpoint that ngspice wrote twice is dropped. Any
+    other scale, such as the v-sweep of a nested DC sweep, is read as it stands.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no waveform file")
@@ -22,8 +26,8 @@ def read_wrdata(path, columns):
     if len(lines) < 3:
         raise MeasureError(f"{path}: {len(lines)} lines, too short for a waveform")
     header = lines[0].split()
-    if [name.lower() for name in header] != ["time"] + [name.lower() for name in columns]:
-        raise MeasureError(f"{path}: header {header} is not time and {columns}")
+    if [name.lower() for name in header] != [scale] + [name.lower() for name in columns]:
+        raise MeasureError(f"{path}: header {header} is not {scale} and {columns}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
@@ -36,13 +40,14 @@ def read_wrdata(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    steps = np.diff(data[:, 0])
-    if np.any(steps < 0):
-        raise MeasureError(f"{path}: time goes back")
+    if scale == "time":
+        steps = np.diff(data[:, 0])
+        if np.any(steps < 0):
+            raise MeasureError(f"{path}: time goes back")
 
-    # ngspice can write a breakpoint twice at the printed precision
-    data = data[np.concatenate((steps > 0, [True]))]
-    return {name: data[:, index] for index, name in enumerate(["time"] + list(columns))}
+        # ngspice can write a breakpoint twice at the printed precision
+        data = data[np.concatenate((steps > 0, [True]))]
+    return {name: data[:, index] for index, name in enumerate([scale] + list(columns))}
 
 
 def crossing(time, value, level, edge, start, stop):

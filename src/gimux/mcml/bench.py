@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from ..spice import KIT, Ngspice, SimulationError, pdk_root
+from . import fit
 
 SIZING = Path(__file__).with_name("sizing.toml")
 MOS = "sg13_lv_nmos"
@@ -110,9 +111,9 @@ CELLS = ("gimux_cml_mux2", "gimux_cml_bias")
 
 
 def corner(name, limits=LIMITS):
-    for found in tomllib.loads(Path(limits).read_text())["corner"]:
+    for found in fit.read_corners(limits):
         if found["name"] == name:
-            return dict(found, res=found.get("res", "typ"))
+            return found
     raise BenchError(f"{limits}: no corner {name}")
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from ..charlib.measure import MeasureError, read_wrdata
 from ..spice import KIT, Ngspice, SimulationError, pdk_root
 
 COMMAND = "make mcml"
@@ -160,31 +161,15 @@ def current(form, points, constants, width, length):
 # Sweep files
 
 def read_sweep(path, columns=COLUMNS, least=1):
-    """Columns of one wrdata file with a single scale column and a header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no sweep file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise FitError(f"{path}: empty sweep file")
-    header = lines[0].split()
-    if [name.lower() for name in header[1:]] != [name.lower() for name in columns]:
-        raise FitError(f"{path}: header {header} does not hold {columns}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < least:
-        raise FitError(f"{path}: {len(rows)} points, fewer than the {least} the fit needs")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
-    return {name: data[:, index + 1] for index, name in enumerate(columns)}
+    """Columns of one wrdata file of a DC sweep, with its v-sweep scale and a header line."""
+    try:
+        data = read_wrdata(path, columns, scale="v-sweep")
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+    points = len(data["v-sweep"])
+    if points < least:
+        raise FitError(f"{path}: {points} points, fewer than the {least} the fit needs")
+    return {name: data[name] for name in columns}
 
 
 def count(start, stop, step):
@@ -445,10 +430,11 @@ def fit_corner(corner, folder):
 # Table
 
 def read_corners(limits=LIMITS):
+    """Corners of the limits file, each with its rppd corner (typ where none is named)."""
     limits = Path(limits)
     if not limits.is_file():
         raise FitError(f"{limits}: no limits file")
-    found = [{key: corner[key] for key in ("name", "process", "vdd", "temp")}
+    found = [dict({key: corner[key] for key in ("name", "process", "vdd", "temp")}, res=corner.get("res", "typ"))
              for corner in tomllib.loads(limits.read_text()).get("corner", [])]
     if not found:
         raise FitError(f"{limits}: no [[corner]]")

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -72,10 +71,7 @@ class SizingError(Exception):
 # Corners and the load resistor
 
 def corners(limits=fit.LIMITS):
-    found = {}
-    for corner in tomllib.loads(Path(limits).read_text())["corner"]:
-        found[corner["name"]] = dict(corner, res=corner.get("res", "typ"))
-    return found
+    return {corner["name"]: corner for corner in fit.read_corners(limits)}
 
 
 def resistor_deck(corner, length):
