@@ -44,12 +44,16 @@ characterise: extract
 
 # Copy the built views over the committed ones after a change to a cell.
 lef: build
-	cp build/lef/*.lef lef/
+	@echo "== lef"; \
+	cp build/lef/*.lef lef/ && \
+	echo "lef: copied $$(ls build/lef/*.lef | wc -l) LEF files from build/lef over lef/"
 
 lib: characterise
-	mkdir -p lib verilog
-	cp build/lib/*.lib lib/
-	cp build/verilog/*.v verilog/
+	@echo "== lib"; \
+	mkdir -p lib verilog && \
+	cp build/lib/*.lib lib/ && \
+	cp build/verilog/*.v verilog/ && \
+	echo "lib: copied $$(ls build/lib/*.lib | wc -l) Liberty files over lib/ and $$(ls build/verilog/*.v | wc -l) Verilog models over verilog/"
 
 # Tables and datasheets read the committed Liberty, not build/lib.
 delays: venv

@@ -37,9 +37,11 @@ LOAD = 10e-15
 INPUT_CURRENT = 20e-6
 INPUT_CHARGE = 1.8e-15
 
-# 100 uA for 180 ps plus two 10 ps ramps: 19 fC, 1.2 V * 19 fC = 22.8 fJ
+# 100 uA from VDD and 60 uA into VSS for 180 ps plus two 10 ps ramps: 19 fC and 11.4 fC,
+# whose mean of 15.2 fC at 1.2 V is 18.24 fJ
 SUPPLY_CURRENT = 100e-6
-SUPPLY_ENERGY = 22.8e-15
+GROUND_CURRENT = 60e-6
+SUPPLY_ENERGY = 18.24e-15
 LEAKAGE_CURRENT = 1e-9
 
 # A0 gate load by hand, model cards of sg13g2_moslv_parm.lib at pre_layout=0
@@ -80,6 +82,7 @@ def edge_wave(edge, shortfall=0.0):
         "vout": np.interp(TIME, [150e-12, 350e-12], [start, reached]),
         "iin": sign * INPUT_CURRENT * input_pulse,
         "ivdd": -(LEAKAGE_CURRENT + SUPPLY_CURRENT * supply_pulse),
+        "ivss": LEAKAGE_CURRENT + GROUND_CURRENT * supply_pulse,
     }
 
 
@@ -175,7 +178,7 @@ def test_leakage_power():
     # both sources deliver: -V I for the supply and for A held at vdd
     powers = deck.leakage_power(["some other output", "@@leakage 0 -1e-10 -2e-12"], ["A"], VDD, [{"A": 1}])
     print(f"leakage power {powers[0]:.4g} W")
-    assert powers == [pytest.approx(1.2 * 1e-10 + 1.2 * 2e-12, rel=1e-12)]
+    assert powers == [pytest.approx(1.2 * 1e-10 + 1.2 * 2e-12, rel=1e-12, abs=0)]
 
 
 def test_subckt_ports(tmp_path):
@@ -231,11 +234,11 @@ def test_edge_figures_by_hand(edge):
     assert figures["delay"] == pytest.approx(100e-12, abs=1e-15)
     assert figures["slew"] == pytest.approx(120e-12, abs=1e-15)
 
-    # the load's 10 fF * 1.44 V2 = 14.4 fJ comes off a rising output only
-    energy = SUPPLY_ENERGY - (LOAD * VDD * VDD if edge == "rise" else 0.0)
+    # half the load's 10 fF * 1.44 V2 = 7.2 fJ comes off either edge
+    energy = SUPPLY_ENERGY - 7.2e-15
     print(f"{edge}: charge {figures['charge'] * 1e15:.4f} fC, energy {figures['energy'] * 1e15:.4f} fJ, by hand {energy * 1e15:.4f} fJ")
-    assert figures["charge"] == pytest.approx(INPUT_CHARGE, rel=1e-3)
-    assert figures["energy"] == pytest.approx(energy, rel=1e-3)
+    assert figures["charge"] == pytest.approx(INPUT_CHARGE, rel=1e-3, abs=0)
+    assert figures["energy"] == pytest.approx(energy, rel=1e-3, abs=0)
 
 
 def test_arcs_of_mux():
@@ -243,10 +246,10 @@ def test_arcs_of_mux():
     for arc in found.values():
         print(f"{arc.pin} to {arc.output}: {arc.sense} under {arc.sides}")
     assert list(found) == MUX_INPUTS
-    assert [found[pin].sense for pin in MUX_INPUTS] == ["positive_unate", "positive_unate", "non_unate"]
+    assert [found[pin].sense for pin in MUX_INPUTS] == ["positive_unate", "positive_unate", "negative_unate"]
     assert found["A0"].sides == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
     assert found["A1"].sides == [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}]
-    assert found["S"].sides == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
+    assert found["S"].sides == [{"A0": 1, "A1": 0}]
     assert found["S"].output_edge({"A0": 1, "A1": 0}, "rise") == "fall"
 
     inverter, = arcs(["A"], {"Y": "!A"})
@@ -279,7 +282,7 @@ def test_liberty_timing(library, grid):
     timings = pin.get_groups("timing")
     senses = [(text(timing["related_pin"]), text(timing["timing_sense"])) for timing in timings]
     print(f"{corner}: X timing {senses}")
-    assert senses == [("A0", "positive_unate"), ("A1", "positive_unate"), ("S", "non_unate")]
+    assert senses == [("A0", "positive_unate"), ("A1", "positive_unate"), ("S", "positive_unate"), ("S", "negative_unate"), ("S", "non_unate")]
 
     for timing in timings:
         for name in TABLES:
@@ -311,13 +314,12 @@ def test_liberty_leakage_and_header(library):
 def test_verilog_delays():
     typical = parse_liberty((ROOT / "lib" / "gimux_tt.lib").read_text())
     pin = typical.get_group("cell", "gimux_mux2_1").get_group("pin", "X")
-    timings = {text(timing["related_pin"]): timing for timing in pin.get_groups("timing")}
+    timings = pin.get_groups("timing")
     arrows = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
     entries = re.findall(r"\((\w+) ([+-]?=>) X\) = \(([\d.]+), ([\d.]+)\);", (ROOT / "verilog" / "gimux_mux2_1.v").read_text())
-    assert [entry[0] for entry in entries] == MUX_INPUTS
+    assert [entry[0] for entry in entries] == [text(timing["related_pin"]) for timing in timings]
 
-    for related, arrow, rise, fall in entries:
-        timing = timings[related]
+    for (related, arrow, rise, fall), timing in zip(entries, timings):
         expected = [float(timing.get_group(name).get_array("values")[SLEW_INDEX][LOAD_INDEX]) for name in ("cell_rise", "cell_fall")]
         print(f"{related} {arrow} X: ({rise}, {fall}) ns, Liberty {expected}")
         assert [float(rise), float(fall)] == pytest.approx(expected, abs=1e-4)
@@ -345,12 +347,12 @@ def test_plan_needs_netlists(tmp_path):
     with pytest.raises(SystemExit, match=re.escape(str(tmp_path / "gimux_mux2_1.spice"))):
         plan(descriptions, corner_list, tmp_path)
 
-    # three arcs of the mux and a leakage job of the tap at each corner
+    # four arcs of the mux (S has one for each side state) and a leakage job of the tap at each corner
     shutil.copy(CASES / "gimux_mux2_1.spice", tmp_path)
     (tmp_path / "gimux_tap.spice").write_text(".subckt gimux_tap VDD VSS\n.ends gimux_tap\n")
     jobs = plan(descriptions, corner_list, tmp_path)
     print(f"{len(jobs)} jobs with both netlists")
-    assert len(jobs) == 4 * len(corner_list)
+    assert len(jobs) == 5 * len(corner_list)
     for corner in corner_list:
         states = [state for job in jobs if job.corner is corner and job.cell == "gimux_mux2_1" for state in job.leakage_states]
         assert len(states) == 8 and len({tuple(state.items()) for state in states}) == 8

@@ -7,11 +7,13 @@ module gimux_mux2_1 (X, A0, A1, S);
   input A0;
   input A1;
   input S;
-  assign X = ((A0 & ~S) | (A1 & S));
+  assign X = ((A0 & A1) | (A0 & ~S) | (A1 & S));
   specify
     (A0 +=> X) = (0.2409, 0.2410);
     (A1 +=> X) = (0.2413, 0.2418);
-    (S => X) = (0.2707, 0.2697);
+    if (A0 == 1'b0 && A1 == 1'b1) (S +=> X) = (0.2390, 0.2357);
+    if (A0 == 1'b1 && A1 == 1'b0) (S -=> X) = (0.2707, 0.2697);
+    ifnone (S => X) = (0.2707, 0.2697);
   endspecify
 endmodule
 `endcelldefine

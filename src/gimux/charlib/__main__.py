@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from ..cells import GENERATORS
 from ..spice import KIT, pdk_root
 from . import liberty
-from .function import arcs, states
+from .function import arcs, passive, states
 from .run import Job, run_all, workers
 
 COMMAND = "make lib"
@@ -53,6 +53,7 @@ def plan(descriptions, corner_list, extracted):
                 raise SystemExit(f"{netlist}: no extracted netlist (run signoff extract first)")
             three_states = cell.get("three_states", {})
             cell_arcs = arcs(cell["inputs"], cell["outputs"], three_states)
+            quiet = passive(cell["inputs"], cell["outputs"], three_states)
             drive = cell.get("drive", 1)
             drivers = cell.get("drivers", {})
             for output in three_states:
@@ -61,27 +62,69 @@ def plan(descriptions, corner_list, extracted):
             cell_jobs = [Job(cell["name"], corner, netlist, cell["inputs"], arc, off=three_states.get(arc.output, ""), drive=drive,
                              drivers=tuple(drivers.get(arc.output, ())) if arc.kind == "three_state" else ())
                          for arc in cell_arcs] or [Job(cell["name"], corner, netlist, cell["inputs"], drive=drive)]
+
+            # measure each pin's quiet edges in the process of its first arc
+            for pin, groups in quiet.items():
+                first = next((job for job in cell_jobs if job.arc and job.arc.pin == pin), None)
+                if first is None:
+                    raise SystemExit(f"{cell['name']}: input {pin} moves no output in some states but has no arc to measure them with")
+                first.passive = groups
             for number, state in enumerate(states(cell["inputs"])):
                 cell_jobs[number % len(cell_jobs)].leakage_states.append(state)
             jobs += cell_jobs
     return jobs
 
 
+def default_arc(conditional):
+    """The arc without a condition, taking at each point the figures of the slower conditional arc."""
+    first = conditional[0]
+    tables = {}
+    for edge in ("rise", "fall"):
+        delays = [arc["tables"][f"cell_{edge}"] for arc in conditional]
+        rows = len(delays[0])
+        picked = [[max(range(len(conditional)), key=lambda number: delays[number][i][j]) for j in range(len(delays[0][i]))] for i in range(rows)]
+        for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+            tables[name] = [[conditional[picked[i][j]]["tables"][name][i][j] for j in range(len(picked[i]))] for i in range(rows)]
+    return {"pin": first["pin"], "output": first["output"], "sense": "non_unate", "kind": first["kind"], "condition": None,
+            "tables": tables}
+
+
+def merged_capacitance(results):
+    """Pin capacitance from every arc of the pin: the mean of their medians and the widest range."""
+    merged = {}
+    for edge in ("rise", "fall"):
+        merged[edge] = sum(result["capacitance"][edge] for result in results) / len(results)
+        merged[f"{edge}_range"] = (min(result["capacitance_range"][edge][0] for result in results),
+                                   max(result["capacitance_range"][edge][1] for result in results))
+    return merged
+
+
 def assemble(description, jobs, results):
-    cell = dict(description, arcs=[], capacitance={}, leakage=[])
+    cell = dict(description, arcs=[], capacitance={}, leakage=[], passive={})
+    by_pin = {}
     for job, result in zip(jobs, results):
         cell["leakage"] += result.get("leakage", [])
         if job.arc:
             cell["arcs"].append(result)
             if "output_capacitance" in result:
                 cell.setdefault("output_capacitance", {})[job.arc.output] = result["output_capacitance"]
-            if job.arc.pin not in cell["capacitance"]:
-                cell["capacitance"][job.arc.pin] = {
-                    "rise": result["capacitance"]["rise"], "fall": result["capacitance"]["fall"],
-                    "rise_range": result["capacitance_range"]["rise"], "fall_range": result["capacitance_range"]["fall"]}
+            by_pin.setdefault(job.arc.pin, []).append(result)
+            if "passive" in result:
+                cell["passive"][job.arc.pin] = result["passive"]
+
+    # add a default after the conditional arcs of each pin and output
+    arcs = []
+    for result in cell["arcs"]:
+        arcs.append(result)
+        if result.get("condition"):
+            group = [other for other in cell["arcs"] if other["pin"] == result["pin"] and other["output"] == result["output"] and other.get("condition")]
+            if result is group[-1]:
+                arcs.append(default_arc(group))
+    cell["arcs"] = arcs
+
     order = {tuple(state.items()): number for number, state in enumerate(states(description["inputs"]))}
     cell["leakage"].sort(key=lambda item: order[tuple(item[0].items())])
-    cell["capacitance"] = {pin: cell["capacitance"][pin] for pin in description["inputs"]}
+    cell["capacitance"] = {pin: merged_capacitance(by_pin[pin]) for pin in description["inputs"]}
     return cell
 
 

@@ -69,6 +69,11 @@ def compose(name, values):
     return f"compose {name} values " + " ".join(f"{value:.6e}" for value in values)
 
 
+def sweep_columns(pin, output):
+    """Vectors that a sweep writes for each point, ahead of any probes."""
+    return [f"v({pin})", f"v({output})", "i(vvdd)", "i(vvss)", f"i({source_name(pin)})"]
+
+
 def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, probes=()):
     """A .control loop over points, each an input rise then fall in one transient.
 
@@ -107,7 +112,7 @@ def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, pro
         f"  alter @{source}[pwl] = [ 0 0 $&t1 0 $&t2 {vdd:g} $&t3 {vdd:g} $&t4 0 ]",
         "  alter cload $&cval",
         "  tran $&tmax $&tend 0 $&tmax",
-        f"  wrdata {tag}_{{$&point}}.txt v({pin}) v({output}) i(vvdd) i({source})" + "".join(f" v(xdut.{net.lower()})" for net in probes),
+        f"  wrdata {tag}_{{$&point}}.txt " + " ".join(sweep_columns(pin, output)) + "".join(f" v(xdut.{net.lower()})" for net in probes),
         "  destroy all",
         "  let point = point + 1",
         "end",

@@ -1,10 +1,11 @@
 """Liberty writer"""
 
-from .function import OPPOSITE, when
+from .function import OPPOSITE, sdf_cond, when
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
 TABLES = [("cell_rise", TEMPLATE), ("rise_transition", TEMPLATE), ("cell_fall", TEMPLATE), ("fall_transition", TEMPLATE)]
 POWER_TABLES = [("rise_power", POWER_TEMPLATE), ("fall_power", POWER_TEMPLATE)]
 
@@ -49,7 +50,7 @@ def index_line(name, values, indent):
 
 def table(name, template, grid, values, scale, indent):
     rows = [", ".join(number(value * scale) for value in row) for row in values]
-    lines = [f"{indent}{name} ({template}) {{", index_line("index_1", grid[0], indent + "  "), index_line("index_2", grid[1], indent + "  ")]
+    lines = [f"{indent}{name} ({template}) {{"] + [index_line(f"index_{axis + 1}", grid[axis], indent + "  ") for axis in range(len(grid))]
     lines.append(f"{indent}  values ( \\")
     lines += [f'{indent}    "{row}"' + (", \\" if number_ < len(rows) - 1 else " \\") for number_, row in enumerate(rows)]
     lines += [f"{indent}  );", f"{indent}}}"]
@@ -103,6 +104,7 @@ def header(corner, grid, command):
     for group, template, slew in (("lu_table_template", TEMPLATE, "input_net_transition"), ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
         lines += [f"  {group} ({template}) {{", f"    variable_1 : {slew};", "    variable_2 : total_output_net_capacitance;",
                   index_line("index_1", grid[0], "    "), index_line("index_2", grid[1], "    "), "  }"]
+    lines += [f"  power_lut_template ({PASSIVE_TEMPLATE}) {{", "    variable_1 : input_transition_time;", index_line("index_1", grid[0], "    "), "  }"]
     return lines
 
 
@@ -113,6 +115,15 @@ def capacitance_lines(capacitance, indent):
     return [f"{indent}capacitance : {number((rise + fall) / 2)};",
             f"{indent}rise_capacitance : {number(rise)};", f"{indent}rise_capacitance_range ({number(rise_low)}, {number(rise_high)});",
             f"{indent}fall_capacitance : {number(fall)};", f"{indent}fall_capacitance_range ({number(fall_low)}, {number(fall_high)});"]
+
+
+def condition_lines(arc, indent, sdf=True):
+    """when and sdf_cond of a conditional arc; nothing for the others."""
+    condition = arc.get("condition")
+    if not condition:
+        return []
+    lines = [f'{indent}when : "{when(condition)}";']
+    return lines + [f'{indent}sdf_cond : "{sdf_cond(condition)}";'] if sdf else lines
 
 
 def timing_groups(arc):
@@ -150,11 +161,12 @@ def cell_group(cell, grid):
         for arc in arcs:
             for kind, sense, tables in timing_groups(arc):
                 lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";', f"        timing_sense : {sense};", f"        timing_type : {kind};"]
+                lines += condition_lines(arc, "        ")
                 for name, template in TABLES:
                     lines += table(name, template, grid, tables[name], 1e9, "        ")
                 lines.append("      }")
         for arc in arcs:
-            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";'] + condition_lines(arc, "        ", sdf=False)
             for name, template in POWER_TABLES:
                 lines += table(name, template, grid, arc["tables"][name], 1e12, "        ")
             lines.append("      }")
@@ -163,6 +175,11 @@ def cell_group(cell, grid):
     for pin, capacitance in cell["capacitance"].items():
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      max_transition : {number(grid[0][-1])};"]
         lines += capacitance_lines({edge: (capacitance[edge], capacitance[f"{edge}_range"]) for edge in ("rise", "fall")}, "      ")
+        for group in cell.get("passive", {}).get(pin, []):
+            lines += ["      internal_power () {"] + condition_lines(group, "        ", sdf=False)
+            for edge in ("rise", "fall"):
+                lines += table(f"{edge}_power", PASSIVE_TEMPLATE, grid[:1], [group[edge]], 1e12, "        ")
+            lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines

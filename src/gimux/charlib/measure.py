@@ -124,7 +124,10 @@ def release_figures(wave, vdd, input_edge, held, edge_start, window_end, thresho
 
 
 def edge_figures(wave, vdd, input_edge, output_edge, edge_start, window_end, load, thresholds):
-    """Delay, output slew, input charge and supply energy of one input edge."""
+    """Delay, output slew, input charge and internal energy of one input edge.
+
+    The load's C V^2 / 2 comes off every edge, because a timer adds it as switching power.
+    """
     time, vin, vout = wave["time"], wave["vin"], wave["vout"]
     low, middle, high = (vdd * share for share in thresholds)
     tolerance = 0.01 * vdd
@@ -138,9 +141,32 @@ def edge_figures(wave, vdd, input_edge, output_edge, edge_start, window_end, loa
         crossing(time, vout, first, output_edge, edge_start, window_end)
 
     charge = input_charge(wave, input_edge, edge_start, window_end)
-
-    # Supply energy less the load's own CV2 and the leakage at the window's end
-    supply = -vdd * integral(time, wave["ivdd"], edge_start, window_end)
-    leakage = -vdd * float(np.interp(window_end, time, wave["ivdd"])) * (window_end - edge_start)
-    energy = supply - leakage - (load * vdd * vdd if output_edge == "rise" else 0.0)
+    energy = supply_energy(wave, vdd, edge_start, window_end) - load * vdd * vdd / 2
     return {"delay": output_middle - input_middle, "slew": slew, "charge": charge, "energy": energy}
+
+
+def supply_energy(wave, vdd, edge_start, window_end):
+    """Energy of one edge from both rails, less the leakage at the window's end.
+
+    The charge that leaves VDD and the charge that reaches VSS differ by what the input
+    source and the load move, so each edge takes their mean. Over a rise and a fall the
+    mean adds up to the VDD charge alone, and the input's coupling through the gates is
+    shared between the two edges instead of making one of them negative.
+    """
+    time = wave["time"]
+    drawn = -integral(time, wave["ivdd"], edge_start, window_end)
+    returned = integral(time, wave["ivss"], edge_start, window_end)
+    settled_current = (-float(np.interp(window_end, time, wave["ivdd"])) + float(np.interp(window_end, time, wave["ivss"]))) / 2
+    return vdd * ((drawn + returned) / 2 - settled_current * (window_end - edge_start))
+
+
+def passive_figures(wave, vdd, input_edge, edge_start, window_end, levels, tolerance):
+    """Energy of an input edge that moves no output, which must stay within tolerance of its level."""
+    time = wave["time"]
+    settled(time, wave["vin"], vdd if input_edge == "rise" else 0.0, window_end, 0.01 * vdd)
+    for name, level in levels.items():
+        inside = (time >= edge_start) & (time <= window_end)
+        worst = float(np.max(np.abs(wave[name][inside] - level)))
+        if worst > tolerance:
+            raise MeasureError(f"{name} moved {worst:.3g} V from {level:.3g} V on an input {input_edge} that should move no output")
+    return {"charge": input_charge(wave, input_edge, edge_start, window_end), "energy": supply_energy(wave, vdd, edge_start, window_end)}

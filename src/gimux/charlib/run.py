@@ -10,18 +10,21 @@ from pathlib import Path
 
 from ..spice import ABORT, Ngspice
 from . import deck
-from .function import evaluate, states
+from .function import evaluate, states, when
 from .liberty import drive_grid
-from .measure import MeasureError, WindowError, complete, edge_figures, input_charge, read_wrdata, release_figures, settled
+from .measure import MeasureError, WindowError, complete, edge_figures, input_charge, passive_figures, read_wrdata, release_figures, settled
 
 THRESHOLDS = (0.2, 0.5, 0.8)
 EDGE_START = 20e-12
 MAX_STEP = 10e-12
 ATTEMPTS = 3
-COLUMNS = ["vin", "vout", "ivdd", "iin"]
+COLUMNS = ["vin", "vout", "ivdd", "ivss", "iin"]
 
 # input slew of the kit's third index, for the capacitance of a three-state output
 OFF_SLEW_INDEX = 2
+
+# share of the supply that an output may move on an input edge that should move no output
+QUIET = 0.3
 
 
 @dataclass
@@ -35,10 +38,14 @@ class Job:
     off: str = ""
     drive: int = 1
     drivers: tuple = ()
+    # (condition, side states) of the arc's pin in which its edges move no output
+    passive: list = field(default_factory=list)
 
     @property
     def name(self):
         what = f"{self.arc.pin}-{self.arc.output}" if self.arc else "leakage"
+        if self.arc and self.arc.condition:
+            what += f" when {when(self.arc.condition)}"
         return f"{self.cell} {what} {self.corner['name']}"
 
 
@@ -144,7 +151,7 @@ class Runner:
             retry = []
             probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
-                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", [f"v({arc.pin})", f"v({arc.output})", "i(vvdd)", f"i({deck.source_name(arc.pin)})"] + probes)
+                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", deck.sweep_columns(arc.pin, arc.output) + probes)
                 wave = dict(zip(["time"] + COLUMNS + ["pull_up", "pull_down"][:len(probes)], wave.values()))
                 rise_start, fall_start = point["edge"], point["edge"] + point["half"]
                 try:
@@ -169,6 +176,52 @@ class Runner:
                 results[(slew_index, load_index)] = figures
             pending = retry
         return results
+
+
+    def passive(self, side, levels):
+        """Energy of each input edge at every input slew under one side state that moves no output."""
+        job, pin = self.job, self.job.arc.pin
+        load = self.grid[1][0] * 1e-12
+        points = []
+        for slew in self.grid[0]:
+            slew = slew * 1e-9
+            points.append({"edge": EDGE_START, "ramp": picoseconds(ramp(slew)), "half": picoseconds(first_window(slew, load, job.drive)),
+                           "load": load, "step": picoseconds(step(slew))})
+        self.scripts += 1
+        tag = f"s{self.scripts}"
+        for old in self.sim.folder.glob(f"{tag}_*.txt"):
+            old.unlink()
+        script = deck.sweep(tag, pin, job.arc.output, side, self.vdd, points, None, switch=bool(job.off))
+        self.sim.source(f"{tag}.ngs", script, aborts=True)
+        self.transients += len(points)
+        energies = []
+        for number, point in enumerate(points):
+            wave = dict(zip(["time"] + COLUMNS, read_wrdata(self.sim.folder / f"{tag}_{number}.txt", deck.sweep_columns(pin, job.arc.output)).values()))
+            rise_start, fall_start = point["edge"], point["edge"] + point["half"]
+            complete(wave["time"], fall_start + point["half"])
+            edges = [passive_figures(wave, self.vdd, input_edge, start, end, levels, QUIET * self.vdd)["energy"]
+                     for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"]))]
+
+            # With no output moving, the charge that the gates push into a rail on one edge is drawn
+            # again on the other, so one edge alone can read negative; each edge takes half the pair.
+            energies.append(sum(edges) / 2)
+        return {"rise": energies, "fall": list(energies)}
+
+
+def passive_tables(runner, groups):
+    """Input-pin energy of each condition, the larger over its side states at each slew."""
+    arc, vdd = runner.job.arc, runner.vdd
+    tables = []
+    for condition, sides in groups:
+        found = []
+        for side in sides:
+            state = {**side, arc.pin: 0}
+            driven = not (arc.three_state and evaluate(arc.three_state, state))
+            levels = {"vout": vdd * evaluate(arc.function, state)} if driven else {}
+            found.append(runner.passive(side, levels))
+        tables.append({"condition": condition, **{edge: [max(energies[edge][index] for energies in found) for index in range(len(runner.grid[0]))]
+                                                  for edge in ("rise", "fall")}})
+    return tables
 
 
 def slowest(candidates):
@@ -254,7 +307,7 @@ def characterise_arc(job, sim, grid):
 
     charges = {edge: [figures[edge]["charge"] for sweep in sweeps.values() for figures in sweep.values()] for edge in ("rise", "fall")}
     result = {
-        "pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": arc.kind,
+        "pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": arc.kind, "condition": arc.condition,
         "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen.items()},
         "tables": tables,
         "capacitance": {edge: statistics.median(values) / job.corner["vdd"] for edge, values in charges.items()},
@@ -263,6 +316,8 @@ def characterise_arc(job, sim, grid):
     if arc.kind == "three_state":
         result["output_capacitance"] = runner.output_capacitance(arc)
         result["disable_tables"] = release_tables(sweeps, grid)
+    if job.passive:
+        result["passive"] = passive_tables(runner, job.passive)
     result.update(transients=runner.transients, aborted=runner.aborted, retried=runner.retried)
     return result
 

@@ -1,6 +1,7 @@
 """Verilog models with specify blocks"""
 
 import sys
+from itertools import product
 from pathlib import Path
 
 import sympy
@@ -29,6 +30,46 @@ def expression(node):
     raise ValueError(f"no Verilog form for {node}")
 
 
+def prime_implicants(function):
+    """Verilog sum of every prime implicant of a function, so that a known output never turns x.
+
+    A mux written as its two selected terms gives x for an unknown select even where both
+    data inputs agree; the consensus term (A0 & A1) among the primes keeps that output known.
+    """
+    parsed = parse_boolean_function(function)
+    names = sorted(symbol.name for symbol in parsed.free_symbols)
+    if not names:
+        return expression(parsed)
+    true = {levels for levels in product((0, 1), repeat=len(names))
+            if parsed.subs({sympy.Symbol(name): bool(level) for name, level in zip(names, levels)}) == sympy.true}
+    if not true:
+        return "1'b0"
+    implicants = []
+    for pattern in product((0, 1, None), repeat=len(names)):
+        free = [index for index, level in enumerate(pattern) if level is None]
+        members = set()
+        for levels in product((0, 1), repeat=len(free)):
+            filled = list(pattern)
+            for index, level in zip(free, levels):
+                filled[index] = level
+            members.add(tuple(filled))
+        if members <= true:
+            implicants.append(pattern)
+
+    def within(inner, outer):
+        return inner != outer and all(level is None or level == inner[index] for index, level in enumerate(outer))
+
+    primes = sorted((pattern for pattern in implicants if not any(within(pattern, other) for other in implicants)),
+                    key=lambda pattern: [2 if level is None else level for level in pattern])
+    if any(all(level is None for level in pattern) for pattern in primes):
+        return "1'b1"
+    terms = []
+    for pattern in primes:
+        literals = [name if level else f"~{name}" for name, level in zip(names, pattern) if level is not None]
+        terms.append(literals[0] if len(literals) == 1 else "(" + " & ".join(literals) + ")")
+    return terms[0] if len(terms) == 1 else "(" + " | ".join(terms) + ")"
+
+
 def table_point(timing, name):
     found = timing.get_groups(name)
     if len(found) != 1:
@@ -51,7 +92,7 @@ def module(layout, cell_group, grid):
     ]
     lines += [f"  output {pin.name};" for pin in outputs] + [f"  input {name};" for name in inputs]
     for pin in outputs:
-        value = expression(parse_boolean_function(pin.function))
+        value = prime_implicants(pin.function)
         if pin.three_state:
             enable = expression(parse_boolean_function(f"!({pin.three_state})"))
             value = f"{enable} ? {value} : 1'bz"
@@ -66,7 +107,13 @@ def module(layout, cell_group, grid):
             kind = str(timing["timing_type"]) if "timing_type" in timing else "combinational"
             rise, fall = table_point(timing, "cell_rise"), table_point(timing, "cell_fall")
             if kind == "combinational":
-                arcs.append(f"    ({related} {ARROWS[sense]} {pin.name}) = ({rise:.4f}, {fall:.4f});")
+                path = f"({related} {ARROWS[sense]} {pin.name}) = ({rise:.4f}, {fall:.4f});"
+                if "sdf_cond" in timing:
+                    arcs.append(f"    if ({str(timing['sdf_cond']).strip(chr(34))}) {path}")
+                elif any(str(other["related_pin"]).strip('"') == related and "sdf_cond" in other for other in liberty_pin.get_groups("timing")):
+                    arcs.append(f"    ifnone {path}")
+                else:
+                    arcs.append(f"    {path}")
             else:
                 three_state.setdefault(related, {})[kind] = (rise, fall)
         for related, groups in three_state.items():
