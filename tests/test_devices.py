@@ -38,21 +38,21 @@ def test_gate_length(layout):
 
 
 def test_gate_space(layout):
-    transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.8, 1.11])
+    transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.8, 1.11], ["A", "B"], ["X", "N1", "Y"])
     with pytest.raises(RuleError, match="Gat.b"):
-        transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.8, 1.105])
+        transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.8, 1.105], ["A", "B"], ["X", "N1", "Y"])
 
 
 def test_source_room(layout):
-    transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.755])
+    transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.755], ["A"], ["X", "Y"])
     with pytest.raises(RuleError, match="Cnt.f"):
-        transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.75])
+        transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 1.2, [0.75], ["A"], ["X", "Y"])
 
 
 def test_activ_width(layout):
-    transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 0.75, [0.8])
+    transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 0.75, [0.8], ["A"], ["X", "Y"])
     with pytest.raises(RuleError, match="Act.a"):
-        transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 0.745, [0.8])
+        transistor_row(layout, "nmos", 0.35, 1.5, 0.6, 0.745, [0.8], ["A"], ["X", "Y"])
 
 
 def test_gate_width(layout):

@@ -56,6 +56,30 @@ class Pin:
     three_state: str = ""
 
 
+@dataclass(frozen=True)
+class Diffusion:
+    kind: str
+    net: str
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+
+@dataclass(frozen=True)
+class Transistor:
+    kind: str
+    gate: str
+    width: float
+    length: float
+    left: Diffusion
+    right: Diffusion
+
+
 @dataclass
 class CellLayout:
     name: str
@@ -68,6 +92,9 @@ class CellLayout:
     drive: int = 1
     # gate nets of the pull-up and pull-down devices of each three-state output
     drivers: dict = field(default_factory=dict)
+    # devices drawn by transistor_row, which the LEF's antenna areas are summed from
+    transistors: list = field(default_factory=list)
+    diffusions: list = field(default_factory=list)
 
     @property
     def width(self):

@@ -43,8 +43,8 @@ def build():
     inset = RULES["Cnt.c"]
 
     # draw two fingers in each row around a shared drain
-    transistor_row(layout, "nmos", *activ, *NMOS_Y, gates)
-    transistor_row(layout, "pmos", *activ, *PMOS_Y, gates)
+    transistor_row(layout, "nmos", *activ, *NMOS_Y, gates, ["A", "A"], ["VSS", "Y", "VSS"])
+    transistor_row(layout, "pmos", *activ, *PMOS_Y, gates, ["A", "A"], ["VDD", "Y", "VDD"])
     layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], layout.width - t.SIDE_PSD, t.PMOS_PSD[1])
 
     # join the fingers in poly, with one pad per row over the left source column

@@ -13,6 +13,10 @@ NMOS_NETS = ["S", "SB", "A0", "A1", "S", "NET6"]
 PMOS_NETS = ["S", "S", "A0", "A1", "SB", "NET6"]
 SELECT, LEFT_STACK, DATA0, DATA1, RIGHT_STACK, INNER = range(6)
 
+# diffusion nets from left to right
+NMOS_DIFFUSION = ["SB", "VSS", "N1", "NET6", "N3", "VSS", "X"]
+PMOS_DIFFUSION = ["SB", "VDD", "P4", "NET6", "P5", "VDD", "X"]
+
 # diffusion columns with contacts; 2 and 4 are the stack nodes N1/P4 and N3/P5
 SB_DRAIN, RAIL_LEFT, NET6_DRAIN, RAIL_RIGHT, OUTPUT = 0, 1, 3, 5, 6
 
@@ -79,8 +83,8 @@ def build():
     # draw both transistor rows
     enclosure = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
     activ = (diffusion[0] - enclosure, diffusion[-1] + enclosure)
-    transistor_row(layout, "nmos", *activ, *NMOS_Y, gates)
-    transistor_row(layout, "pmos", *activ, *PMOS_Y, gates)
+    transistor_row(layout, "nmos", *activ, *NMOS_Y, gates, NMOS_NETS, NMOS_DIFFUSION)
+    transistor_row(layout, "pmos", *activ, *PMOS_Y, gates, PMOS_NETS, PMOS_DIFFUSION)
     layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], width - t.SIDE_PSD, t.PMOS_PSD[1])
 
     # give every gate a contacted pad on the side of its row that faces the wells' boundary

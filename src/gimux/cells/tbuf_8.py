@@ -15,6 +15,14 @@ INVERTER, NAND_EN, NAND_A, BREAK, NOR_A, NOR_ENB, BARS = range(7)
 OUTPUT_RAIL = 7
 ACTIV_STRIPS = [(0, 3), (4, 6), (OUTPUT_RAIL, OUTPUT_RAIL + FINGERS)]
 
+# gate and diffusion nets of each strip, NMOS then PMOS; the output rails and Z alternate
+STRIP_NETS = [
+    ((["EN", "EN", "A"], ["ENB", "VSS", "N1", "PG"]), (["EN", "EN", "A"], ["ENB", "VDD", "PG", "VDD"])),
+    ((["A", "ENB"], ["VSS", "NG", "VSS"]), (["A", "ENB"], ["VDD", "P1", "NG"])),
+    ((["NG"] * FINGERS, ["Z" if finger % 2 else "VSS" for finger in range(FINGERS + 1)]),
+     (["PG"] * FINGERS, ["Z" if finger % 2 else "VDD" for finger in range(FINGERS + 1)])),
+]
+
 CONTACT = RULES["Cnt.a"]
 ENCLOSE = RULES["Cnt.c"]
 CAP = RULES["M1.c1"]
@@ -95,11 +103,11 @@ def build():
     output_gates = [gate(BARS + 1 + finger) for finger in range(FINGERS)]
 
     # transistor rows, one Activ strip per block
-    for first, last in ACTIV_STRIPS:
+    for (first, last), (nmos, pmos) in zip(ACTIV_STRIPS, STRIP_NETS):
         x0, x1 = diffusion(first) - CONTACT / 2 - ENCLOSE, diffusion(last) + CONTACT / 2 + ENCLOSE
         gates = [gate(index) for index in range(first, last)]
-        transistor_row(layout, "nmos", x0, x1, *NMOS_Y, gates)
-        transistor_row(layout, "pmos", x0, x1, *PMOS_Y, gates)
+        transistor_row(layout, "nmos", x0, x1, *NMOS_Y, gates, *nmos)
+        transistor_row(layout, "pmos", x0, x1, *PMOS_Y, gates, *pmos)
     layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], width - t.SIDE_PSD, t.PMOS_PSD[1])
 
     # predriver gate pads

@@ -22,8 +22,8 @@ def build():
     wire = RULES["M1.a"] / 2
 
     # draw the left gates on the low node and the right gates on the high node
-    transistor_row(layout, "nmos", *activ, *NMOS_Y, [low_gate, high_gate])
-    transistor_row(layout, "pmos", *activ, *PMOS_Y, [low_gate, high_gate])
+    transistor_row(layout, "nmos", *activ, *NMOS_Y, [low_gate, high_gate], ["NL", "PH"], ["NL", "VSS", "LO"])
+    transistor_row(layout, "pmos", *activ, *PMOS_Y, [low_gate, high_gate], ["NL", "PH"], ["HI", "VDD", "PH"])
     layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], layout.width - t.SIDE_PSD, t.PMOS_PSD[1])
     for y in (NMOS_PAD_Y, PMOS_PAD_Y):
         poly_pad(layout, low_gate, y, "NL")
