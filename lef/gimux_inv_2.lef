@@ -12,6 +12,8 @@ MACRO gimux_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.560 1.340 0.820 1.600 ;
@@ -22,6 +24,7 @@ MACRO gimux_inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.070 0.530 1.330 4.030 ;

@@ -12,6 +12,8 @@ MACRO gimux_mux2_1
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.015 1.340 2.275 1.600 ;
@@ -29,6 +31,8 @@ MACRO gimux_mux2_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.525 1.340 2.785 1.600 ;
@@ -46,6 +50,8 @@ MACRO gimux_mux2_1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.995 1.340 1.255 1.600 ;
@@ -61,6 +67,7 @@ MACRO gimux_mux2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.850 0.530 4.160 0.790 ;

@@ -12,6 +12,8 @@ MACRO gimux_tbuf_8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.5148 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.640 1.340 1.900 1.600 ;
@@ -26,6 +28,8 @@ MACRO gimux_tbuf_8
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.5148 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.620 1.340 0.880 1.600 ;
@@ -40,6 +44,7 @@ MACRO gimux_tbuf_8
   PIN Z
     DIRECTION OUTPUT TRISTATE ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 3.0096 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.495 0.530 4.655 1.230 ;

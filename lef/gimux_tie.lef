@@ -12,6 +12,7 @@ MACRO gimux_tie
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3808 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.560 3.020 0.820 4.030 ;
@@ -20,6 +21,7 @@ MACRO gimux_tie
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2516 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.580 0.530 1.840 1.160 ;

@@ -1,6 +1,13 @@
 """LEF abstracts"""
 
+import math
+
 from .. import template as t
+
+
+class DeviceRecordError(ValueError):
+    pass
+
 
 def site():
     return (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
@@ -21,8 +28,74 @@ def layer_block(shapes, indent):
 CLASSES = {"fill": "CORE SPACER"}
 
 
+def check_record(layout):
+    """Refuse a device record that is missing or does not hang together."""
+    name = layout.name
+
+    def refuse(message):
+        raise DeviceRecordError(f"{name}: {message}")
+
+    def number(value):
+        return isinstance(value, (int, float)) and math.isfinite(value)
+
+    if (layout.signal_pins("INPUT") or layout.signal_pins("OUTPUT")) and not layout.transistors:
+        refuse("signal pins but no recorded devices")
+
+    # diffusion regions
+    for region in layout.diffusions:
+        if not isinstance(region, t.Diffusion):
+            refuse(f"{region!r} is not a diffusion region")
+        if region.kind not in ("nmos", "pmos") or not isinstance(region.net, str) or not region.net:
+            refuse(f"diffusion region {region} has no kind or net")
+        if not all(number(value) for value in (region.x0, region.x1, region.y0, region.y1)):
+            refuse(f"diffusion region {region} has a coordinate that is not a number")
+        if region.x1 <= region.x0 or region.y1 <= region.y0:
+            refuse(f"diffusion region on {region.net} has no area")
+
+    # fingers and the regions either side of them
+    for device in layout.transistors:
+        if not isinstance(device, t.Transistor):
+            refuse(f"{device!r} is not a transistor")
+        if device.kind not in ("nmos", "pmos") or not isinstance(device.gate, str) or not device.gate:
+            refuse(f"transistor {device} has no kind or gate net")
+        if not (number(device.width) and number(device.length)) or device.width <= 0 or device.length <= 0:
+            refuse(f"transistor on {device.gate} has width {device.width} and length {device.length}")
+        if device.left not in layout.diffusions or device.right not in layout.diffusions:
+            refuse(f"transistor on {device.gate} lies beside a diffusion region that is not recorded")
+        if {device.left.kind, device.right.kind} != {device.kind}:
+            refuse(f"{device.kind} on {device.gate} lies beside diffusion of another kind")
+        if not math.isclose(device.right.x0 - device.left.x1, device.length, abs_tol=1e-6):
+            refuse(f"transistor on {device.gate} is {device.length} um long, its diffusions are "
+                   f"{device.right.x0 - device.left.x1:.4f} um apart")
+        if not math.isclose(device.left.y1 - device.left.y0, device.width, abs_tol=1e-6) \
+                or not math.isclose(device.right.y1 - device.right.y0, device.width, abs_tol=1e-6):
+            refuse(f"transistor on {device.gate} is {device.width} um wide, unlike its diffusions")
+
+
+def antenna_areas(layout):
+    """Gate area on each input pin and drain diffusion area on each output pin, in um2."""
+    check_record(layout)
+    gate_areas, diffusion_areas = {}, {}
+    for pin in layout.signal_pins("INPUT"):
+        area = sum(device.width * device.length for device in layout.transistors if device.gate == pin.name)
+        if area <= 0:
+            raise DeviceRecordError(f"{layout.name}: input {pin.name} reaches no recorded gate")
+        gate_areas[pin.name] = area
+    for pin in layout.signal_pins("OUTPUT"):
+        area = sum(region.area for region in layout.diffusions if region.net == pin.name)
+        if area <= 0:
+            raise DeviceRecordError(f"{layout.name}: output {pin.name} reaches no recorded diffusion")
+        diffusion_areas[pin.name] = area
+    return gate_areas, diffusion_areas
+
+
+def area_text(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
 def macro(layout):
     pins = {pin.name: pin for pin in layout.pins}
+    gate_areas, diffusion_areas = antenna_areas(layout)
     text = (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
             f"MACRO {layout.name}\n  CLASS {CLASSES.get(layout.footprint, 'CORE')} ;\n  ORIGIN 0 0 ;\n  FOREIGN {layout.name} 0 0 ;\n"
             f"  SIZE {layout.width:g} BY {t.HEIGHT:g} ;\n  SYMMETRY X Y ;\n  SITE GimuxSite ;\n")
@@ -32,7 +105,13 @@ def macro(layout):
         pin = pins[name]
         shapes = [(layer, rect) for layer, rect, net in layout.metal if net == name]
         direction = f"{pin.direction} TRISTATE" if pin.three_state else pin.direction
-        text += (f"  PIN {name}\n    DIRECTION {direction} ;\n    USE {pin.use} ;\n"
+        # antenna areas in the kit's form and order
+        antenna = ""
+        if name in diffusion_areas:
+            antenna += f"    ANTENNADIFFAREA {area_text(diffusion_areas[name])} LAYER Metal1 ;\n"
+        if name in gate_areas:
+            antenna += f"    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA {area_text(gate_areas[name])} LAYER Metal1 ;\n"
+        text += (f"  PIN {name}\n    DIRECTION {direction} ;\n    USE {pin.use} ;\n" + antenna
                  + ("    SHAPE ABUTMENT ;\n" if pin.use in ("POWER", "GROUND") else "")
                  + "    PORT\n" + layer_block(shapes, "      ") + "    END\n" + f"  END {name}\n")
 
