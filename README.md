@@ -12,6 +12,12 @@ To build the cells, run:
 
 This creates a virtual environment in `build/venv`, installs the package into it and writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/lef/gimux_site.lef`. The LEF files are committed in `lef/`, and sign-off fails when they differ from the built ones; after a change to a cell, `make lef` copies the built files there.
 
+Every input pin of the LEF carries the gate area on its net (`ANTENNAGATEAREA`, the sum of W times L of its gates) and every output pin the drain diffusion on its net (`ANTENNADIFFAREA`), in the kit's form. Both are summed from the devices that each generator records as it draws its transistor rows, so the diffusion of the tap rings is not counted. To check the antennas of the routed block after `make block`, run:
+
+    build/venv/bin/python -m gimux.antenna
+
+This runs `check_antennas` in an OpenROAD process of its own (`flow/antenna/check.tcl`) and fails when it finds no gate, when its count of gate pins differs from the inputs that carry a gate area, or when it reports a violation.
+
 ## Timing views
 
 The Liberty files `lib/gimux_tt.lib`, `lib/gimux_ss.lib` and `lib/gimux_ff.lib` and the Verilog models `verilog/CELL.v` are written by the characteriser and committed. To remake them after a change to a cell, run:
@@ -82,7 +88,7 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | KLayout | DRC with the PDK deck, run by `signoff`, the layout pictures of the datasheets and the block's GDS |
 | ngspice | characterisation, and simulation run by `signoff` |
-| OpenROAD | placing and routing the block, and reading Liberty and routed blocks in `signoff` |
+| OpenROAD | placing and routing the block, the antenna check, and reading Liberty and routed blocks in `signoff` |
 | tclsh | the test of the block's routing gate |
 
 The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics (SciPy's least squares fits the MCML device forms and its SLSQP sizes the MCML mux), and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
