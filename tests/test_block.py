@@ -1,5 +1,6 @@
-"""Routed block: the routing gate, the GDS streaming and the block summary"""
+"""Routed block: the routing gate, the GDS streaming, the block summary and its timing"""
 
+import json
 import os
 import re
 import shutil
@@ -8,9 +9,12 @@ from pathlib import Path
 
 import pytest
 
+from gimux.tech import LAYERS
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow" / "block"
 BLOCK = ROOT / "build" / "block"
+CASES = ROOT / "tests" / "cases" / "block"
 
 
 def built(path):
@@ -42,6 +46,30 @@ def project(folder):
     # A copy of the committed LEF and a link to the sources, which the stream script reads its layer table from
     shutil.copytree(ROOT / "lef", folder / "lef")
     (folder / "src").symlink_to(ROOT / "src")
+
+
+def gds_shapes(path, cell, folder):
+    # Read the GDS back with KLayout's Python and list the boxes of each layer of one cell, in um
+    script = folder / "shapes.py"
+    listing = folder / "shapes.json"
+    script.write_text(
+        "import json\n"
+        "import pya\n"
+        "layout = pya.Layout()\n"
+        "layout.read(gds)\n"
+        "top = layout.cell(cell)\n"
+        "shapes = {}\n"
+        "for index in layout.layer_indexes():\n"
+        "    info = layout.get_info(index)\n"
+        "    boxes = [shape.bbox().to_dtype(layout.dbu) for shape in top.shapes(index).each() if not shape.is_text()]\n"
+        "    shapes[f'{info.layer}/{info.datatype}'] = [[round(value, 4) for value in (box.left, box.bottom, box.right, box.top)] for box in boxes]\n"
+        "open(out, 'w').write(json.dumps(shapes))\n")
+    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={path}", "-rd", f"cell={cell}",
+                             "-rd", f"out={listing}"], capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    if result.returncode != 0 or not listing.is_file():
+        pytest.fail(f"{path}: KLayout could not list the shapes of {cell}")
+    return json.loads(listing.read_text())
 
 
 def summary():
@@ -88,6 +116,28 @@ def test_stream_refuses_a_layer_without_gds_number(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert "layer TopMetal1 of the DEF has no GDS layer" in result.stdout + result.stderr
+
+
+def test_stream_puts_an_uncovered_pin_on_drawn_metal(tmp_path):
+    # Stream a DEF whose two block pins no wire covers
+    definition = (CASES / "uncovered_pin.def").read_text()
+    assert "ROUTED" not in definition and "SPECIALNETS" not in definition
+    (tmp_path / "build" / "block").mkdir(parents=True)
+    (tmp_path / "build" / "block" / "gimux_block.def").write_text(definition)
+    project(tmp_path)
+    shutil.copytree(built(ROOT / "build" / "gds" / "gimux_tie.gds").parent, tmp_path / "build" / "gds")
+    result = stream(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+
+    # Find each pin on its drawn metal and on its pin layer
+    shapes = gds_shapes(tmp_path / "build" / "block" / "gimux_block.gds", "uncovered_pin", tmp_path)
+    pins = {"Metal3": [0.0, 5.15, 0.72, 5.35], "Metal2": [4.46, 9.36, 4.66, 10.08]}
+    for name, box in pins.items():
+        layer, datatype = LAYERS[name]
+        for purpose in (f"{layer}/{datatype}", f"{layer}/{LAYERS[name + '.pin'][1]}"):
+            print(f"{name} pin on {purpose}: {shapes.get(purpose, [])}")
+            assert box in shapes.get(purpose, []), f"{name} pin {box} is not on {purpose}"
 
 
 def test_stream_refuses_a_cell_without_layout(tmp_path):

@@ -49,13 +49,16 @@ for index in listing.layer_indexes():
         raise RuntimeError(f"layer {name} of the DEF has no GDS layer here")
 
 # write the LEF/DEF layer map
+# Stream every block pin on drawn metal as well as on its pin layer. The kit's
+# rule Pin.f wants drawn metal to enclose each pin shape, and the minimum area
+# is measured on drawn metal, so a pin that no wire covers would fail both.
 map_path = os.path.join(block, "gimux_block.map")
 with open(map_path, "w") as out:
     for name in ROUTING:
         if name.startswith("Via"):
             out.write(f"{name} VIA,PIN {gds(name)}\n")
         else:
-            out.write(f"{name} NET,SPNET,VIA {gds(name)}\n")
+            out.write(f"{name} NET,SPNET,VIA,PIN {gds(name)}\n")
             out.write(f"{name} PIN {gds(name + '.pin')}\n")
             out.write(f"NAME {name}/PIN {gds(name + '.text')}\n")
     out.write(f"DIEAREA ALL {gds('prBoundary')}\n")
