@@ -72,17 +72,25 @@ doc-build: build
 	$(VPY) -m gimux.views.datasheet --out build/doc/cells --pictures build/doc && \
 	echo "doc-build: $$(( $$(date +%s) - start )) s, $$(ls build/doc/*.png | wc -l) pictures"
 
-# Place and route the block in one OpenROAD run, then stream its GDS with the drawn cells.
+# Place and route the block on the template's tracks and stream its GDS with the drawn
+# cells, then route it again on the technology LEF's tracks. Either run fails on any routing violation.
 block: build
 	@start=$$(date +%s); \
 	echo "== block"; \
-	mkdir -p build/block && \
-	openroad -exit -no_init flow/block/block.tcl > build/block/openroad.log 2>&1 \
-	  || { tail -n 30 build/block/openroad.log; exit 1; }; \
+	mkdir -p build/block build/block_lef && \
+	{ openroad -exit -no_init flow/block/block.tcl > build/block/openroad.log 2>&1 \
+	  || { tail -n 30 build/block/openroad.log; exit 1; }; } && \
 	grep -E '^block ' build/block/openroad.log && \
 	klayout -zz -r flow/block/stream.py -rd root=. && \
 	cat build/block/summary.txt && \
-	echo "block: $$(( $$(date +%s) - start )) s, 1 OpenROAD run"
+	grep -E '^Total (wire length|number of vias) =' build/block/openroad.log | tail -n 2 && \
+	echo "== block on the technology LEF's tracks" && \
+	{ BLOCK_TRACKS=lef openroad -exit -no_init flow/block/block.tcl > build/block_lef/openroad.log 2>&1 \
+	  || { tail -n 30 build/block_lef/openroad.log; exit 1; }; } && \
+	grep -E '^block ' build/block_lef/openroad.log && \
+	grep -E '^routing violations' build/block_lef/summary.txt && \
+	grep -E '^Total (wire length|number of vias) =' build/block_lef/openroad.log | tail -n 2 && \
+	echo "block: $$(( $$(date +%s) - start )) s, 2 OpenROAD runs"
 
 # MCML study: fit, sizing and schematics under build/mcml, which a test compares with the committed ones.
 mcml-sizing: venv

@@ -7,6 +7,7 @@ detailed_route -output_drc $out/route_drc.rpt -verbose 1
 
 # Stop on any violation that the detailed router leaves
 set violations [detailed_route_num_drvs]
+puts "routing violations: $violations"
 if {$violations > 0} {
     error "detailed routing left $violations violations, listed in $out/route_drc.rpt"
 }

@@ -27,6 +27,7 @@ foreach name [lsort [dict keys $counts]] {
     lappend lines "cells $name: [dict get $counts $name]"
 }
 lappend lines "instances: [llength [$block getInsts]]"
+lappend lines "routing violations: $violations"
 lappend lines [format "utilisation: %.1f%% (cells and taps over the core, fill apart)" \
     [expr {100.0 * $cell_area / ($core_width * $core_height)}]]
 set summary [open $out/summary.txt w]
