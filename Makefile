@@ -72,7 +72,7 @@ doc-build: build
 	$(VPY) -m gimux.views.datasheet --out build/doc/cells --pictures build/doc && \
 	echo "doc-build: $$(( $$(date +%s) - start )) s, $$(ls build/doc/*.png | wc -l) pictures"
 
-# Place and route the block on the template's tracks and stream its GDS with the drawn
+# Place, route, extract and time the block on the template's tracks and stream its GDS with the drawn
 # cells, then route it again on the technology LEF's tracks. Either run fails on any routing violation.
 block: build
 	@start=$$(date +%s); \

@@ -14,7 +14,7 @@ if {[info exists ::env(BLOCK_TRACKS)]} {
 }
 if {$tracks eq "template"} {
     set out [file join $root build block]
-    set steps {read floorplan tracks taps pins power place fill route write}
+    set steps {read floorplan tracks taps pins power place fill route write extract timing}
 } elseif {$tracks eq "lef"} {
     set out [file join $root build block_lef]
     set steps {read floorplan tracks taps pins power place fill route write}

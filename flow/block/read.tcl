@@ -1,4 +1,4 @@
-# Read the technology, the cells and the netlist
+# Read the technology, the cells, their timing and the netlist
 
 # Read the kit's technology LEF
 if {![info exists ::env(PDK_ROOT)]} {
@@ -12,6 +12,12 @@ foreach lef [lsort [glob $root/lef/gimux_*.lef]] {
     if {[file tail $lef] ne "gimux_site.lef"} {
         read_lef $lef
     }
+}
+
+# Read the committed Liberty of both timing corners
+define_corners tt ss
+foreach corner {tt ss} {
+    read_liberty -corner $corner $root/lib/gimux_$corner.lib
 }
 
 # Link the netlist
