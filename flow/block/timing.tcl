@@ -2,6 +2,15 @@
 
 read_sdc $flow_dir/gimux_block.sdc
 set corners {tt ss}
+
+# Refuse to time nets that carry no extracted parasitics
+sta::redirect_string_begin
+report_parasitic_annotation
+set annotation [sta::redirect_string_end]
+if {![regexp -line {^Found 0 unannotated drivers\.$} $annotation]
+        || ![regexp -line {^Found 0 partially unannotated drivers\.$} $annotation]} {
+    error "the block's nets are not all annotated with parasitics:\n$annotation"
+}
 foreach corner $corners {
     file delete $out/timing_$corner.rpt
 }
