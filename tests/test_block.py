@@ -242,11 +242,8 @@ def read_spef(path):
     unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)$", spef, re.M)
     if not unit or float(unit.group(1)) != 1.0 or unit.group(2).upper() != "PF":
         pytest.fail(f"{path}: capacitance unit is not 1 PF")
-    names = {}
     mapping = re.search(r"^\*NAME_MAP\n(.*?)\n\n", spef, re.M | re.S)
-    for line in mapping.group(1).splitlines() if mapping else []:
-        key, name = line.split()
-        names[key] = name
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)$", mapping.group(1), re.M)) if mapping else {}
     totals = {}
     for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)$", spef, re.M):
         try:
@@ -550,6 +547,21 @@ def test_ring_by_hand_refuses_a_missing_spef(tmp_path):
 def test_ring_by_hand_refuses_a_missing_liberty(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="no Liberty"):
         ring_by_hand(FIXTURES / "timing_tt.rpt", "ring_sel", tmp_path / "none.lib", BLOCK / "gimux_block.spef")
+
+
+def test_read_spef_refuses_another_unit(tmp_path):
+    spef = built(BLOCK / "gimux_block.spef").read_text()
+    assert "*C_UNIT 1 PF" in spef
+    (tmp_path / "ff.spef").write_text(spef.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    with pytest.raises(pytest.fail.Exception, match="unit is not 1 PF"):
+        read_spef(tmp_path / "ff.spef")
+
+
+def test_read_spef_refuses_a_garbled_total(tmp_path):
+    spef = built(BLOCK / "gimux_block.spef").read_text()
+    (tmp_path / "garbled.spef").write_text(re.sub(r"^(\*D_NET \*5) \S+$", r"\1 O.0006", spef, count=1, flags=re.M))
+    with pytest.raises(pytest.fail.Exception, match="total capacitance"):
+        read_spef(tmp_path / "garbled.spef")
 
 
 def test_read_path_refuses_a_garbled_line(tmp_path):
