@@ -86,6 +86,7 @@ block: build
 	  || { tail -n 30 build/block/openroad.log; exit 1; }; } && \
 	grep -E '^block ' build/block/openroad.log && \
 	klayout -zz -r flow/block/stream.py -rd root=. && \
+	$(VPY) -m gimux.antenna && \
 	cat build/block/summary.txt && \
 	grep -E '^Total (wire length|number of vias) =' build/block/openroad.log | tail -n 2 && \
 	echo "== block on the technology LEF's tracks" && \
@@ -94,7 +95,7 @@ block: build
 	grep -E '^block ' build/block_lef/openroad.log && \
 	grep -E '^routing violations' build/block_lef/summary.txt && \
 	grep -E '^Total (wire length|number of vias) =' build/block_lef/openroad.log | tail -n 2 && \
-	echo "block: $$(( $$(date +%s) - start )) s, 2 OpenROAD runs"
+	echo "block: $$(( $$(date +%s) - start )) s, 3 OpenROAD runs (the antenna check is the third)"
 
 # MCML study: fit, sizing and schematics under build/mcml, which a test compares with the committed ones.
 mcml-sizing: venv
