@@ -51,7 +51,7 @@ lib: characterise
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# Tables and datasheets read the committed Liberty, not build/lib.
+# Tables and datasheets read the committed Liberty, not build/lib, and the kit's Liberty at the same corners.
 delays: venv
 	@start=$$(date +%s); \
 	echo "== delays"; \
