@@ -1,16 +1,22 @@
-"""Three-state outputs, constant outputs and drive strength in the characteriser"""
+"""Three-state characterisation checks"""
 
+import math
+from pathlib import Path
+
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from gimux import template as t
 from gimux.charlib import deck
 from gimux.charlib.function import arcs
-from gimux.charlib.liberty import drive_grid, library, timing_groups
-from gimux.charlib.measure import MeasureError
-from gimux.charlib.run import first_window, largest, precharge_level
+from gimux.charlib.liberty import drive_grid, library, template_grid, timing_groups
+from gimux.charlib.measure import MeasureError, WindowError, release_figures
+from gimux.charlib.run import first_window, largest, precharge_level, release_tables
+from gimux.spice import Ngspice
 from gimux.views.verilog import module
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
 GRID = ([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3])
 CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
@@ -96,16 +102,13 @@ def test_sweep_precharge_lines():
         deck.sweep("s1", "EN", "Z", {"A": 1}, VDD, [point], precharge=0.0)
 
 
-def test_circuit_switch():
-    assert "sprecharge" not in deck_text(False)
-    text = deck_text(True)
+def test_circuit_switch(tmp_path):
+    assert "sprecharge" not in deck_text(tmp_path, False)
+    text = deck_text(tmp_path, True)
     assert "sprecharge Z precharge hold 0 precharge_switch" in text
 
 
-def deck_text(precharge, tmp=None):
-    import tempfile
-    from pathlib import Path
-    folder = Path(tempfile.mkdtemp())
+def deck_text(folder, precharge):
     netlist = folder / "cell.spice"
     netlist.write_text(".subckt gimux_tbuf_8 A EN Z VDD VSS\n.ends\n")
     return deck.circuit("gimux_tbuf_8", netlist, CORNER, ["A", "EN"], "Z", precharge=precharge)
@@ -181,17 +184,10 @@ def test_liberty_and_verilog_of_a_three_state_buffer():
 
 def test_output_capacitance_against_small_signal(tmp_path):
     """Z's capacitance with the driver off, from charge over swing, against an AC run at mid-rail."""
-    from pathlib import Path
-
-    import math
-
-    from gimux.spice import Ngspice
-
-    root = Path(__file__).resolve().parent.parent
-    netlist = root / "build" / "extracted" / "gimux_tbuf_8.spice"
+    netlist = ROOT / "build" / "extracted" / "gimux_tbuf_8.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist}: no extracted netlist (run make extract first)")
-    cell = parse_liberty((root / "lib" / "gimux_tt.lib").read_text()).get_groups("cell", "gimux_tbuf_8")
+    cell = parse_liberty((ROOT / "lib" / "gimux_tt.lib").read_text()).get_groups("cell", "gimux_tbuf_8")
     assert len(cell) == 1, "lib/gimux_tt.lib holds no gimux_tbuf_8"
     liberty_value = float(cell[0].get_group("pin", "Z")["capacitance"]) * 1e-12
 
@@ -218,8 +214,6 @@ def test_output_capacitance_against_small_signal(tmp_path):
 
 def release_wave():
     """The input falls 100 to 200 ps; the pull-down gate falls 200 to 300 ps, the pull-up gate rises 210 to 250 ps."""
-    import numpy as np
-
     time = np.linspace(0, 1e-9, 1001)
     return {
         "time": time,
@@ -230,8 +224,6 @@ def release_wave():
 
 
 def test_release_by_hand():
-    from gimux.charlib.measure import release_figures
-
     wave = release_wave()
     # held low: the pull-down gate is at 50% at 250 ps, 100 ps after the input, and takes 60 ps from 80% to 20%
     low = release_figures(wave, VDD, "fall", "fall", 100e-12, 900e-12, (0.2, 0.5, 0.8))
@@ -246,10 +238,6 @@ def test_release_by_hand():
 
 
 def test_release_refuses():
-    import numpy as np
-
-    from gimux.charlib.measure import WindowError, release_figures
-
     with pytest.raises(ValueError, match="held"):
         release_figures(release_wave(), VDD, "fall", "z", 100e-12, 900e-12, (0.2, 0.5, 0.8))
     print("a pull-down gate that stops at 30% of the supply")
@@ -260,8 +248,6 @@ def test_release_refuses():
 
 
 def test_release_tables_take_the_slower_side():
-    from gimux.charlib.run import release_tables
-
     grid = ([0.1], [0.01])
     quick = {"rise": {"output_edge": "rise"}, "fall": {"output_edge": None, "released": "rise", "delay": 10e-12, "slew": 5e-12}}
     slow = {"rise": {"output_edge": "fall"}, "fall": {"output_edge": None, "released": "rise", "delay": 20e-12, "slew": 7e-12}}
@@ -277,16 +263,10 @@ def test_release_tables_take_the_slower_side():
 
 def test_disable_against_ngspice_measure(tmp_path):
     """The typical disable tables at one point against ngspice's own .meas on a deck written apart."""
-    from pathlib import Path
-
-    from gimux.charlib.liberty import template_grid
-    from gimux.spice import Ngspice
-
-    root = Path(__file__).resolve().parent.parent
-    netlist = root / "build" / "extracted" / "gimux_tbuf_8.spice"
+    netlist = ROOT / "build" / "extracted" / "gimux_tbuf_8.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist}: no extracted netlist (run make extract first)")
-    liberty = parse_liberty((root / "lib" / "gimux_tt.lib").read_text())
+    liberty = parse_liberty((ROOT / "lib" / "gimux_tt.lib").read_text())
     cells = liberty.get_groups("cell", "gimux_tbuf_8")
     assert len(cells) == 1, "lib/gimux_tt.lib holds no gimux_tbuf_8"
     disable, = [timing for timing in cells[0].get_group("pin", "Z").get_groups("timing") if str(timing["timing_type"]) == "three_state_disable"]
