@@ -55,7 +55,7 @@ lib: characterise
 	cp build/verilog/*.v verilog/ && \
 	echo "lib: copied $$(ls build/lib/*.lib | wc -l) Liberty files over lib/ and $$(ls build/verilog/*.v | wc -l) Verilog models over verilog/"
 
-# Tables and datasheets read the committed Liberty, not build/lib.
+# Tables and datasheets read the committed Liberty, not build/lib, and the kit's Liberty at the same corners.
 delays: venv
 	@start=$$(date +%s); \
 	echo "== delays"; \
