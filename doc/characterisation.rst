@@ -5,6 +5,37 @@ When you run ``make lib``, the characteriser (``python -m gimux.charlib``) simul
 
 You will see one ngspice process for each arc at each corner. It loads the models once and loops over the grid in a ``.control`` block. A transient holds both edges of the input, and its window is sized from the delays and slews seen at the two extreme grid points, so that a cell of any size is run with windows close to its own delay.
 
+Side states
+-----------
+
+For a pin whose sense does not depend on the other inputs, such as a mux data pin, the characteriser runs every side state that makes the output follow the pin at the two extreme grid points, sweeps the slowest of them (both, where the two extremes disagree), and each table entry takes the slower one. For a pin whose sense does depend on them, such as the select of ``gimux_mux2_1``, each side state (reduced to the inputs that matter) gets a timing group of its own with its ``when`` and ``sdf_cond`` and its own power tables, as the kit's muxes have. A group without a condition follows them and takes, at each point, the delay, slew and energy of the slower state. The Verilog model writes the same three paths, two with ``if`` and one with ``ifnone``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - S to X group
+     - Sense
+     - State
+   * - ``when : "!A0&A1"``
+     - positive
+     - X follows S
+   * - ``when : "A0&!A1"``
+     - negative
+     - X is the inverse of S
+   * - default
+     - non_unate
+     - the slower of the two at each point
+
+With a single arc for both states, S to X read 158.6 ps for both edges at tt, 174 ps input slew and 1 fF, where the two states give 126.2 ps and 160.0 ps, so a hold check came out 32 ps optimistic. The tables of each state are smooth, while the default steps where the two states change places (its rise_transition at 1 fF goes from 23.4 ps to 48.1 ps near 1.263 ns). A timer that knows the side inputs, as OpenSTA does for inputs tied by ``gimux_tie``, uses the conditional group (``doc/block.rst``).
+
+Energy
+------
+
+The energy of an edge is taken from both rails: the mean of the charge that leaves VDD and the charge that reaches VSS, times the supply, less the leakage at the end of the window and less half the load's C V^2, which a timer adds as switching power. Over a rise and a fall the mean adds up to the VDD charge alone, so the sum of the two edges is the supply energy less the load's C V^2, as ``signoff`` compares it. Taken from VDD alone, the charge that the input pushes back into VDD through the PMOS gates made the falling edge of ``gimux_inv_2`` negative at 36 of 49 points.
+
+An input also costs energy when it moves no output (A of ``gimux_tbuf_8`` while the buffer is disabled, or S of ``gimux_mux2_1`` with both data inputs equal). Each such input gets an ``internal_power`` group in its pin for each condition in which this holds, with a table on the input slew alone (``passive_POWER_7x1ds1``). The input is toggled at the first load with the side inputs held, and the output may move no more than 30% of the supply. With no output moving, the charge that the gates push into a rail on one edge is drawn back on the other, so a single edge can read negative, and each edge takes half of the pair. An input whose every edge moves an output (A of ``gimux_inv_2``, EN of ``gimux_tbuf_8``) has no such group, because its energy is already in the output's tables.
+
 Load grid
 ---------
 

@@ -1,13 +1,11 @@
 """Committed delay table and datasheets against the ones written from the committed Liberty"""
 
-import re
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "doc"
-COMMIT = re.compile(r"at commit ``[0-9a-f]+``( with uncommitted changes| \(clean tree\))")
 
 
 def pages():
@@ -21,8 +19,7 @@ def test_page_is_current(name, committed, built):
     if not built.is_file():
         pytest.fail(f"{built}: not written (run make doc-build)")
     print(f"comparing {committed.relative_to(ROOT)} with {built.relative_to(ROOT)}")
-    # the commit that wrote a page is the one before the commit that holds it
-    assert COMMIT.sub("at commit", committed.read_text()) == COMMIT.sub("at commit", built.read_text()), \
+    assert committed.read_text() == built.read_text(), \
         f"{committed.relative_to(ROOT)} is stale: run make doc and commit it"
 
 

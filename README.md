@@ -42,7 +42,7 @@ To write the datasheets, run:
 
     make doc
 
-This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty, and the commit it was written at. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed. `make check` writes the same pages under `build/doc` (`make doc-build`), and a test fails when a committed page differs from them apart from its commit.
+This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty beside the kit cell's own figures at the same points, and the hash of every Liberty file it read. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed. `make check` writes the same pages under `build/doc` (`make doc-build`), and a test fails when a committed page differs from them.
 
 ## MCML study
 
@@ -60,7 +60,7 @@ To place and route the block that shows the row cells in use, run:
 
     make block
 
-The block in `flow/block/gimux_block.v` is structural Verilog, so no synthesis is involved. It holds a data ring and a select ring of `gimux_mux2_1`, two `gimux_tbuf_8` that drive a shared bus and an output buffer, and it uses every row cell. One OpenROAD run (`openroad -exit flow/block/block.tcl`) runs one script per step: read (the kit's technology LEF, the committed LEF in `lef/` and the netlist), floorplan, tracks, taps, pins, power, place, fill, route and write. KLayout then streams `build/block/gimux_block.gds` from the DEF with the built cell layouts merged in (`flow/block/stream.py`). The log is `build/block/openroad.log`, and `build/block/summary.txt` gives the core area, the cells and the utilisation. Nothing of the routed result is committed. `doc/block.rst` describes the floorplan and the power grid.
+The block in `flow/block/gimux_block.v` is structural Verilog, so no synthesis is involved. It holds a data ring and a select ring of `gimux_mux2_1`, two `gimux_tbuf_8` that drive a shared bus and an output buffer, and it uses every row cell. The first OpenROAD run (`openroad -exit flow/block/block.tcl`) runs one script per step: read (the kit's technology LEF, the committed LEF in `lef/`, `lib/gimux_tt.lib`, `lib/gimux_ss.lib` and the netlist), floorplan, tracks, taps, pins, power, place, fill, route, write, extract (OpenRCX with the kit platform's rules) and timing (OpenSTA at tt and ss against `flow/block/gimux_block.sdc`). KLayout then streams `build/block/gimux_block.gds` from the DEF with the built cell layouts merged in (`flow/block/stream.py`), and `python -m gimux.antenna` runs `check_antennas` on the routed database. A second run with `BLOCK_TRACKS=lef` places and routes the same block on the technology LEF's own tracks into `build/block_lef`, and fails on any routing violation as the first does. The logs are `build/block/openroad.log` and `build/block_lef/openroad.log`, and `build/block/summary.txt` gives the core area, the cells, the utilisation and the timed paths. Nothing of the routed result is committed. `doc/block.rst` describes the floorplan, the power grid, the constraints and the timing figures.
 
 ## Checking
 
@@ -84,11 +84,12 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | Tool | Used for |
 |---|---|
 | Python 3.11 or later | building the layouts and characterising |
-| `signoff` | DRC, LVS, extraction, LEF and Liberty checks |
+| `signoff` | DRC, LVS, extraction, LEF, Liberty and arc checks |
 | Magic, netgen | extraction and LVS, run by `signoff` |
 | KLayout | DRC with the PDK deck, run by `signoff`, the layout pictures of the datasheets and the block's GDS |
 | ngspice | characterisation, and simulation run by `signoff` |
-| OpenROAD | placing and routing the block, the antenna check, and reading Liberty and routed blocks in `signoff` |
+| OpenROAD | placing and routing the block, its extraction (OpenRCX) and timing (OpenSTA inside OpenROAD), the antenna check, and reading Liberty and routed blocks in `signoff` |
+| Icarus Verilog | the test that runs the Verilog models with an unknown select |
 | tclsh | the test of the block's routing gate |
 
 The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics (SciPy's least squares fits the MCML device forms and its SLSQP sizes the MCML mux), and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
