@@ -17,6 +17,7 @@ MACRO gimux_inv_2
         RECT 0.560 1.340 0.820 1.600 ;
         RECT 0.560 2.580 0.820 2.840 ;
         RECT 0.560 1.340 0.820 2.840 ;
+        RECT 0.335 1.340 0.865 1.600 ;
     END
   END A
   PIN Y
@@ -25,6 +26,7 @@ MACRO gimux_inv_2
     PORT
       LAYER Metal1 ;
         RECT 1.070 0.530 1.330 4.030 ;
+        RECT 1.055 2.180 1.585 2.440 ;
     END
   END Y
   PIN VDD

@@ -24,6 +24,7 @@ MACRO gimux_mux2_1
         RECT 2.060 1.325 2.260 1.615 ;
         RECT 2.060 2.565 2.260 2.855 ;
         RECT 2.060 1.470 2.260 2.710 ;
+        RECT 1.820 1.955 2.260 2.245 ;
     END
   END A0
   PIN A1
@@ -41,6 +42,7 @@ MACRO gimux_mux2_1
         RECT 2.540 1.325 2.740 1.615 ;
         RECT 2.540 2.565 2.740 2.855 ;
         RECT 2.540 1.470 2.740 2.710 ;
+        RECT 2.540 1.955 2.980 2.245 ;
     END
   END A1
   PIN S
@@ -55,6 +57,7 @@ MACRO gimux_mux2_1
         RECT 1.045 1.470 1.205 2.710 ;
         RECT 1.125 2.630 1.635 2.790 ;
         RECT 1.045 1.810 3.245 1.970 ;
+        RECT 1.055 1.810 1.585 2.070 ;
         RECT 3.085 1.470 3.245 1.890 ;
     END
   END S
@@ -67,6 +70,7 @@ MACRO gimux_mux2_1
         RECT 3.850 3.035 4.160 4.030 ;
         RECT 4.000 0.530 4.160 4.030 ;
         RECT 3.935 1.780 4.225 2.400 ;
+        RECT 3.935 1.960 4.465 2.220 ;
     END
   END X
   PIN VDD

@@ -15,6 +15,7 @@ MACRO gimux_tie
     PORT
       LAYER Metal1 ;
         RECT 0.560 3.020 0.820 4.030 ;
+        RECT 0.335 3.395 0.865 3.655 ;
     END
   END HI
   PIN LO
@@ -23,6 +24,7 @@ MACRO gimux_tie
     PORT
       LAYER Metal1 ;
         RECT 1.580 0.530 1.840 1.160 ;
+        RECT 1.535 0.715 2.065 0.975 ;
     END
   END LO
   PIN VDD

@@ -50,11 +50,20 @@ RULES = {
     "M1.d": 0.09,     # Metal1 area, um2
     "V1.a": 0.19,     # Via1 width, exact
     "V1.b": 0.22,     # Via1 space
+    "V1.c": 0.01,     # Metal1 enclosure of Via1
     "V1.c1": 0.05,    # Metal1 end cap enclosure of Via1
     "M2.a": 0.20,     # Metal2 width
     "M2.b": 0.21,     # Metal2 space
+    "M2.c": 0.005,    # Metal2 enclosure of Via1
     "M2.c1": 0.05,    # Metal2 end cap enclosure of Via1
     "M2.d": 0.144,    # Metal2 area, um2
+    "V2.a": 0.19,     # Via2 width, exact
+    "V2.c": 0.005,    # Metal2 enclosure of Via2
+    "V2.c1": 0.05,    # Metal2 end cap enclosure of Via2
+    "M3.a": 0.20,     # Metal3 width
+    "M3.b": 0.21,     # Metal3 space
+    "M3.c": 0.005,    # Metal3 enclosure of Via2
+    "M3.c1": 0.05,    # Metal3 end cap enclosure of Via2
     "pSD.a": 0.31,    # pSD width
     "pSD.b": 0.31,    # pSD space or notch
     "pSD.c": 0.18,    # pSD enclosure of P+Activ in NWell

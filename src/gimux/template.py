@@ -45,6 +45,25 @@ def m2_track(index):
     return 0.24 + SITE_WIDTH * index
 
 
+# The kit's technology LEF puts its Metal2 tracks at offset 0, half a site from the template's.
+def lef_m2_track(index):
+    return SITE_WIDTH * index
+
+
+def both_tracks(x, side):
+    """The template's Metal2 track nearest x, and the LEF's track half a site beside it; side is -1 (left) or 1 (right)."""
+    if side not in (-1, 1):
+        raise ValueError(f"side must be -1 or 1, not {side}")
+    track = m2_track(round((x - m2_track(0)) / SITE_WIDTH))
+    return round(track, 3), round(track + side * SITE_WIDTH / 2, 3)
+
+
+def landing_reach(tracks):
+    """x extent of Metal1 that holds a Via1 landing, end caps left and right, centred on each track."""
+    half = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    return round(min(tracks) - half, 3), round(max(tracks) + half, 3)
+
+
 @dataclass
 class Pin:
     name: str

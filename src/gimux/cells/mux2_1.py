@@ -1,6 +1,6 @@
 """gimux_mux2_1"""
 
-from .. import template as t
+from .. import template
 from ..devices import contact_column, poly_pad, require, transistor_row, via1
 from ..grid import Grid
 from ..tech import RULES
@@ -44,6 +44,13 @@ PMOS_TIE = (PMOS_Y[1] - 0.25, PMOS_Y[1] - 0.09)
 # Metal1 added beside each data via landing, which alone is below M1.d
 DATA_WIDEN = 0.03
 
+# Metal1 strips that hold a Via1 landing on a Metal2 track of each grid
+ACCESS_HEIGHT = 0.26
+
+# Metal2 tabs of A0 and A1 on the LEF's tracks, centred on its Metal3 track at 2.10
+TAB_Y = 2.10
+TAB_HALF = round(RULES["V2.a"] / 2 + RULES["V2.c1"], 3)
+
 
 def contacts(layout, x, window, net, reach=None):
     """A contact column with end-capped Metal1, widened sideways to a wire centred on reach."""
@@ -63,7 +70,7 @@ def wire(layout, rect, net):
 
 
 def build():
-    layout = t.new_cell("gimux_mux2_1", SITES)
+    layout = template.new_cell("gimux_mux2_1", SITES)
     layout.footprint = "mux2"
     width = layout.width
     grid = Grid.centred(layout, COLUMNS)
@@ -73,15 +80,15 @@ def build():
     pad = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
 
     # pick the Metal2 track positions where SB and X pass the end pads
-    sb_x = grid.m2(grid.m2_beside(SELECT, -1))
-    x_x = grid.m2(grid.m2_beside(INNER, 1))
+    select_bar_x = grid.m2(grid.m2_beside(SELECT, -1))
+    output_x = grid.m2(grid.m2_beside(INNER, 1))
 
     # draw both transistor rows
     enclosure = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
     activ = (diffusion[0] - enclosure, diffusion[-1] + enclosure)
     transistor_row(layout, "nmos", *activ, *NMOS_Y, gates)
     transistor_row(layout, "pmos", *activ, *PMOS_Y, gates)
-    layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], width - t.SIDE_PSD, t.PMOS_PSD[1])
+    layout.rect("pSD", template.SIDE_PSD, template.PMOS_PSD[0], width - template.SIDE_PSD, template.PMOS_PSD[1])
 
     # give every gate a contacted pad on the side of its row that faces the wells' boundary
     for x, net in zip(gates, NMOS_NETS):
@@ -95,16 +102,16 @@ def build():
         contact_column(layout, x, *NMOS_TIE)
         wire(layout, Grid.along_column(x, 0, NMOS_TIE[1] + RULES["M1.c1"]), "VSS")
         contact_column(layout, x, *PMOS_TIE)
-        wire(layout, Grid.along_column(x, PMOS_TIE[0] - RULES["M1.c1"], t.HEIGHT), "VDD")
+        wire(layout, Grid.along_column(x, PMOS_TIE[0] - RULES["M1.c1"], template.HEIGHT), "VDD")
 
     # route SB to its NMOS gate under the pads and to its PMOS gate over them
     sb = diffusion[SB_DRAIN]
-    contacts(layout, sb, NMOS_DRAIN, "SB", sb_x)
-    contacts(layout, sb, PMOS_DRAIN, "SB", sb_x)
-    wire(layout, Grid.along_column(sb_x, NMOS_DRAIN[0] - RULES["M1.c1"], PMOS_DRAIN[1] + RULES["M1.c1"]), "SB")
-    wire(layout, Grid.along_lane(NMOS_LANE, sb_x - LANE_HALF, gates[LEFT_STACK] + LANE_HALF), "SB")
+    contacts(layout, sb, NMOS_DRAIN, "SB", select_bar_x)
+    contacts(layout, sb, PMOS_DRAIN, "SB", select_bar_x)
+    wire(layout, Grid.along_column(select_bar_x, NMOS_DRAIN[0] - RULES["M1.c1"], PMOS_DRAIN[1] + RULES["M1.c1"]), "SB")
+    wire(layout, Grid.along_lane(NMOS_LANE, select_bar_x - LANE_HALF, gates[LEFT_STACK] + LANE_HALF), "SB")
     wire(layout, Grid.along_column(gates[LEFT_STACK], lane(NMOS_LANE), NMOS_PAD_Y), "SB")
-    wire(layout, Grid.along_lane(PMOS_LANE, sb_x - LANE_HALF, gates[RIGHT_STACK] + LANE_HALF), "SB")
+    wire(layout, Grid.along_lane(PMOS_LANE, select_bar_x - LANE_HALF, gates[RIGHT_STACK] + LANE_HALF), "SB")
     wire(layout, Grid.along_column(gates[RIGHT_STACK], PMOS_PAD_Y, lane(PMOS_LANE)), "SB")
 
     # join the S gates across the middle band
@@ -112,6 +119,11 @@ def build():
     wire(layout, (gates[SELECT], PMOS_PAD_Y - LANE_HALF, gates[LEFT_STACK], PMOS_PAD_Y + LANE_HALF), "S")
     select = Grid.along_lane(SELECT_LANE, gates[SELECT] - LANE_HALF, gates[RIGHT_STACK] + LANE_HALF)
     wire(layout, select, "S")
+
+    # widen the S lane upwards over a Metal2 track of each grid, to the left of A0
+    x0, x1 = template.landing_reach(template.both_tracks(gates[SELECT], 1))
+    select_access = (x0, select[1], x1, round(select[1] + ACCESS_HEIGHT, 3))
+    wire(layout, select_access, "S")
     wire(layout, Grid.along_column(gates[RIGHT_STACK], NMOS_PAD_Y, lane(SELECT_LANE)), "S")
 
     # bring NET6 to the output gates, from the PMOS drain on Metal2 over the VDD tie
@@ -142,16 +154,26 @@ def build():
         layout.rect("Metal2", *grid.along_track(track, NMOS_PAD_Y, PMOS_PAD_Y), name)
         layout.pin(name, "Metal2", [grid.along_track(track, NMOS_PAD_Y - LANDING, PMOS_PAD_Y + LANDING)])
 
+        # add a Metal2 tab over the LEF's track beside it, one Via2 landing tall on a LEF Metal3 track
+        _, lef_x = template.both_tracks(x, outward)
+        tab = (min(x, lef_x) - m2_half, TAB_Y - TAB_HALF, max(x, lef_x) + m2_half, TAB_Y + TAB_HALF)
+        layout.rect("Metal2", *(round(value, 3) for value in tab), name)
+
     # run X up beside the output gate's pads
     out = diffusion[OUTPUT]
-    contacts(layout, out, NMOS_TIE, "X", x_x)
-    contacts(layout, out, PMOS_DRAIN, "X", x_x)
-    wire(layout, Grid.along_column(x_x, NMOS_TIE[0] - RULES["M1.c1"], PMOS_DRAIN[1] + RULES["M1.c1"]), "X")
+    contacts(layout, out, NMOS_TIE, "X", output_x)
+    contacts(layout, out, PMOS_DRAIN, "X", output_x)
+    wire(layout, Grid.along_column(output_x, NMOS_TIE[0] - RULES["M1.c1"], PMOS_DRAIN[1] + RULES["M1.c1"]), "X")
 
     # widen X in the middle band to take a Via1 on its Metal2 track
     space = RULES["M1.b"]
-    output = (x_x - LANDING, NMOS_PAD_Y + pad + space, x_x + LANDING, PMOS_PAD_Y - pad - space)
+    output = (output_x - LANDING, NMOS_PAD_Y + pad + space, output_x + LANDING, PMOS_PAD_Y - pad - space)
     wire(layout, output, "X")
+
+    # reach the LEF's Metal2 track to the right of it, away from NET6
+    x0, x1 = template.landing_reach(template.both_tracks(output_x, 1))
+    middle = (output[1] + output[3]) / 2
+    wire(layout, (x0, round(middle - ACCESS_HEIGHT / 2, 3), x1, round(middle + ACCESS_HEIGHT / 2, 3)), "X")
 
     # label the Metal1 pins
     layout.pin("S", "Metal1", [select])

@@ -1,6 +1,6 @@
 """gimux_tie"""
 
-from .. import template as t
+from .. import template
 from ..devices import metal1, poly_pad, transistor_row
 from ..grid import Grid
 from ..tech import RULES
@@ -11,7 +11,7 @@ COLUMNS = 5
 
 
 def build():
-    layout = t.new_cell("gimux_tie", SITES)
+    layout = template.new_cell("gimux_tie", SITES)
     layout.footprint = "tie"
     grid = Grid.centred(layout, COLUMNS)
     left, middle, right = (grid.diffusion(index) for index in range(3))
@@ -24,7 +24,7 @@ def build():
     # draw the left gates on the low node and the right gates on the high node
     transistor_row(layout, "nmos", *activ, *NMOS_Y, [low_gate, high_gate])
     transistor_row(layout, "pmos", *activ, *PMOS_Y, [low_gate, high_gate])
-    layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], layout.width - t.SIDE_PSD, t.PMOS_PSD[1])
+    layout.rect("pSD", template.SIDE_PSD, template.PMOS_PSD[0], layout.width - template.SIDE_PSD, template.PMOS_PSD[1])
     for y in (NMOS_PAD_Y, PMOS_PAD_Y):
         poly_pad(layout, low_gate, y, "NL")
         poly_pad(layout, high_gate, y, "PH")
@@ -33,7 +33,7 @@ def build():
     _, top = contacts(layout, middle, NMOS_Y[0] + inset, NMOS_PAD_Y - CLEAR)
     metal1(layout, middle - STRAP, 0, middle + STRAP, top, "VSS")
     bottom, _ = contacts(layout, middle, PMOS_PAD_Y + CLEAR, PMOS_Y[1] - inset)
-    metal1(layout, middle - STRAP, bottom, middle + STRAP, t.HEIGHT, "VDD")
+    metal1(layout, middle - STRAP, bottom, middle + STRAP, template.HEIGHT, "VDD")
 
     # join the diode NMOS drain and gate, the low node, to the HI PMOS gate
     bottom, _ = contacts(layout, left, NMOS_Y[0] + inset, NMOS_Y[1] - inset)
@@ -54,6 +54,12 @@ def build():
     bottom, top = contacts(layout, right, NMOS_Y[0] + inset, NMOS_PAD_Y - CLEAR)
     low = (right - STRAP, bottom, right + STRAP, top)
     metal1(layout, *low, "LO")
+
+    # reach a Metal2 track of both grids from each output strap
+    for net, x, side, strap in (("HI", left, -1, high), ("LO", right, 1, low)):
+        x0, x1 = template.landing_reach(template.both_tracks(x, side))
+        y = (strap[1] + strap[3]) / 2
+        metal1(layout, x0, round(y - STRAP, 3), x1, round(y + STRAP, 3), net)
 
     # add the pins on Metal1
     layout.pin("HI", "Metal1", [high], "OUTPUT", function="1")
