@@ -8,7 +8,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build extract characterise lib lef delays doc doc-build block mcml-sizing vco mcml-build mcml test check clean
+.PHONY: all venv build extract characterise lib lef access delays doc doc-build block mcml-sizing vco mcml-build mcml test check clean
 
 all: build
 
@@ -45,6 +45,13 @@ characterise: extract
 # Copy the built views over the committed ones after a change to a cell.
 lef: build
 	cp build/lef/*.lef lef/
+
+# Check every signal pin of the committed LEF for an access point on the kit's tracks and the template's, in our check and in OpenROAD's.
+access: venv
+	@start=$$(date +%s); \
+	echo "== access"; \
+	$(VPY) -m gimux.views.access --openroad && \
+	echo "access: $$(( $$(date +%s) - start )) s"
 
 lib: characterise
 	mkdir -p lib verilog
@@ -116,7 +123,7 @@ test: venv
 	echo "tests: $$(( $$(date +%s) - start )) s, $$(tail -n 1 build/pytest.txt | grep -o '[0-9]* passed' || echo 'none passed')"
 
 # Sign off every configuration, keep each output and fail on FAIL or ERROR.
-check: characterise doc-build block mcml-build test
+check: characterise doc-build block access mcml-build test
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }; \
 	status=0; \
 	for config in $(CONFIGS); do \
