@@ -177,7 +177,8 @@ def read_macro(path, name):
                 pins.setdefault(shape.property("pin"), {}).setdefault(layer, kdb.Region()).insert(shape.polygon)
             elif purpose == "OBS":
                 obstructions.setdefault(layer, kdb.Region()).insert(shape.polygon)
-    if outline is None:
+    # KLayout draws a zero outline for a MACRO without SIZE
+    if outline is None or outline.width() <= 0 or outline.height() <= 0:
         raise AccessError(f"{path}: MACRO {name} has no SIZE")
     return Macro(name, outline.width(), outline.height(), pins, obstructions)
 
