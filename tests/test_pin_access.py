@@ -137,7 +137,7 @@ def test_command_fails_on_a_moved_pin(tmp_path, capsys):
 
 def test_command_passes_the_committed_lef(capsys):
     assert access.main(["--lef", str(LEF)]) == 0
-    assert "11 pins on 2 grids, 0 faults" in capsys.readouterr().out
+    assert "11 pins on the lef and template tracks, 0 faults" in capsys.readouterr().out
 
 
 # limits of the geometry

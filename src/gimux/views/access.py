@@ -543,7 +543,7 @@ def main(argv=None):
         for (cell, pin, grid), points in results.items():
             if points:
                 tracks = sorted({point.x for point in points})
-                print(f"{cell} {pin} on {grid}: {len(points)} points on Metal2 tracks "
+                print(f"{cell} {pin} on {grid}: {len(points)} point{'s' * (len(points) > 1)} on Metal2 tracks "
                       f"{', '.join(f'{x / 1000:.2f}' for x in tracks)}; best {best(points).describe()}")
         if arguments.openroad:
             cells = sorted({cell for cell, _, _ in results})
@@ -564,7 +564,8 @@ def main(argv=None):
     for fault in faults:
         print(f"FAIL {fault}", file=sys.stderr)
     pins = len({(cell, pin) for cell, pin, _ in results})
-    print(f"access: {pins} pins on {len(track_grids)} grids, {len(faults)} faults, {time.time() - start:.1f} s")
+    names = " and ".join(grid.name for grid in track_grids)
+    print(f"access: {pins} pins on the {names} tracks, {len(faults)} faults, {time.time() - start:.1f} s")
     return 1 if faults else 0
 
 
