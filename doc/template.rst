@@ -110,7 +110,7 @@ Cells
 
 ``gimux_tap`` is two sites (0.96 x 5.04, 4.838 um2).
 
-``gimux_mux2_1`` is ten sites (4.80 x 5.04, 24.192 um2); the kit's ``sg13g2_mux2_1`` is 18.14 um2. It has twelve devices: an inverter on S that makes SB, two NMOS stacks (SB with A0, S with A1) and two PMOS stacks (S with A0, SB with A1) onto an inner node, and an output inverter; NMOS are 0.74 wide, PMOS 1.12, all 0.13 long. The generator places them on thirteen columns of the placement grid (``src/gimux/grid.py``), centred in the cell, so the inner node's drain column lies midway between Metal2 tracks 4 and 5 and the A0 and A1 gates lie 0.015 from those tracks. A0 and A1 are pins on Metal2 on tracks 4 and 5, with a via on each of their gate pads. Because the halves can't share poly, S and SB each need their own pads, and the NMOS and PMOS orders of the gates can't both keep every channel of Metal1 planar. SB therefore reaches its NMOS gate on Metal1 track 2 below the pads and its PMOS gate on track 7 above them, and S joins its gates on track 4 between the pad rows. The PMOS drain of the inner node crosses the right VDD tie on Metal2 to a via on the output inverter's PMOS pad. S and X are pins on Metal1, and X is widened between the pad rows to take a Via1 on Metal2 track 8. The extra pads and the 0.455 keep-out at each edge account for most of the area above the kit's cell.
+``gimux_mux2_1`` is ten sites (4.80 x 5.04, 24.192 um2); the kit's ``sg13g2_mux2_1`` is 18.14 um2. It has twelve devices: an inverter on S that makes SB, two NMOS stacks (SB with A0, S with A1) and two PMOS stacks (S with A0, SB with A1) onto an inner node, and an output inverter; NMOS are 0.74 wide, PMOS 1.12, all 0.13 long. The generator places them on thirteen columns of the placement grid (``src/gimux/grid.py``), centred in the cell, so the inner node's drain column lies midway between Metal2 tracks 4 and 5 and the A0 and A1 gates lie 0.015 from those tracks. A0 and A1 are pins on Metal2 on tracks 4 and 5, with a via on each of their gate pads. Because the halves can't share poly, S and SB each need their own pads, and the NMOS and PMOS orders of the gates can't both keep every channel of Metal1 planar. SB therefore reaches its NMOS gate on Metal1 track 2 below the pads and its PMOS gate on track 7 above them, and S joins its gates on track 4 between the pad rows. The PMOS drain of the inner node crosses the right VDD tie on Metal2 to a via on the output inverter's PMOS pad. S and X are pins on Metal1, and X is widened between the pad rows to take a Via1 on Metal2 track 8. Every pin also reaches a track of the technology LEF's grid, as the section on routing tracks below describes. The extra pads and the 0.455 keep-out at each edge account for most of the area above the kit's cell.
 
 Its output inverter has the kit cell's sizes, NMOS 0.74 and PMOS 1.12, so its drive is that of an X1 cell. One probe run, ``ngspice -b tests/cases/mux2_1_vs_kit.sp`` after ``make check`` (tt, 1.2 V, 25 C, S = A1 = 0, 40 ps input ramps, 5 fF load), gave these A0 to X delays at 50%:
 
@@ -196,3 +196,133 @@ One probe run, ``ngspice -b tests/cases/tbuf_8_transient.sp`` on the netlist tha
      - 369
 
 The kit's typical Liberty gives ``sg13g2_ebufn_8`` an A to Z delay of 381 ps rise and 331 ps fall at 0.33 pF, and 531 ps and 439 ps at 0.536 pF, both at 0.174 ns input slew. The output slew of ``gimux_tbuf_8`` at 0.54 pF is 262 ps rising and 226 ps falling, against the kit's 547 ps and 378 ps, so its output stage is roughly twice as strong. With EN low, Z held its charge within 15 mV while A toggled.
+
+Routing tracks and pin access
+-----------------------------
+
+Two grids of routing tracks are in use. The cells are drawn on the template's grid, and the block flow (``flow/block/tracks.tcl``) makes its tracks there. The kit's technology LEF gives each routing layer a PITCH and an OFFSET of 0, and ``make_tracks`` without options makes those tracks, so a router that takes the LEF's tracks sees the other grid, half a site away in x.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - grid
+     - Metal2, vertical
+     - Metal1 and Metal3, horizontal
+     - Metal4 and Metal5
+   * - template
+     - x = 0.24 + 0.48 k
+     - y = 0.21 + 0.42 k
+     - as Metal2 and Metal3
+   * - technology LEF
+     - x = 0.48 k
+     - y = 0.42 k
+     - as Metal2 and Metal3
+
+Every signal pin of every row cell has a Via1 access point on both grids, and you can rely on it wherever the cell is placed. A cell is a whole number of sites, and instances sit on whole sites, so a cell's Metal2 tracks are the same in every placement. Both grids are symmetric in every cell (x goes to width - x for a cell mirrored about a vertical axis), and the row height is twelve Metal1 pitches, so a flipped row sees the same horizontal tracks too.
+
+Note that the kit's OpenROAD platform does not use the LEF's tracks. Its ``make_tracks.tcl`` (in ``$FLOW_HOME/platforms/ihp-sg13g2``) makes Metal1 and Metal3 tracks every 0.48 in y and Metal2 and Metal4 tracks every 0.42 in x, from offset 0, which swaps the LEF's pitches. A Metal2 pitch of 0.42 does not divide the 0.48 site, so the tracks move against a cell from one site to the next, and the cells are not checked on that grid.
+
+Access points
+~~~~~~~~~~~~~
+
+An access point of a Metal1 pin is a Via1 centred on a Metal2 track, at any height. Its Metal1 landing must lie inside the pin: the 0.19 cut (V1.a) with an end cap of V1.c1 = 0.05 on two opposite sides and V1.c = 0.01 on the other two, which is 0.29 by 0.21, lying or standing. The Metal2 over it, 0.20 wide and 0.29 long along the track (M2.c and M2.c1), must keep M2.b = 0.21 from every other Metal2 shape of the cell and stay inside the cell. An access point of a Metal2 pin is a Via2 centred on a Metal2 track and a Metal3 track, whose Metal2 landing (0.20 by 0.29, V2.c and V2.c1) lies inside the pin and whose Metal3 keeps M3.b from other Metal3. A0 and A1 of ``gimux_mux2_1`` are Metal2 pins with Metal1 landings under them, and either layer counts.
+
+The pins reach the tracks as follows, as ``make access`` printed them at commit 9435709. Coordinates are in the cell's own frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 15 15 49
+
+   * - cell
+     - pin
+     - template, x
+     - LEF, x
+     - shape that reaches the LEF's track
+   * - ``gimux_mux2_1``
+     - A0
+     - 2.16, Via2 at y 1.47, 1.89 and 2.31, Via1 on both landings
+     - 1.92, Via2 at y 2.10
+     - a Metal2 tab from 1.82 to 2.26, y 1.955 to 2.245
+   * - ``gimux_mux2_1``
+     - A1
+     - 2.64, Via2 at y 1.47, 1.89 and 2.31, Via1 on both landings
+     - 2.88, Via2 at y 2.10
+     - a Metal2 tab from 2.54 to 2.98, y 1.955 to 2.245
+   * - ``gimux_mux2_1``
+     - S
+     - 1.20
+     - 1.44
+     - the S lane widened from 1.055 to 1.585, y 1.81 to 2.07
+   * - ``gimux_mux2_1``
+     - X
+     - 4.08
+     - 4.32
+     - a Metal1 strip from 3.935 to 4.465, y 1.96 to 2.22
+   * - ``gimux_tbuf_8``
+     - A
+     - 2.16, 2.64
+     - 2.40
+     - the pad strap in the PMOS row; at 1.92 the PG hop on Metal2 is too near
+   * - ``gimux_tbuf_8``
+     - EN
+     - 1.20
+     - 0.96
+     - the pad straps
+   * - ``gimux_tbuf_8``
+     - Z
+     - 5.04 to 7.44, six tracks
+     - 4.80 to 7.20, six tracks
+     - the Z block
+   * - ``gimux_inv_2``
+     - A
+     - 0.72
+     - 0.48
+     - the NMOS pad widened from 0.335 to 0.865
+   * - ``gimux_inv_2``
+     - Y
+     - 1.20
+     - 1.44
+     - a Metal1 strip from 1.055 to 1.585 on Metal1 track 5, y 2.18 to 2.44
+   * - ``gimux_tie``
+     - HI
+     - 0.72
+     - 0.48
+     - a Metal1 strip from 0.335 to 0.865, y 3.395 to 3.655
+   * - ``gimux_tie``
+     - LO
+     - 1.68
+     - 1.92
+     - a Metal1 strip from 1.535 to 2.065, y 0.715 to 0.975
+
+Each strip is 0.53 wide and 0.26 high, so it holds a lying landing on a track of each grid, 0.24 apart. In ``gimux_mux2_1`` the strips of S and X lie on the sides away from A0 and NET6, where the Metal2 over them clears the Metal2 of those nets.
+
+Checking pin access
+~~~~~~~~~~~~~~~~~~~
+
+To check every signal pin of the committed LEF on both grids, run:
+
+.. code-block:: text
+
+   make access
+
+This runs ``python -m gimux.views.access --openroad``. The check reads each cell's LEF with KLayout, the LEF's grid from the technology LEF under ``$PDK_ROOT`` and the template's from ``src/gimux/template.py``, and prints each pin's points on each grid with the best of them (one on a horizontal track first, then the one with the longest range of via centres). It fails, with the pin and the grid, for a pin without a point, for a grid that a mirrored cell sees differently, and for a LEF that is missing or can't be read. You can name one grid with ``--grid lef`` or ``--grid template``, one cell with ``--cell``, and another LEF folder with ``--lef``. Without ``--openroad`` it runs in well under a second.
+
+With ``--openroad``, OpenROAD's detailed router gives a second opinion on each grid, in ``build/access/GRID``. ``src/gimux/views/pin_access.tcl`` runs in ``openroad -exit -no_init``. It reads the technology LEF, ``lef/gimux_site.lef`` and the cell LEF, places each row cell in R0 and MY in a row of GimuxSite and in MX and R180 in the flipped row above, makes the tracks (``make_tracks`` without options for the LEF's grid, the template's offsets on Metal1 to Metal5 for the other), runs ``pin_access`` and writes ``pin_access.odb``. ``src/gimux/views/pin_access_dump.py`` then runs in ``openroad -python`` and writes ``access_points.txt``, which gives each instance terminal's preferred access points in the cell's frame with their types (OnGrid, HalfGrid, Center, EncOpt or NearbyGrid). The Tcl binding of this OpenROAD returns an access point's type as an opaque pointer, so the types are read in the Python binding, from the byte that the pointer holds.
+
+OpenROAD's point counts as on the tracks as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - layer of the point
+     - counts when
+   * - Metal1
+     - its high type, the Metal2 coordinate x, is OnGrid, and it has a via up
+   * - Metal2
+     - its low type, its own Metal2 track in x, and its high type, the Metal3 track in y, are both OnGrid, and it has a via up
+
+The comparison fails for an instance terminal without such a point. It stops with an error when an OnGrid coordinate is off the grid's tracks or a point lies off its pin (other than NearbyGrid), because either means that the report was misread, and when the run made other tracks than the grid asked for. OpenROAD accepts a via whose Metal1 overhangs the pin where nothing else is near, so it can choose a point that the project's check does not list; such points are printed as notes and are not faults.
+
+At commit 9435709, ``make access`` passed on both grids, with 44 preferred points of 16 instances on each grid, all on the tracks. ``python -m gimux.views.access --openroad --lef DIR``, with DIR holding the LEF of commit 94a5ced from before the strips and tabs, failed: the project's check found no point on the LEF's tracks for eight of the eleven pins (A0, A1, S and X of ``gimux_mux2_1``, both pins of ``gimux_inv_2`` and of ``gimux_tie``) and none on the template's for ``gimux_mux2_1`` S, ``gimux_inv_2`` A and both pins of ``gimux_tie``. OpenROAD agreed on the LEF's tracks, and on the template's it accepted all four with vias whose Metal1 overhangs the pin by up to 0.09.

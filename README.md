@@ -56,9 +56,17 @@ To place and route the block that shows the row cells in use, run:
 
 The block in `flow/block/gimux_block.v` is structural Verilog, so no synthesis is involved. It holds a data ring and a select ring of `gimux_mux2_1`, two `gimux_tbuf_8` that drive a shared bus and an output buffer, and it uses every row cell. One OpenROAD run (`openroad -exit flow/block/block.tcl`) runs one script per step: read (the kit's technology LEF, the committed LEF in `lef/` and the netlist), floorplan, tracks, taps, pins, power, place, fill, route and write. KLayout then streams `build/block/gimux_block.gds` from the DEF with the built cell layouts merged in (`flow/block/stream.py`). The log is `build/block/openroad.log`, and `build/block/summary.txt` gives the core area, the cells and the utilisation. Nothing of the routed result is committed. `doc/block.rst` describes the floorplan and the power grid.
 
+## Pin access
+
+To check that every signal pin of the committed LEF has a Via1 access point on the technology LEF's routing tracks and on the template's, in the project's own check and in OpenROAD's `pin_access`, run:
+
+    make access
+
+The grids, the rules of an access point and the tracks that each pin reaches are given in `doc/template.rst`.
+
 ## Checking
 
-To build, characterise, place and route the block, redo the MCML sizing into `build/mcml`, run the tests and sign off, run:
+To build, characterise, place and route the block, check pin access, redo the MCML sizing into `build/mcml`, run the tests and sign off, run:
 
     make check
 
