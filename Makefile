@@ -46,7 +46,7 @@ characterise: extract
 lef: build
 	cp build/lef/*.lef lef/
 
-# Check every signal pin of the committed LEF for an access point on the kit's tracks and the template's, in our check and in OpenROAD's.
+# Check every signal pin of the committed LEF for an access point on the kit's tracks and the template's, in the project's check and in OpenROAD's.
 access: venv
 	@start=$$(date +%s); \
 	echo "== access"; \

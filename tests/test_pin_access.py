@@ -168,6 +168,16 @@ def test_metal2_space_beside(left, count):
     assert len(access.pin_access(macro(2400, 5040, pin, obstruction), "A", PLAIN)) == count
 
 
+@pytest.mark.parametrize("left, count", [(1270, 1), (1265, 0)])
+def test_metal2_space_to_an_l_shape(left, count):
+    # the same limit with the obstruction merged into one polygon that is not a box
+    pin = kdb.Region(kdb.Box(815, 1000, 1105, 1210))
+    blocked = kdb.Region(kdb.Polygon([kdb.Point(left, 0), kdb.Point(left, 5040), kdb.Point(left + 200, 5040),
+                                      kdb.Point(left + 200, 200), kdb.Point(2300, 200), kdb.Point(2300, 0)]))
+    case = Macro("case", 2400, 5040, {"A": {"Metal1": pin}}, {"Metal2": blocked})
+    assert len(access.pin_access(case, "A", PLAIN)) == count
+
+
 @pytest.mark.parametrize("bottom, count", [(1460, 1), (1455, 0)])
 def test_metal2_space_above(bottom, count):
     # the Metal2 over a Via1 at y 1.105 reaches 1.25, plus 0.21

@@ -297,13 +297,13 @@ def layer_access(macro, pin, region, rule, grid):
     cover_x, cover_y = rule.cover
     y_tracks = getattr(grid, rule.y_tracks)
     for x in grid.metal2.within(cover_x, macro.width - cover_x):
-        # centres whose landing lies inside the pin, in either orientation
+        # find the centres whose landing lies inside the pin, in either orientation
         ranges = []
         for half_x, half_y in rule.landings:
             ranges += [(low + half_y, high - half_y) for low, high in covered(region, x, half_x, bounds.bottom, bounds.top)
                        if high - low >= 2 * half_y]
 
-        # less those where the metal above would come near other shapes or leave the cell
+        # drop those where the metal above comes near other shapes or leaves the cell
         ranges = subtract(merge(ranges), blocked(obstacles, x, rule.cover, rule.space))
         ranges = on_grid([(max(low, cover_y), min(high, macro.height - cover_y)) for low, high in ranges])
         for low, high in ranges:
@@ -461,7 +461,7 @@ def run_openroad(grid, lef_folder, tech_lef, cells, out):
     for stale in (database, report):
         stale.unlink(missing_ok=True)
 
-    # the LEF's grid comes from make_tracks itself, so the run also checks the reading of the LEF here
+    # Let make_tracks take the LEF's grid itself, so that the run also checks how the LEF was read here.
     if grid.name == "lef":
         tracks = "lef"
     else:
@@ -477,7 +477,7 @@ def router_faults(report, grid, macros, results):
     """A message for each instance terminal without an access point on the grid, and notes where the two checks differ."""
     faults, notes = [], []
 
-    # the run must have made the grid that was asked for
+    # check that the run made the grid asked for
     for layer, axis in (("Metal1", "y"), ("Metal2", "x"), ("Metal3", "y")):
         made, wanted = report.tracks.get((layer, axis)), getattr(grid, layer.lower())
         if made is None:
@@ -488,7 +488,7 @@ def router_faults(report, grid, macros, results):
                 raise AccessError(f"OpenROAD's {layer} tracks start at {made.offset} nm with a pitch of {made.pitch} nm, "
                                   f"which are not the {grid.name} tracks in {instance}")
 
-    # every type that OpenROAD calls OnGrid must sit on a track, and every point on its pin
+    # check each OnGrid type against the tracks, and each point against its pin
     terminals = {}
     for point in report.points:
         macro = macros[point.cell]
@@ -516,7 +516,7 @@ def router_faults(report, grid, macros, results):
                 if not any(mine.layer == point.layer and mine.x == point.x and (mine.via == "Via1" or mine.y == point.y) for mine in own):
                     notes.append(f"{instance} {pin}: OpenROAD's {point.describe()} is not among the project check's points")
 
-    # every signal pin of every placed cell must have been judged
+    # check that every signal pin of every placed cell was judged
     for instance, (cell, orient, _, _) in report.instances.items():
         for (name, pin, grid_name) in results:
             if name == cell and grid_name == grid.name and (instance, pin) not in terminals and (instance, pin) not in report.empty:

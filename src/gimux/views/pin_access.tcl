@@ -1,11 +1,7 @@
 # Pin access of the row cells
 
-# OpenROAD runs this file as openroad -exit -no_init pin_access.tcl, with these set in the environment:
-#   GIMUX_TECH_LEF  the kit's technology LEF
-#   GIMUX_LEF       the folder of gimux_site.lef and the cell LEF
-#   GIMUX_CELLS     the cells to place, by name
-#   GIMUX_TRACKS    "lef" for the technology LEF's tracks, or "X_OFFSET X_PITCH Y_OFFSET Y_PITCH" in um
-#   GIMUX_OUT       the folder that takes the netlist and pin_access.odb
+# OpenROAD runs this file as openroad -exit -no_init pin_access.tcl and takes its settings from the environment:
+# GIMUX_TECH_LEF, GIMUX_LEF (the folder of the cell LEF), GIMUX_CELLS, GIMUX_TRACKS ("lef" or four numbers in um) and GIMUX_OUT.
 
 # Read the settings
 foreach name {GIMUX_TECH_LEF GIMUX_LEF GIMUX_CELLS GIMUX_TRACKS GIMUX_OUT} {
