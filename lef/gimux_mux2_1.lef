@@ -57,8 +57,8 @@ MACRO gimux_mux2_1
         RECT 1.045 1.470 1.205 2.710 ;
         RECT 1.125 2.630 1.635 2.790 ;
         RECT 1.045 1.810 3.245 1.970 ;
-        RECT 1.055 1.810 1.585 2.070 ;
         RECT 3.085 1.470 3.245 1.890 ;
+        RECT 1.055 1.810 1.585 2.070 ;
     END
   END S
   PIN X

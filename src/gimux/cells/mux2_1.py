@@ -119,12 +119,11 @@ def build():
     wire(layout, (gates[SELECT], PMOS_PAD_Y - LANE_HALF, gates[LEFT_STACK], PMOS_PAD_Y + LANE_HALF), "S")
     select = Grid.along_lane(SELECT_LANE, gates[SELECT] - LANE_HALF, gates[RIGHT_STACK] + LANE_HALF)
     wire(layout, select, "S")
+    wire(layout, Grid.along_column(gates[RIGHT_STACK], NMOS_PAD_Y, lane(SELECT_LANE)), "S")
 
     # widen the S lane upwards over a Metal2 track of each grid, to the left of A0
     x0, x1 = template.landing_reach(template.both_tracks(gates[SELECT], 1))
-    select_access = (x0, select[1], x1, round(select[1] + ACCESS_HEIGHT, 3))
-    wire(layout, select_access, "S")
-    wire(layout, Grid.along_column(gates[RIGHT_STACK], NMOS_PAD_Y, lane(SELECT_LANE)), "S")
+    wire(layout, (x0, select[1], x1, round(select[1] + ACCESS_HEIGHT, 3)), "S")
 
     # bring NET6 to the output gates, from the PMOS drain on Metal2 over the VDD tie
     net6 = diffusion[NET6_DRAIN]
