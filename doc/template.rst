@@ -228,7 +228,7 @@ Access points
 
 An access point of a Metal1 pin is a Via1 centred on a Metal2 track, at any height. Its Metal1 landing must lie inside the pin: the 0.19 cut (V1.a) with an end cap of V1.c1 = 0.05 on two opposite sides and V1.c = 0.01 on the other two, which is 0.29 by 0.21, lying or standing. The Metal2 over it, 0.20 wide and 0.29 long along the track (M2.c and M2.c1), must keep M2.b = 0.21 from every other Metal2 shape of the cell and stay inside the cell. An access point of a Metal2 pin is a Via2 centred on a Metal2 track and a Metal3 track, whose Metal2 landing (0.20 by 0.29, V2.c and V2.c1) lies inside the pin and whose Metal3 keeps M3.b from other Metal3. A0 and A1 of ``gimux_mux2_1`` are Metal2 pins with Metal1 landings under them, and either layer counts.
 
-The pins reach the tracks as follows, as ``make access`` printed them at commit 9435709. Coordinates are in the cell's own frame.
+The pins reach the tracks as follows, as ``make access`` printed them at commit 1a3973b. Coordinates are in the cell's own frame.
 
 .. list-table::
    :header-rows: 1
@@ -325,4 +325,4 @@ OpenROAD's point counts as on the tracks as follows:
 
 The comparison fails for an instance terminal without such a point. It stops with an error when an OnGrid coordinate is off the grid's tracks or a point lies off its pin (other than NearbyGrid), because either means that the report was misread, and when the run made other tracks than the grid asked for. OpenROAD accepts a via whose Metal1 overhangs the pin where nothing else is near, so it can choose a point that the project's check does not list; such points are printed as notes and are not faults.
 
-At commit 9435709, ``make access`` passed on both grids, with 44 preferred points of 16 instances on each grid, all on the tracks. ``python -m gimux.views.access --openroad --lef DIR``, with DIR holding the LEF of commit 94a5ced from before the strips and tabs, failed: the project's check found no point on the LEF's tracks for eight of the eleven pins (A0, A1, S and X of ``gimux_mux2_1``, both pins of ``gimux_inv_2`` and of ``gimux_tie``) and none on the template's for ``gimux_mux2_1`` S, ``gimux_inv_2`` A and both pins of ``gimux_tie``. OpenROAD agreed on the LEF's tracks, and on the template's it accepted all four with vias whose Metal1 overhangs the pin by up to 0.09.
+At commit 1a3973b, ``make access`` passed on both grids, with 44 preferred points of 16 instances on each grid, all on the tracks. At the same commit, ``python -m gimux.views.access --openroad --lef DIR``, with DIR holding the LEF of commit 94a5ced from before the strips and tabs, failed: the project's check found no point on the LEF's tracks for eight of the eleven pins (A0, A1, S and X of ``gimux_mux2_1``, both pins of ``gimux_inv_2`` and of ``gimux_tie``) and none on the template's for ``gimux_mux2_1`` S, ``gimux_inv_2`` A and both pins of ``gimux_tie``. OpenROAD agreed on the LEF's tracks, and on the template's it accepted all four with vias whose Metal1 overhangs the pin by up to 0.09.
