@@ -219,7 +219,7 @@ Two grids of routing tracks are in use. The cells are drawn on the template's gr
      - y = 0.42 k
      - as Metal2 and Metal3
 
-Every signal pin of every row cell has a Via1 access point on both grids, and you can rely on it wherever the cell is placed. A cell is a whole number of sites, and instances sit on whole sites, so a cell's Metal2 tracks are the same in every placement. Both grids are symmetric in every cell (x goes to width - x for a cell mirrored about a vertical axis), and the row height is twelve Metal1 pitches, so a flipped row sees the same horizontal tracks too.
+Every signal pin of every row cell has an access point on both grids, and you can rely on it wherever the cell is placed. A cell is a whole number of sites, and instances sit on whole sites, so a cell's Metal2 tracks are the same in every placement. Both grids are symmetric in every cell (x goes to width - x for a cell mirrored about a vertical axis), and the row height is twelve Metal1 pitches, so a flipped row sees the same horizontal tracks too.
 
 Note that the kit's OpenROAD platform does not use the LEF's tracks. Its ``make_tracks.tcl`` (in ``$FLOW_HOME/platforms/ihp-sg13g2``) makes Metal1 and Metal3 tracks every 0.48 in y and Metal2 and Metal4 tracks every 0.42 in x, from offset 0, which swaps the LEF's pitches. A Metal2 pitch of 0.42 does not divide the 0.48 site, so the tracks move against a cell from one site to the next, and the cells are not checked on that grid.
 
