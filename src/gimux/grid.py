@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from . import template as t
+from . import template
 from .devices import require
 from .tech import GRID, RULES
 
@@ -12,8 +12,8 @@ HALF_PITCH = round(RULES["Gat.a"] / 2 + RULES["Cnt.f"] + RULES["Cnt.a"] / 2, 3)
 POLY_PITCH = round(2 * HALF_PITCH, 3)
 
 # nearest column centres to a vertical cell edge
-DIFFUSION_EDGE = round(t.DIFFUSION_KEEPOUT + RULES["Cnt.c"] + RULES["Cnt.a"] / 2, 3)
-GATE_EDGE = round(t.GATE_KEEPOUT + RULES["Gat.a"] / 2, 3)
+DIFFUSION_EDGE = round(template.DIFFUSION_KEEPOUT + RULES["Cnt.c"] + RULES["Cnt.a"] / 2, 3)
+GATE_EDGE = round(template.GATE_KEEPOUT + RULES["Gat.a"] / 2, 3)
 
 # least distance from a gate column to a Metal1 wire centre that passes its contacted pad
 PAD_CLEARANCE = round(RULES["Cnt.a"] / 2 + RULES["M1.c1"] + RULES["M1.b"] + RULES["M1.a"] / 2, 3)
@@ -72,18 +72,18 @@ class Grid:
         """Centre of Metal1 lane number track, on the cell's horizontal track grid."""
         if not 0 <= track <= 11:
             raise IndexError(f"Metal1 track {track} is outside the cell's 12")
-        return round(t.m1_track(track), 3)
+        return round(template.m1_track(track), 3)
 
     def m2(self, track):
         """Centre of Metal2 track number track, one per site."""
-        if not 0 <= track < round(self.width / t.SITE_WIDTH):
+        if not 0 <= track < round(self.width / template.SITE_WIDTH):
             raise IndexError(f"Metal2 track {track} is outside the cell")
-        return round(t.m2_track(track), 3)
+        return round(template.m2_track(track), 3)
 
     def m2_near(self, x):
         """The Metal2 track nearest to x."""
-        track = round((x - t.m2_track(0)) / t.SITE_WIDTH)
-        return min(max(track, 0), round(self.width / t.SITE_WIDTH) - 1)
+        track = round((x - template.m2_track(0)) / template.SITE_WIDTH)
+        return min(max(track, 0), round(self.width / template.SITE_WIDTH) - 1)
 
     def m2_beside(self, gate, side):
         """The nearest Metal2 track beside gate column gate where a Metal1 wire clears its pad; side is -1 (left) or 1 (right)."""
@@ -91,7 +91,7 @@ class Grid:
             raise ValueError(f"side must be -1 or 1, not {side}")
         limit = self.gate(gate) + side * PAD_CLEARANCE
         track = self.m2_near(limit)
-        if (t.m2_track(track) - limit) * side < -1e-9:
+        if (template.m2_track(track) - limit) * side < -1e-9:
             track += side
         # refuse a track outside the cell
         self.m2(track)

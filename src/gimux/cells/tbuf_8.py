@@ -1,6 +1,6 @@
 """gimux_tbuf_8"""
 
-from .. import template as t
+from .. import template
 from ..devices import contact_column, metal1, poly_pad, transistor_row, via1
 from ..grid import HALF_PITCH, Grid
 from ..tech import RULES
@@ -38,7 +38,7 @@ POLY_PAD = CONTACT / 2 + RULES["Cnt.d"]
 # that the PG lane fits between the landings at its foot and the contacts at its head.
 N_PAD = Grid.lane(3)
 P_PAD = Grid.lane(6)
-NMOS_Y = (t.NMOS_BOTTOM, N_PAD - CONTACT / 2 - RULES["Cnt.e"])
+NMOS_Y = (template.NMOS_BOTTOM, N_PAD - CONTACT / 2 - RULES["Cnt.e"])
 PMOS_Y = (P_PAD + CONTACT / 2 + RULES["Cnt.e"], 4.19)
 
 # contact spans in the NMOS row: full, below a pad or landing, and one contact at the foot
@@ -86,12 +86,12 @@ def nmos_contacts(layout, x, span, net, to_rail=False):
 def pmos_contacts(layout, x, span, net, to_rail=False):
     contact_column(layout, x, *span)
     if to_rail:
-        return column_metal(layout, x, span[0] - CAP, t.HEIGHT, net)
+        return column_metal(layout, x, span[0] - CAP, template.HEIGHT, net)
     return column_metal(layout, x, span[0] - CAP, span[1] + CAP, net)
 
 
 def build():
-    layout = t.new_cell("gimux_tbuf_8", SITES)
+    layout = template.new_cell("gimux_tbuf_8", SITES)
     layout.footprint = "tbuf"
     layout.drive = 8
     layout.drivers = {"Z": ("PG", "NG")}
@@ -108,7 +108,7 @@ def build():
         gates = [gate(index) for index in range(first, last)]
         transistor_row(layout, "nmos", x0, x1, *NMOS_Y, gates, *nmos)
         transistor_row(layout, "pmos", x0, x1, *PMOS_Y, gates, *pmos)
-    layout.rect("pSD", t.SIDE_PSD, t.PMOS_PSD[0], width - t.SIDE_PSD, t.PMOS_PSD[1])
+    layout.rect("pSD", template.SIDE_PSD, template.PMOS_PSD[0], width - template.SIDE_PSD, template.PMOS_PSD[1])
 
     # predriver gate pads
     nets = {INVERTER: "EN", NAND_EN: "EN", NAND_A: "A", NOR_A: "A", NOR_ENB: "ENB"}

@@ -2,7 +2,7 @@
 
 import math
 
-from .. import template as t
+from .. import template
 
 
 class DeviceRecordError(ValueError):
@@ -11,7 +11,7 @@ class DeviceRecordError(ValueError):
 
 def site():
     return (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
-            f"SITE GimuxSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {t.SITE_WIDTH:g} BY {t.HEIGHT:g} ;\nEND GimuxSite\n\nEND LIBRARY\n")
+            f"SITE GimuxSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {template.SITE_WIDTH:g} BY {template.HEIGHT:g} ;\nEND GimuxSite\n\nEND LIBRARY\n")
 
 
 def layer_block(shapes, indent):
@@ -43,7 +43,7 @@ def check_record(layout):
 
     # diffusion regions
     for region in layout.diffusions:
-        if not isinstance(region, t.Diffusion):
+        if not isinstance(region, template.Diffusion):
             refuse(f"{region!r} is not a diffusion region")
         if region.kind not in ("nmos", "pmos") or not isinstance(region.net, str) or not region.net:
             refuse(f"diffusion region {region} has no kind or net")
@@ -54,7 +54,7 @@ def check_record(layout):
 
     # fingers and the regions either side of them
     for device in layout.transistors:
-        if not isinstance(device, t.Transistor):
+        if not isinstance(device, template.Transistor):
             refuse(f"{device!r} is not a transistor")
         if device.kind not in ("nmos", "pmos") or not isinstance(device.gate, str) or not device.gate:
             refuse(f"transistor {device} has no kind or gate net")
@@ -98,7 +98,7 @@ def macro(layout):
     gate_areas, diffusion_areas = antenna_areas(layout)
     text = (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
             f"MACRO {layout.name}\n  CLASS {CLASSES.get(layout.footprint, 'CORE')} ;\n  ORIGIN 0 0 ;\n  FOREIGN {layout.name} 0 0 ;\n"
-            f"  SIZE {layout.width:g} BY {t.HEIGHT:g} ;\n  SYMMETRY X Y ;\n  SITE GimuxSite ;\n")
+            f"  SIZE {layout.width:g} BY {template.HEIGHT:g} ;\n  SYMMETRY X Y ;\n  SITE GimuxSite ;\n")
 
     # pins with every shape of their net
     for name in sorted(pins, key=lambda name: (name in ("VDD", "VSS"), name)):
