@@ -89,7 +89,7 @@ The timing step reports four paths at each corner:
 
 Each ring path is measured with ``set_max_delay -from`` stage 0's output ``-to`` its input, which makes both pins internal start and end points. Because such a start point cuts every path through it, the rings are timed after the worst and bus paths. OpenSTA warns that the pins are no start or end points (STA-1554, STA-1551) before it takes them.
 
-The select arc of ``gimux_mux2_1`` (S to X) can be written as one timing group for each state of A0 and A1, each with a ``when`` condition, beside a default group without one. OpenSTA propagates the levels of ``gimux_tie`` through the netlist and evaluates every ``when`` with them. It disables a conditional arc whose condition is false, and it disables the default arc where a conditional arc between the same pins is true (its constant propagation, class Sim in the source). Stages 1 to 4 of the select ring hold A0 high and A1 low, so OpenSTA times them on the ``A0&!A1`` group alone, and the hand sum of the test takes the same group. Set to 0, the variable ``sta_cond_default_arcs_enabled`` (OpenSTA's command reference, section Variables) would disable every default arc that has conditional arcs beside it, even where no condition is known to hold. The flow leaves it at its default of 1, so a stage without known levels, such as ``sel_0`` with A0 on the port ``run_sel``, is timed on the worse of its default arc and the conditions that are not false. The committed Liberty has one non-unate group for S to X, and OpenSTA takes its sense from the function with the tied levels (X = !S), so the ring's edges alternate in both cases.
+The select arc of ``gimux_mux2_1`` (S to X) can be written as one timing group for each state of A0 and A1, each with a ``when`` condition, beside a default group without one. OpenSTA propagates the levels of ``gimux_tie`` through the netlist and evaluates every ``when`` with them. It disables a conditional arc whose condition is false, and it disables the default arc where a conditional arc between the same pins is true (its constant propagation, class Sim in the source). Stages 1 to 4 of the select ring hold A0 high and A1 low, so OpenSTA times them on the ``A0&!A1`` group alone, and the hand sum of the test takes the same group. Set to 0, the variable ``sta_cond_default_arcs_enabled`` (OpenSTA's command reference, section Variables) would disable every default arc that has conditional arcs beside it, even where no condition is known to hold. The flow leaves it at its default of 1, so a stage without known levels, such as ``sel_0`` with A0 on the port ``run_sel``, is timed on the worse of its default arc and the conditions that are not false. The committed Liberty has these groups (``doc/characterisation.rst``), so the ring path of the select ring is the sum of its ``A0&!A1`` arcs.
 
 ``tests/test_block.py`` checks each ring path at tt and ss against its stage delays worked by hand. Each stage's arc is looked up in the Liberty with liberty-parser and interpolated bilinearly, as OpenSTA does, at the slew that the stage before it gives (the first at OpenSTA's slew at stage 0's output) and at the SPEF net capacitance plus the pin capacitances of the loads (the top of each pin's range for the edge, as OpenSTA takes it for the latest arrival). The sum must lie within 10% of OpenSTA's delay. A second case times the routed block with ``tests/cases/block/conditional_select.lib``, a short Liberty whose select arc has a group for each state and whose ``A0&!A1`` group is 40% faster than the default one, and checks that the sum of the ``A0&!A1`` arcs agrees with OpenSTA.
 
@@ -149,4 +149,4 @@ The figures below come from ``make block`` at commit ``af2c40e`` (clean tree), f
 
 The worst path runs from ``run_sel`` through stage 0 of the select ring (A0 to X), once round stages 1 to 4, through ``drive_sel`` (A to Z) and the two output inverters. With the case Liberty, OpenSTA gives 414.4 ps for the select ring at tt and the sum of the ``A0&!A1`` arcs 407.2 ps.
 
-``signoff run signoff/gimux.toml`` judges the block under ``[routed]``: it checks that every row cell is used as it is now drawn and runs the kit's DRC and LVS on ``build/block/gimux_block.gds`` against the netlist of ``build/block/gimux_block.odb``. The block's timing, antennas and metal density are not checked there. The project times the block and tests the ring paths as described above, but sets no timing limit, and it checks neither antennas nor metal density.
+``signoff run signoff/gimux.toml`` judges the block under ``[routed]``: it checks that every row cell is used as it is now drawn and runs the kit's DRC and LVS on ``build/block/gimux_block.gds`` against the netlist of ``build/block/gimux_block.odb``. The block's timing, antennas and metal density are not checked there. The project times the block and tests the ring paths as described above, but sets no timing limit. After streaming, ``make block`` runs ``python -m gimux.antenna``, which runs ``check_antennas`` on the routed database and fails on a violation, on no gate at all, or on a count of gate pins that differs from the inputs that carry a gate area. Metal density is not checked.

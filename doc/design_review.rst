@@ -175,3 +175,34 @@ A fourth review read the plan, the lock and ``signoff help`` against the cells a
      - a check that would fail a good design
      - The two are compared in ps, within 4% of one stage delay.
      - Waits for ``ring_mux2_1_sel`` (``plan:test:T5:edge_imbalance_ps``).
+
+Library review of the built views
+---------------------------------
+
+A library review of the built views and a larger block placed and routed from them found six faults in the built cells, which the plan names as repairs and not as faults of the plan (Design review of the architecture, Review of steps 6 to 8 against the built cells, last paragraph). Each is covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Repair
+     - Test or run
+   * - The select arc of ``gimux_mux2_1`` mixed both side states, 158.6 ps for both edges where they are 126.2 and 160.0 ps.
+     - One timing group for each side state with its ``when`` and ``sdf_cond``, and a default that takes the slower one. The Verilog model has the same paths.
+     - ``tests/test_select_arcs.py`` (each state against its own ngspice run, the states 20 ps apart, the senses, the default), and ``signoff``'s arcs check on every group.
+   * - Energy was taken from VDD alone, and ``gimux_inv_2`` fall energy was negative at 36 of 49 points. No input had internal power.
+     - Energy from both rails, and input-pin internal power in every state in which the input moves no output.
+     - ``tests/test_energy.py`` (no negative entry at any corner, a second simulation of the inverter's fall energy), and ``signoff``'s energy items.
+   * - No LEF pin had antenna areas.
+     - ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` from the generators' devices.
+     - ``tests/test_antenna.py``, and ``python -m gimux.antenna`` in ``make block``.
+   * - The mux model gave x for an unknown select with equal data inputs.
+     - The model is written as the sum of every prime implicant of the function.
+     - ``tests/test_select_arcs.py::test_iverilog_select_unknown``, with and without ``-gspecify``.
+   * - 8 of 11 signal pins had no Via1 access on the technology LEF's tracks.
+     - Pin shapes that reach a Metal2 track of both grids.
+     - ``make access`` and ``tests/test_pin_access.py`` (own check and OpenROAD's pin access), and the second routing run of ``make block`` on the technology LEF's tracks.
+   * - Block pins were streamed on pin layers only.
+     - Every block pin is streamed on drawn metal too.
+     - ``tests/test_block.py::test_stream_puts_an_uncovered_pin_on_drawn_metal``.

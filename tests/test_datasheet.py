@@ -2,7 +2,6 @@
 
 import hashlib
 import os
-import re
 import shutil
 from pathlib import Path
 
@@ -12,6 +11,7 @@ from liberty.parser import parse_liberty
 from gimux.cells import mux2_1, tap, tbuf_8
 from gimux.views.datasheet import datasheet, kit_differences, render
 from gimux.views.delays import LibertyError, compare, read_corners, read_kit, read_liberty
+from rst_tables import table_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CONDITIONAL = ROOT / "tests" / "cases" / "delays" / "conditional_mux.lib"
@@ -35,18 +35,6 @@ def section(page, title):
     start = lines.index(title)
     end = next((number - 1 for number in range(start + 2, len(lines)) if set(lines[number]) == {"-"}), len(lines))
     return lines[start:end]
-
-
-def table_rows(lines):
-    """Rows of the first simple table in some lines, split at its column borders, keyed by header."""
-    borders = [number for number, line in enumerate(lines) if line and set(line) <= {"=", " "}]
-    starts = [match.start() for match in re.finditer("=+", lines[borders[0]])] + [None]
-
-    def cut(line):
-        return [line[start:end].strip() for start, end in zip(starts, starts[1:])]
-
-    header = cut(lines[borders[0] + 1])
-    return [dict(zip(header, cut(line))) for line in lines[borders[1] + 1:borders[2]]]
 
 
 def digest(path):

@@ -9,6 +9,7 @@ import pytest
 
 from gimux.views.delays import LibertyError, all_arcs, all_comparisons, cell_arcs, check_kit, compare, condition_labels, \
     delay_rows, document, main, pdk_file, read_corners, read_kit, read_liberty, truth_table
+from rst_tables import table_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "delays"
@@ -153,18 +154,6 @@ def test_committed_typical_entry():
     print(f"S to X fall at tt from the table: {arc.fall} ps")
     assert arc.fall == pytest.approx(expected)
     assert arc.loads[1] == pytest.approx(load * 1000)
-
-
-def table_rows(lines):
-    """Rows of the first simple table in some lines, split at its column borders, keyed by header."""
-    borders = [number for number, line in enumerate(lines) if line and set(line) <= {"=", " "}]
-    starts = [match.start() for match in re.finditer("=+", lines[borders[0]])] + [None]
-
-    def cut(line):
-        return [line[start:end].strip() for start, end in zip(starts, starts[1:])]
-
-    header = cut(lines[borders[0] + 1])
-    return [dict(zip(header, cut(line))) for line in lines[borders[1] + 1:borders[2]]]
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ module gimux_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.1917, 0.1723);
+    (A -=> Y) = (0.1918, 0.1724);
   endspecify
 endmodule
 `endcelldefine
