@@ -96,7 +96,7 @@ The select arc of ``gimux_mux2_1`` (S to X) can be written as one timing group f
 Results
 -------
 
-The figures below come from ``make block`` at commit ``af2c40e`` (clean tree), from its summary and from ``build/block/openroad.log`` and ``build/block_lef/openroad.log``. The sums by hand are from ``pytest -s tests/test_block.py`` at the same commit. A test compares the utilisation with the committed LEF sizes and with the same sum worked by hand.
+The figures below come from ``.ci/run`` on a fresh clone of commit ``f3a91e1``, from the summary that its ``make block`` printed and from ``build/block/openroad.log`` and ``build/block_lef/openroad.log``. The sums by hand are from ``pytest -s tests/test_block.py`` in the same clone. A test compares the utilisation with the committed LEF sizes and with the same sum worked by hand.
 
 .. list-table::
    :header-rows: 1
@@ -107,15 +107,17 @@ The figures below come from ``make block`` at commit ``af2c40e`` (clean tree), f
    * - core area
      - 483.84 um2 (19.20 x 25.20 um), 5 rows
    * - cells
-     - 8 ``gimux_mux2_1``, 2 ``gimux_tbuf_8``, 3 ``gimux_inv_2``, 1 ``gimux_tie``, 10 ``gimux_tap``, 7 ``gimux_fill_4``, 5 ``gimux_fill_2`` and 6 ``gimux_fill_1`` (42 instances)
+     - 8 ``gimux_mux2_1``, 2 ``gimux_tbuf_8``, 3 ``gimux_inv_2``, 1 ``gimux_tie``, 10 ``gimux_tap``, 6 ``gimux_fill_4``, 7 ``gimux_fill_2`` and 6 ``gimux_fill_1`` (43 instances)
    * - utilisation
      - 78.0% (cells and taps, 377.40 um2, over the core, fill apart)
    * - routed wire, template's tracks
-     - 262 um, of which 133 um on Metal2, 109 um on Metal3 and 18 um on Metal4, and 74 vias. The detailed router's first iteration left 3 violations and its second none.
+     - 242 um, of which 109 um on Metal2, 111 um on Metal3 and 21 um on Metal4, and 71 vias. The detailed router's first iteration left 3 violations and its second none.
    * - routed wire, technology LEF's tracks
-     - 287 um, of which 121 um on Metal2, 136 um on Metal3 and 29 um on Metal4, and 79 vias. The detailed router's iterations left 22, 5, 4 and no violations.
+     - 303 um, of which 122 um on Metal2, 142 um on Metal3 and 38 um on Metal4, and 85 vias. The detailed router's iterations left 9, 2, 2 and no violations.
    * - parasitics
-     - 18 nets extracted (71 resistors, 71 capacitors to ground, 65 coupling capacitors)
+     - 18 nets extracted (70 resistors, 70 capacitors to ground, 51 coupling capacitors)
+   * - antennas
+     - 31 gate pins on 18 nets, no violation (``python -m gimux.antenna``)
 
 .. list-table:: Path delays
    :header-rows: 1
@@ -127,26 +129,26 @@ The figures below come from ``make block`` at commit ``af2c40e`` (clean tree), f
      - tt by hand (ps)
      - ss by hand (ps)
    * - worst (``run_sel`` to ``bus_out``)
-     - 1012.9
-     - 1594.1
+     - 1008.3
+     - 1587.1
      -
      -
    * - bus (``oe_sel`` to ``bus_out``)
-     - 301.0
-     - 453.3
+     - 299.0
+     - 450.6
      -
      -
    * - ring_sel, four stages
-     - 612.1
-     - 984.6
-     - 612.4
-     - 986.1
+     - 610.3
+     - 981.7
+     - 610.8
+     - 983.3
    * - ring_data, three stages
-     - 275.3
-     - 443.3
-     - 274.3
-     - 442.6
+     - 270.3
+     - 435.1
+     - 269.7
+     - 434.8
 
-The worst path runs from ``run_sel`` through stage 0 of the select ring (A0 to X), once round stages 1 to 4, through ``drive_sel`` (A to Z) and the two output inverters. With the case Liberty, OpenSTA gives 414.4 ps for the select ring at tt and the sum of the ``A0&!A1`` arcs 407.2 ps.
+The worst path runs from ``run_sel`` through stage 0 of the select ring (A0 to X), once round stages 1 to 4, through ``drive_sel`` (A to Z) and the two output inverters. Stages 1 to 4 of the select ring are timed on their ``A0&!A1`` arcs. With the case Liberty, whose ``A0&!A1`` group is 40% faster than its default, OpenSTA gives 414.4 ps for the select ring at tt and the sum of the ``A0&!A1`` arcs 407.2 ps (``pytest -s tests/test_block.py`` at ``af2c40e``), which shows that the conditional group and not the default is taken.
 
 ``signoff run signoff/gimux.toml`` judges the block under ``[routed]``: it checks that every row cell is used as it is now drawn and runs the kit's DRC and LVS on ``build/block/gimux_block.gds`` against the netlist of ``build/block/gimux_block.odb``. The block's timing, antennas and metal density are not checked there. The project times the block and tests the ring paths as described above, but sets no timing limit. After streaming, ``make block`` runs ``python -m gimux.antenna``, which runs ``check_antennas`` on the routed database and fails on a violation, on no gate at all, or on a count of gate pins that differs from the inputs that carry a gate area. Metal density is not checked.

@@ -66,7 +66,7 @@ In a state that turns Z off, you will find the leakage taken with Z held low by 
 Second opinions
 ---------------
 
-``signoff`` simulates again every delay and slew table but the disable groups, every input capacitance, three leakage states and the energy of each pin. You check the two figures it does not simulate with tests that simulate the cell a second way.
+``signoff`` simulates again every delay and slew table but the disable groups, every input capacitance, three leakage states and the energy of each pin (rise plus fall). The two figures that it does not simulate, and the split of each energy between its two edges, are checked by tests that simulate the cell a second way.
 
 .. list-table::
    :header-rows: 1
@@ -74,12 +74,18 @@ Second opinions
 
    * - Figure
      - Second simulation
-     - Agreement at tt, from ``make lib`` and ``pytest tests/test_three_state.py -s``
+     - Agreement at tt
    * - Z capacitance of ``gimux_tbuf_8``
-     - an AC run with Z at half the supply, EN low, A at each level
+     - an AC run with Z at half the supply, EN low, A at each level (``make lib`` and ``pytest tests/test_three_state.py -s``)
      - 11.42 fF against 11.48 fF (test limit 25%)
    * - ``three_state_disable`` of ``gimux_tbuf_8``
-     - a separate deck that starts enabled and lets ngspice's ``.meas`` time EN to the gate net, at the third slew and first load
+     - a separate deck that starts enabled and lets ngspice's ``.meas`` time EN to the gate net, at the third slew and first load (the same run)
      - 125.0 ps against 125.1 ps (0 to Z) and 110.5 ps against 110.4 ps (1 to Z), test limit 2% or 2 ps
+   * - S to X of ``gimux_mux2_1``, each side state
+     - a separate deck for each state whose delays and slews ngspice's ``.meas`` takes, at the third slew and first load (``pytest tests/test_select_arcs.py -s`` on a fresh clone of ``f3a91e1``)
+     - X rising 126.5 ps against 126.4 ps (``!A0&A1``) and 158.7 ps against 158.9 ps (``A0&!A1``), falling 136.4 against 136.8 ps and 171.9 against 171.6 ps, test limit 5% or 2 ps. The two states differ by 32.5 ps.
+   * - fall energy of ``gimux_inv_2``
+     - a separate deck that integrates both rails with ngspice's ``.meas``, at the third slew and fourth load (``pytest tests/test_energy.py -s``, same clone)
+     - 3.548 fJ against 3.539 fJ, test limit 3%, because the rise there is 3.262 fJ and a swapped edge must fail
 
 The two disable groups differ by 13%, and the test's limit of 2% tells them apart, so if the edges are ever swapped, you will see the test fail.

@@ -17,6 +17,7 @@ from gimux.charlib.function import arcs, evaluate
 from gimux.charlib.liberty import template_grid
 from gimux.charlib.measure import MeasureError, WindowError, complete, crossing, edge_figures, read_wrdata, settled
 from gimux.charlib.run import THRESHOLDS, pick_slowest, slowest
+from gimux.spice import Ngspice
 from gimux.views.verilog import LOAD_INDEX, SLEW_INDEX, write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -371,3 +372,19 @@ def test_verilog_missing_cell(tmp_path):
     library.write_text(text.replace("cell (gimux_mux2_1)", "cell (gimux_other)"))
     with pytest.raises(ValueError, match="gimux_mux2_1"):
         write(GENERATORS, library, tmp_path / "verilog")
+
+
+def test_sweep_of_one_point(tmp_path):
+    # a retry can leave a single point, which ngspice must still index as a vector
+    netlist = ROOT / "build" / "extracted" / "gimux_inv_2.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist}: no extracted netlist (run make extract first)")
+    corner = corners(LIMITS)[0]
+    point = {"edge": 20e-12, "ramp": 31e-12, "half": 400e-12, "load": 1e-15, "step": 2e-12}
+    with Ngspice(tmp_path) as sim:
+        sim.source("circuit.cir", deck.circuit("gimux_inv_2", netlist, corner, ["A"], "Y"))
+        sim.source("one.ngs", deck.sweep("one", "A", "Y", {}, corner["vdd"], [point]))
+    wave = read_wrdata(tmp_path / "one_0.txt", deck.sweep_columns("A", "Y"))
+    print(f"one point swept: {len(wave['time'])} samples to {wave['time'][-1] * 1e12:.0f} ps")
+    assert wave["time"][-1] >= 820e-12
+    assert not (tmp_path / "one_1.txt").exists()

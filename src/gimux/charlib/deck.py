@@ -66,6 +66,8 @@ def release():
 
 
 def compose(name, values):
+    # ngspice makes a scalar of a single value and then refuses to index it, so one value is written twice
+    values = list(values) * 2 if len(values) == 1 else values
     return f"compose {name} values " + " ".join(f"{value:.6e}" for value in values)
 
 
