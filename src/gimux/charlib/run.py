@@ -62,6 +62,12 @@ def step(slew):
     return min(MAX_STEP, max(1e-12, ramp(slew) / 20))
 
 
+def sweep_point(slew, load, half):
+    """One point of a sweep: an input rise at EDGE_START and a fall half a period later."""
+    # ngspice substitutes vectors with six digits, so times are kept on a 1 ps grid
+    return {"edge": EDGE_START, "ramp": picoseconds(ramp(slew)), "half": picoseconds(half), "load": load, "step": picoseconds(step(slew))}
+
+
 def first_window(slew, load, drive=1):
     """A generous half period before anything is known of the cell, from 40 kohm for a X1 drive."""
     return ramp(slew) + 0.3e-9 + 40e3 / drive * (load + 10e-15)
@@ -132,22 +138,9 @@ class Runner:
         for attempt in range(ATTEMPTS):
             if not pending:
                 break
-            points = []
-            for slew_index, load_index, half in pending:
-                slew, load = self.grid[0][slew_index] * 1e-9, self.grid[1][load_index] * 1e-12
-                # ngspice substitutes vectors with six digits, so times are kept on a 1 ps grid
-                points.append({"edge": EDGE_START, "ramp": picoseconds(ramp(slew)), "half": picoseconds(half * 2 ** attempt),
-                               "load": load, "step": picoseconds(step(slew))})
-            self.scripts += 1
-            tag = f"s{self.scripts}"
-
-            # a worker's folder keeps the last job's waveforms, which must never be read as this one's
-            for old in self.sim.folder.glob(f"{tag}_*.txt"):
-                old.unlink()
-            script = deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=self.job.drivers)
-            lines = self.sim.source(f"{tag}.ngs", script, aborts=True)
-            self.transients += len(points)
-            self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
+            points = [sweep_point(self.grid[0][slew_index] * 1e-9, self.grid[1][load_index] * 1e-12, half * 2 ** attempt)
+                      for slew_index, load_index, half in pending]
+            tag = self.sweep(side, points, precharge, self.job.drivers)
             retry = []
             probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
@@ -178,22 +171,27 @@ class Runner:
         return results
 
 
+    def sweep(self, side, points, precharge=None, probes=()):
+        """Run the points of the arc's pin under one side state in one script, and return the script's tag."""
+        arc = self.job.arc
+        self.scripts += 1
+        tag = f"s{self.scripts}"
+
+        # a worker's folder keeps the last job's waveforms, which must never be read as this one's
+        for old in self.sim.folder.glob(f"{tag}_*.txt"):
+            old.unlink()
+        script = deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=probes)
+        lines = self.sim.source(f"{tag}.ngs", script, aborts=True)
+        self.transients += len(points)
+        self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
+        return tag
+
     def passive(self, side, levels):
         """Energy of each input edge at every input slew under one side state that moves no output."""
         job, pin = self.job, self.job.arc.pin
         load = self.grid[1][0] * 1e-12
-        points = []
-        for slew in self.grid[0]:
-            slew = slew * 1e-9
-            points.append({"edge": EDGE_START, "ramp": picoseconds(ramp(slew)), "half": picoseconds(first_window(slew, load, job.drive)),
-                           "load": load, "step": picoseconds(step(slew))})
-        self.scripts += 1
-        tag = f"s{self.scripts}"
-        for old in self.sim.folder.glob(f"{tag}_*.txt"):
-            old.unlink()
-        script = deck.sweep(tag, pin, job.arc.output, side, self.vdd, points, None, switch=bool(job.off))
-        self.sim.source(f"{tag}.ngs", script, aborts=True)
-        self.transients += len(points)
+        points = [sweep_point(slew * 1e-9, load, first_window(slew * 1e-9, load, job.drive)) for slew in self.grid[0]]
+        tag = self.sweep(side, points)
         energies = []
         for number, point in enumerate(points):
             wave = dict(zip(["time"] + COLUMNS, read_wrdata(self.sim.folder / f"{tag}_{number}.txt", deck.sweep_columns(pin, job.arc.output)).values()))
