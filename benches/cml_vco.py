@@ -1,7 +1,6 @@
 """MCML VCO start-up and period on the schematics"""
 
 import argparse
-import os
 import resource
 import sys
 import time
@@ -10,7 +9,7 @@ from pathlib import Path
 
 from gimux.charlib.measure import MeasureError, complete
 from gimux.mcml import bench, vco
-from gimux.spice import SimulationError
+from gimux.spice import SimulationError, workers
 
 CELL = "gimux_cml_mux2"
 STAGES = 5
@@ -155,7 +154,7 @@ def table(results, errors, corners, sizing):
 def main():
     parser = argparse.ArgumentParser(description="Start-up and period of the MCML VCO on the schematics")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=workers())
     parser.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args()
     if arguments.jobs < 1:
@@ -163,7 +162,7 @@ def main():
     for corner in arguments.corners:
         bench.corner(corner)
     sizing = bench.sizing()
-    jobs = min(arguments.jobs, os.cpu_count(), len(arguments.corners) * len(RUNS))
+    jobs = min(arguments.jobs, workers(), len(arguments.corners) * len(RUNS))
     runs = [(corner, mode, control) for corner in arguments.corners for mode, control in RUNS]
     print(f"vco: {len(runs)} transients of {STOP * 1e9:g} ns on {jobs} workers, kick {KICK}", flush=True)
 

@@ -1,8 +1,10 @@
 """ngspice runner checks"""
 
+import os
+
 import pytest
 
-from gimux.spice import Ngspice, SimulationError
+from gimux.spice import Ngspice, SimulationError, workers
 
 RC = """* rc
 r1 in out 1k
@@ -45,3 +47,12 @@ def test_missing_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SimulationError, match="PDK_ROOT"):
         Ngspice(tmp_path / "run")
+
+
+def test_workers_follow_affinity(monkeypatch):
+    print("two cores allowed out of eight, then no affinity call at all")
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    assert workers() == 2
+    monkeypatch.delattr(os, "sched_getaffinity")
+    assert workers() == 8

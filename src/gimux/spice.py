@@ -24,6 +24,14 @@ def pdk_root():
     return Path(root)
 
 
+def workers():
+    """The cores this process may run on, which taskset may have narrowed below the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
 def environment():
     return dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
 

@@ -10,10 +10,10 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..cells import GENERATORS
-from ..spice import KIT, pdk_root
+from ..spice import KIT, pdk_root, workers
 from . import liberty
 from .function import arcs, passive, states
-from .run import Job, run_all, workers
+from .run import Job, run_all
 
 COMMAND = "make lib"
 

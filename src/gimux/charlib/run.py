@@ -1,6 +1,5 @@
 """Characterisation jobs and their worker pool"""
 
-import os
 import queue
 import statistics
 import threading
@@ -8,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..spice import ABORT, Ngspice
+from ..spice import ABORT, Ngspice, workers
 from . import deck
 from .function import evaluate, states, when
 from .liberty import drive_grid
@@ -358,13 +357,6 @@ def execute(job, folder, grid):
             powers = deck.leakage_power(lines, job.inputs, job.corner["vdd"], job.leakage_states)
             result["leakage"] = list(zip(job.leakage_states, powers))
     return result
-
-
-def workers():
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:
-        return max(1, os.cpu_count() or 1)
 
 
 def run_all(jobs, grid, run_folder, count=None, report=print):

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 import time
@@ -15,7 +14,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ..charlib.measure import MeasureError, read_wrdata
-from ..spice import KIT, Ngspice, SimulationError, pdk_root
+from ..spice import KIT, Ngspice, SimulationError, pdk_root, workers
 
 COMMAND = "make mcml"
 ROOT = Path(__file__).resolve().parents[3]
@@ -521,7 +520,7 @@ def format_table(fit):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gimux.mcml.fit")
     parser.add_argument("--out", default=str(TABLE))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=workers())
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--runs", default=str(RUNS))
     options = parser.parse_args(argv)
@@ -529,10 +528,10 @@ def main(argv=None):
 
     try:
         corners = read_corners(options.limits)
-        workers = max(1, min(options.jobs, os.cpu_count() or 1, len(corners)))
-        print(f"fitting sg13_lv_nmos at {len(corners)} corners: {len(corners)} ngspice processes on {workers} workers", flush=True)
+        count = max(1, min(options.jobs, workers(), len(corners)))
+        print(f"fitting sg13_lv_nmos at {len(corners)} corners: {len(corners)} ngspice processes on {count} workers", flush=True)
         results = {}
-        with ProcessPoolExecutor(max_workers=workers) as pool:
+        with ProcessPoolExecutor(max_workers=count) as pool:
             futures = {corner["name"]: pool.submit(fit_corner, corner, Path(options.runs) / corner["name"]) for corner in corners}
             for name, future in futures.items():
                 results[name] = future.result()
