@@ -179,7 +179,7 @@ def main():
     print(f"swing_mv = {swing * 1e3:.2f}")
 
     # the rows
-    print(f"swing_ratio = {swing / bound:.4f}")
+    print(f"swing_ratio = {figures.swing_ratio(swing, vgs, vth):.4f}")
     print(f"eta = {figures.eta(differential):.4f}")
     print(f"gain_min = {min(gains.values()):.4f}")
     print(f"tail_margin_mv = {(vds - vdsat) * 1e3:.2f}")

@@ -60,7 +60,7 @@ def test_mirror_worst_corner(monkeypatch):
     print("the mirror check takes the worse state at every corner, in both orders")
     problem = sizing.Problem.__new__(sizing.Problem)
     problem.corners = {"tt": {"name": "tt"}, "ss": {"name": "ss"}}
-    mux = SimpleNamespace(levels=lambda: (1.2, 0.8, 1.0), solve=lambda inputs: [0.4])
+    mux = SimpleNamespace(states=lambda: ({"A0": 1.2}, {"A0": 1.0}), solve=lambda inputs: [0.4])
     problem.mux = lambda name, sizes: mux
     vector = [2, 6, 12, 8.0]
     for errors in ([0.05, 0.095], [0.095, 0.05]):

@@ -15,6 +15,7 @@ from scipy.optimize import least_squares
 
 from ..charlib.measure import MeasureError, read_wrdata
 from ..spice import KIT, Ngspice, SimulationError, pdk_root, workers
+from ..views.delays import rst_table
 
 COMMAND = "make mcml"
 ROOT = Path(__file__).resolve().parents[3]
@@ -493,14 +494,6 @@ def thesis_table():
     return {form: dict(values) for form, values in THESIS.items()}
 
 
-def simple_table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    text = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(text + [rule])
-
-
 def format_table(fit):
     """reStructuredText table of the fitted constants at each corner beside the thesis."""
     corners = [name for name, value in fit.items() if isinstance(value, dict) and "data" in value]
@@ -512,7 +505,7 @@ def format_table(fit):
             reference = thesis.get(form, {}).get(key)
             cells = [form, EQUATIONS[form], key, "" if reference is None else f"{reference:.4g}"]
             rows.append(cells + [f"{fit[name][form][key]:.4g}" for name in corners])
-    return simple_table(header, rows)
+    return "\n".join(rst_table(header, rows))
 
 
 # Command line

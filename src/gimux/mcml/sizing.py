@@ -245,6 +245,13 @@ class Mux:
         middle = optimize.brentq(offset, low, self.vdd, xtol=1e-6)
         return high, low, middle
 
+    def states(self):
+        """Inputs held with A0 selected and high, and every input at mid-swing."""
+        high, low, middle = self.levels()
+        held = dict(A0=high, A0_N=low, A1=low, A1_N=high, S=low, S_N=high)
+        balanced = dict(A0=middle, A0_N=middle, A1=middle, A1_N=middle, S=middle, S_N=middle)
+        return held, balanced
+
     def path_inputs(self, path, high, low, middle, step):
         if path == "data":
             return dict(A0=middle + step / 2, A0_N=middle - step / 2, A1=low, A1_N=high, S=low, S_N=high)
@@ -273,8 +280,8 @@ class Mux:
         return math.sqrt(2) * (middle - source - data["psp_vth0"] - data["psp_body"] * source)
 
     def tail_margin(self):
-        _, _, middle = self.levels()
-        tail = self.solve(dict(A0=middle, A0_N=middle, A1=middle, A1_N=middle, S=middle, S_N=middle))[0]
+        _, balanced = self.states()
+        tail = self.solve(balanced)[0]
         return tail - tail_vdsat(self.constants["tail"], self.sizes["tail"], self.current)
 
     def mirror_error(self):
@@ -291,10 +298,8 @@ class Mux:
             return fit.tail_clm(vgs, vgs, constants, fingers * FINGER) - reference
 
         gate = optimize.brentq(excess, constants["vth"] + 1e-4, 2.0, xtol=1e-7)
-        high, low, middle = self.levels()
         errors = []
-        for inputs in (dict(A0=high, A0_N=low, A1=low, A1_N=high, S=low, S_N=high),
-                       dict(A0=middle, A0_N=middle, A1=middle, A1_N=middle, S=middle, S_N=middle)):
+        for inputs in self.states():
             tail = self.solve(inputs)[0]
             current = fit.tail_clm(gate, tail, constants, self.sizes["tail"] * FINGER)
             errors.append(abs(current / self.current - 1))
@@ -356,10 +361,8 @@ class Problem:
         worst = 0.0
         for name, corner in self.corners.items():
             mux = self.mux(name, sizes)
-            high, low, middle = mux.levels()
-            held = mux.solve(dict(A0=high, A0_N=low, A1=low, A1_N=high, S=low, S_N=high))[0]
-            balanced = mux.solve(dict(A0=middle, A0_N=middle, A1=middle, A1_N=middle, S=middle, S_N=middle))[0]
-            worst = max(worst, *mirror_errors(corner, sizes["tail"], [held, balanced]))
+            tails = [mux.solve(inputs)[0] for inputs in mux.states()]
+            worst = max(worst, *mirror_errors(corner, sizes["tail"], tails))
         print(f"tail of {sizes['tail']} fingers with {sizes['select']} select: mirror error up to {worst * 100:.1f}%")
         return worst <= MIRROR_LIMIT * MIRROR_ROOM
 
@@ -422,8 +425,10 @@ def size(fit_table, corner_list, resistances, start=(2.0, 2.0, 8.0, 9.0)):
                  if problem.feasible([data, widest[0], count, length]) and problem.mirrored([data, widest[0], count, length])), None)
     if tail is None:
         raise SizingError("no tail finger count meets both the tail margin and the mirror error")
-    select = next(count for count in range(FINGERS["select"][0], widest[0] + 1)
-                  if problem.feasible([data, count, tail, length]) and problem.mirrored([data, count, tail, length]))
+    select = next((count for count in range(FINGERS["select"][0], widest[0] + 1)
+                   if problem.feasible([data, count, tail, length]) and problem.mirrored([data, count, tail, length])), None)
+    if select is None:
+        raise SizingError(f"no select finger count holds every bound with {tail} tail fingers")
     print(f"least fingers that hold: {select} select, {tail} tail")
     return problem, dict(data=data, select=select, tail=tail, load_length=length * 1e-6)
 
@@ -432,14 +437,14 @@ def predictions(problem, sizes):
     found = {}
     for name in problem.corners:
         mux = problem.mux(name, sizes)
-        high, low, middle = mux.levels()
-        held = mux.solve(dict(A0=high, A0_N=low, A1=low, A1_N=high, S=low, S_N=high))[0]
-        balanced = mux.solve(dict(A0=middle, A0_N=middle, A1=middle, A1_N=middle, S=middle, S_N=middle))[0]
+        held, balanced = mux.states()
+        middle = balanced["A0"]
+        tails = [mux.solve(inputs)[0] for inputs in (held, balanced)]
         found[name] = {
             "resistance": mux.resistance, "swing": mux.swing(), "bound": mux.bound(),
             "gain_data": mux.gain("data"), "gain_select": mux.gain("select"),
             "tail_margin": mux.tail_margin(), "mirror_error_fit": mux.mirror_error(),
-            "mirror_error_devices": max(mirror_errors(problem.corners[name], sizes["tail"], [held, balanced])),
+            "mirror_error_devices": max(mirror_errors(problem.corners[name], sizes["tail"], tails)),
             "middle": middle, "delay": mux.delay(),
         }
     return found
