@@ -144,12 +144,12 @@ def netlist_text(cells=CELLS, folder=ROOT / "cdl"):
     return "\n".join(lines) + "\n"
 
 
-def schematic_environment(name, folder):
-    """Header, netlist and the variables of a signoff command bench, for a run on the schematic."""
+def schematic_environment(name, folder, cells=ROOT / "cdl"):
+    """Header, netlist and the variables of a signoff command bench, for a run on the schematics in cells."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = corner(name)
     (folder / "header.spice").write_text(header_text(found))
-    (folder / "cells.spice").write_text(netlist_text())
+    (folder / "cells.spice").write_text(netlist_text(folder=cells))
     return {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"), "dir": str(folder),
             "corner": name, "vdd": float(found["vdd"])}
