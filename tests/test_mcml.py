@@ -1,6 +1,5 @@
 """MCML figures, benches and sizing"""
 
-import importlib.util
 import math
 import os
 import re
@@ -397,19 +396,16 @@ def test_a0_capacitance(typical):
 
 def test_delay_against_ngspice_measure(typical):
     """The bench's crossings against ngspice's own measure on the same transient."""
-    specification = importlib.util.spec_from_file_location("cml_mux2", ROOT / "benches" / "cml_mux2.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
     environment = bench.schematic_environment("tt", typical["folder"] / "delay")
-    step = module.EDGE / 10
-    edges = module.PERIODS
-    script = [f"tran {step:g} {module.PERIODS * module.PERIOD:g} 0 {step:g}",
+    step = bench.EDGE / 10
+    edges = bench.PERIODS
+    script = [f"tran {step:g} {bench.PERIODS * bench.PERIOD:g} 0 {step:g}",
               "let input = v(d) - v(d_n)", "let output = v(y) - v(y_n)"]
     for edge in ("rise", "fall"):
         script += [f"meas tran input_{edge} when input=0 {edge}={edges}",
                    f"meas tran output_{edge} when output=0 {edge}={edges}"]
     print("ngspice measure of the last rise and fall at tt")
-    values = bench.run(typical["folder"] / "delay", "delay", module.transient_deck(environment, typical["sizing"]),
+    values = bench.run(typical["folder"] / "delay", "delay", bench.transient_deck(environment, typical["sizing"]),
                        "\n".join(script))
     for edge in ("rise", "fall"):
         arrival, departure = bench.need(values, f"input_{edge}", f"output_{edge}")
