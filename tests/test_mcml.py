@@ -26,6 +26,12 @@ VDD = 1.2
 # Input of the A0 pair about balance for the DC gain
 STEP = 5e-3
 
+# Pwl of the second delay simulation, with a finer time step than the bench's
+CHAIN_PERIOD = 2e-9
+CHAIN_EDGE = 50e-12
+CHAIN_PERIODS = 3
+CHAIN_STEP = 2e-12
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -394,25 +400,56 @@ def test_a0_capacitance(typical):
     assert unselected < selected
 
 
-def test_delay_against_ngspice_measure(typical):
-    """The bench's crossings against ngspice's own measure on the same transient."""
-    environment = bench.schematic_environment("tt", typical["folder"] / "delay")
-    step = bench.EDGE / 10
-    edges = bench.PERIODS
-    script = [f"tran {step:g} {bench.PERIODS * bench.PERIOD:g} 0 {step:g}",
-              "let input = v(d) - v(d_n)", "let output = v(y) - v(y_n)"]
-    for edge in ("rise", "fall"):
-        script += [f"meas tran input_{edge} when input=0 {edge}={edges}",
-                   f"meas tran output_{edge} when output=0 {edge}={edges}"]
-    print("ngspice measure of the last rise and fall at tt")
-    values = bench.run(typical["folder"] / "delay", "delay", bench.transient_deck(environment, typical["sizing"]),
-                       "\n".join(script))
-    for edge in ("rise", "fall"):
-        arrival, departure = bench.need(values, f"input_{edge}", f"output_{edge}")
-        delay = (departure - arrival) * 1e12
-        printed_delay = typical["printed"][f"delay_{edge}_ps"]
-        print(f"  {edge}: ngspice {delay:.2f} ps, bench {printed_delay:.2f} ps")
-        assert delay == pytest.approx(printed_delay, abs=0.5)
+def chain_deck(environment, sized):
+    """The chain of figure 5.10 at a fan-out of two, written apart from the bench."""
+    high = environment["vdd"]
+    low = high - sized["levels"]["input_swing"]
+    points = [(0.0, high)]
+    for period in range(CHAIN_PERIODS):
+        fall = period * CHAIN_PERIOD + CHAIN_PERIOD / 4
+        rise = fall + CHAIN_PERIOD / 2
+        points += [(fall, high), (fall + CHAIN_EDGE, low), (rise, low), (rise + CHAIN_EDGE, high)]
+    wave = " ".join(f"{time * 1e12:g}p {level:g}" for time, level in points)
+    wave_n = " ".join(f"{time * 1e12:g}p {high + low - level:g}" for time, level in points)
+
+    # static A1 pair low, and S low to select the A0 pair, in every gate
+    static = "lo hi lo hi"
+    lines = bench.supplies(environment, sized["bias"]["reference_current"])
+    lines += [f"vin in 0 pwl({wave})",
+              f"vin_n in_n 0 pwl({wave_n})",
+              f"xfirst in in_n {static} shaped shaped_n vbn VDD VSS {CELL}",
+              f"xsecond shaped shaped_n {static} input input_n vbn VDD VSS {CELL}",
+              f"xmeasured input input_n {static} output output_n vbn VDD VSS {CELL}"]
+    for load in ("a", "b"):
+        lines += [f"xfanout_{load} output output_n {static} fanout_{load} fanout_{load}_n vbn VDD VSS {CELL}",
+                  f"xbehind_{load} fanout_{load} fanout_{load}_n {static} behind_{load} behind_{load}_n "
+                  f"vbn VDD VSS {CELL}"]
+    return "\n".join(lines + [".end", ""])
+
+
+def test_delay_second_simulation(typical):
+    folder = typical["folder"] / "chain"
+    environment = bench.schematic_environment("tt", folder)
+    stop = CHAIN_PERIODS * CHAIN_PERIOD + CHAIN_PERIOD / 4
+    script = [f"tran {CHAIN_STEP:g} {stop:g} 0 {CHAIN_STEP:g}",
+              "let differential_in = v(input) - v(input_n)",
+              "let differential_out = v(output) - v(output_n)"]
+    for edge in ("fall", "rise"):
+        script += [f"meas tran in_{edge} when differential_in=0 {edge}={CHAIN_PERIODS}",
+                   f"meas tran out_{edge} when differential_out=0 {edge}={CHAIN_PERIODS}"]
+    print(f"own chain at a fan-out of two at tt, {CHAIN_STEP * 1e12:g} ps steps, measured by ngspice")
+    values = bench.run(folder, "chain", chain_deck(environment, typical["sizing"]), "\n".join(script))
+
+    delays = {}
+    for edge in ("fall", "rise"):
+        arrival, departure = bench.need(values, f"in_{edge}", f"out_{edge}")
+        assert departure > arrival
+        delays[edge] = (departure - arrival) * 1e12
+        print(f"  {edge}: second simulation {delays[edge]:.2f} ps, bench {typical['printed'][f'delay_fo2_{edge}_ps']:.2f} ps")
+    delay = sum(delays.values()) / 2
+    printed_delay = typical["printed"]["delay_fo2_ps"]
+    print(f"  mean: second simulation {delay:.2f} ps, bench {printed_delay:.2f} ps ({delay / printed_delay - 1:+.2%})")
+    assert delay == pytest.approx(printed_delay, rel=0.03)
 
 
 def test_mirror_error(typical):

@@ -132,6 +132,11 @@ PERIOD = 2e-9
 EDGE = 50e-12
 PERIODS = 3
 SETTLED = 100e-12
+FANOUTS = (2, 3)
+
+# The chain puts the gate under test about three gate delays behind the pwl, so the run goes a
+# quarter period past the last period for its last edge to settle.
+STOP = PERIODS * PERIOD + PERIOD / 4
 
 
 def gain_deck(environment, sizing):
@@ -154,7 +159,23 @@ def gain_deck(environment, sizing):
     return "\n".join(lines + [".end", ""])
 
 
-def transient_deck(environment, sizing):
+def chain(fanout):
+    """The chain of figure 5.10 behind the pwl pair, with the gate under test at one fan-out."""
+    lines = [
+        f"* a like gate shapes the pwl edge, and the driver drives the gate under test at a fan-out of {fanout}",
+        f"xshape{fanout} pa pa_n lo hi lo hi s{fanout} s{fanout}_n vbn VDD VSS {CELL}",
+        f"xdriver{fanout} s{fanout} s{fanout}_n lo hi lo hi d{fanout} d{fanout}_n vbn VDD VSS {CELL}",
+        f"xdut{fanout} d{fanout} d{fanout}_n lo hi lo hi y{fanout} y{fanout}_n vbn VDD VSS {CELL}",
+        "* loads on their selected A0 pair, each driving a like gate",
+    ]
+    for load in range(fanout):
+        name = f"{fanout}_{load}"
+        lines += [f"xload{name} y{fanout} y{fanout}_n lo hi lo hi l{name} l{name}_n vbn VDD VSS {CELL}",
+                  f"xnext{name} l{name} l{name}_n lo hi lo hi n{name} n{name}_n vbn VDD VSS {CELL}"]
+    return lines
+
+
+def chain_deck(environment, sizing):
     low = environment["vdd"] - sizing["levels"]["input_swing"]
     high = environment["vdd"]
     points = []
@@ -165,14 +186,10 @@ def transient_deck(environment, sizing):
     wave = " ".join(f"{time:.4g} {value:.4g}" for time, value in [(0, high)] + points)
     wave_n = " ".join(f"{time:.4g} {high + low - value:.4g}" for time, value in [(0, high)] + points)
     lines = supplies(environment, sizing["bias"]["reference_current"])
+    lines += [f"vdrive pa 0 pwl({wave})", f"vdrive_n pa_n 0 pwl({wave_n})"]
+    for fanout in FANOUTS:
+        lines += chain(fanout)
     lines += [
-        f"vdrive pa 0 pwl({wave})",
-        f"vdrive_n pa_n 0 pwl({wave_n})",
-        "* a like gate drives the mux, and two like gates load it",
-        f"xdriver pa pa_n lo hi lo hi d d_n vbn VDD VSS {CELL}",
-        f"xdut d d_n lo hi lo hi y y_n vbn VDD VSS {CELL}",
-        f"xload0 y y_n lo hi lo hi load0 load0_n vbn VDD VSS {CELL}",
-        f"xload1 y y_n lo hi lo hi load1 load1_n vbn VDD VSS {CELL}",
         "* A0 driven alone, with its pair selected and unselected, for its capacitance",
         f"vselected ca 0 pwl({wave})",
         f"vselected_n ca_n 0 pwl({wave_n})",
@@ -182,6 +199,20 @@ def transient_deck(environment, sizing):
         f"xunselected cb cb_n lo hi hi lo cz cz_n vbn VDD VSS {CELL}",
     ]
     return "\n".join(lines + [".end", ""])
+
+
+def chain_delays(wave, fanout, last):
+    """Fall and rise delay of the gate under test between the zero crossings of its differential input and output."""
+    input_wave = wave[f"v(d{fanout})"] - wave[f"v(d{fanout}_n)"]
+    output_wave = wave[f"v(y{fanout})"] - wave[f"v(y{fanout}_n)"]
+    delays = {}
+    try:
+        for edge, start in (("fall", last + PERIOD / 4), ("rise", last + 3 * PERIOD / 4)):
+            arrival = crossing(wave["time"], input_wave, 0.0, edge, start, start + PERIOD / 2)
+            delays[edge] = crossing(wave["time"], output_wave, 0.0, edge, arrival, start + PERIOD / 2) - arrival
+    except MeasureError as error:
+        raise BenchError(f"delay at a fan-out of {fanout}: {error}") from None
+    return delays
 
 
 def mux_figures(environment, sizing):
@@ -233,34 +264,28 @@ def mux_figures(environment, sizing):
     found["balance_vth_v"] = vth
     found["swing_bound_mv"] = figures.swing_bound(vgs, vth) * 1e3
 
-    # swing and eta from a mux driven by a like gate
+    # chains at both fan-outs and the A0 pins driven alone, in one transient
     step = EDGE / 10
-    columns = ["v(y)", "v(y_n)", "v(d)", "v(d_n)", "i(vselected)", "i(vunselected)"]
+    columns = ["i(vselected)", "i(vunselected)"]
+    columns += [f"v({net}{fanout}{side})" for fanout in FANOUTS for net in ("d", "y") for side in ("", "_n")]
     script = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {step:g} {PERIODS * PERIOD:g} 0 {step:g}", "wrdata dut.txt " + " ".join(columns)]
+              f"tran {step:g} {STOP:g} 0 {step:g}", "wrdata chain.txt " + " ".join(columns)]
 
     # drop the waveform of an earlier run, so a run that writes none cannot pass on it
-    (folder / "dut.txt").unlink(missing_ok=True)
-    run(folder, "swing", transient_deck(environment, sizing), "\n".join(script))
+    (folder / "chain.txt").unlink(missing_ok=True)
+    run(folder, "chain", chain_deck(environment, sizing), "\n".join(script))
     try:
-        wave = read_wrdata(folder / "dut.txt", columns)
+        wave = read_wrdata(folder / "chain.txt", columns)
     except MeasureError as error:
         raise BenchError(str(error)) from None
     last = (PERIODS - 1) * PERIOD
 
-    # delay between the zero crossings of the differential input and output, both edges
-    input_wave = wave["v(d)"] - wave["v(d_n)"]
-    output_wave = wave["v(y)"] - wave["v(y_n)"]
-    delays = {}
-    try:
-        for edge, start in (("fall", last + PERIOD / 4), ("rise", last + 3 * PERIOD / 4)):
-            arrival = crossing(wave["time"], input_wave, 0.0, edge, start, start + PERIOD / 2)
-            delays[edge] = crossing(wave["time"], output_wave, 0.0, edge, arrival, start + PERIOD / 2) - arrival
-    except MeasureError as error:
-        raise BenchError(f"delay: {error}") from None
-    for edge, delay in delays.items():
-        found[f"delay_{edge}_ps"] = delay * 1e12
-    found["delay_ps"] = sum(delays.values()) / 2 * 1e12
+    # delay at each fan-out, both edges in the last period
+    for fanout in FANOUTS:
+        delays = chain_delays(wave, fanout, last)
+        for edge, delay in delays.items():
+            found[f"delay_fo{fanout}_{edge}_ps"] = delay * 1e12
+        found[f"delay_fo{fanout}_ps"] = sum(delays.values()) / 2 * 1e12
 
     # A0 capacitance as the charge of a rise and a fall over the input swing
     swing_in = sizing["levels"]["input_swing"]
@@ -273,12 +298,12 @@ def mux_figures(environment, sizing):
                 raise BenchError(f"capacitance: {error}") from None
         found[f"cap_a0_{state}_ff"] = sum(charges) / 2 / swing_in * 1e15
 
-    # Take the peaks on the settled levels before each input edge, because each edge kicks the
-    # output about 5% past I R through the data pair's gate-drain capacitance.
+    # Take the peaks of the gate under test at a fan-out of two on the settled levels before each input
+    # edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
     settled = np.zeros(len(wave["time"]), dtype=bool)
-    for edge in (last + PERIOD / 4, last + 3 * PERIOD / 4, PERIODS * PERIOD):
+    for edge in (last + PERIOD / 4, last + 3 * PERIOD / 4, STOP):
         settled |= (wave["time"] >= edge - SETTLED) & (wave["time"] <= edge)
-    differential = output_wave[settled]
+    differential = (wave["v(y2)"] - wave["v(y2_n)"])[settled]
     high_peak, low_peak = figures.peaks(differential)
     swing = figures.swing(differential)
     found["peak_high_mv"] = high_peak * 1e3
