@@ -400,6 +400,18 @@ def test_a0_capacitance(typical):
     assert unselected < selected
 
 
+def test_switching_capacitance(typical):
+    values = typical["printed"]
+    caps = fit.load()["tt"]["caps"]
+    mux = typical["sizing"]["mux2"]
+    width, length = mux["data_width"], mux["length"]
+    gate = (caps["cox"] * width * length + caps["cgso"] * width) * 1e15
+    switching, selected = values["cap_a0_switching_ff"], values["cap_a0_selected_ff"]
+    print(f"A0 gate and overlap by hand {gate:.2f} fF, bench {switching:.2f} fF switching in the chain "
+          f"and {selected:.2f} fF selected and driven alone")
+    assert gate < switching < 3 * gate
+
+
 def chain_deck(environment, sized):
     """The chain of figure 5.10 at a fan-out of two, written apart from the bench."""
     high = environment["vdd"]

@@ -169,8 +169,13 @@ def chain(fanout):
         "* loads on their selected A0 pair, each driving a like gate",
     ]
     for load in range(fanout):
+        pins = f"y{fanout} y{fanout}_n"
+        if fanout == 2 and load == 0:
+            # Sense both pins of the first load, so that its A0 current can be read and A0_N is loaded alike.
+            lines += [f"vsense y{fanout} sense 0", f"vsense_n y{fanout}_n sense_n 0"]
+            pins = "sense sense_n"
         name = f"{fanout}_{load}"
-        lines += [f"xload{name} y{fanout} y{fanout}_n lo hi lo hi l{name} l{name}_n vbn VDD VSS {CELL}",
+        lines += [f"xload{name} {pins} lo hi lo hi l{name} l{name}_n vbn VDD VSS {CELL}",
                   f"xnext{name} l{name} l{name}_n lo hi lo hi n{name} n{name}_n vbn VDD VSS {CELL}"]
     return lines
 
@@ -243,11 +248,12 @@ def mux_figures(environment, sizing):
         (span,) = need(values, f"gain_{path}")
         found[f"gain_{path}"] = figures.gain(span, 1.0)
 
-    # tail margin with every input at mid-swing
+    # tail with every input at mid-swing, and the static power that its current sets
     vds, vdsat, current = need(values, *probes[4:7])
     found["tail_vds_mv"] = vds * 1e3
     found["tail_vdsat_mv"] = vdsat * 1e3
     found["tail_current_ua"] = current * 1e6
+    found["power_uw"] = environment["vdd"] * current * 1e6
 
     # off device of the held pair against the on device
     off, on = need(values, *probes[7:9])
@@ -266,7 +272,7 @@ def mux_figures(environment, sizing):
 
     # chains at both fan-outs and the A0 pins driven alone, in one transient
     step = EDGE / 10
-    columns = ["i(vselected)", "i(vunselected)"]
+    columns = ["i(vselected)", "i(vunselected)", "i(vsense)", "v(sense)"]
     columns += [f"v({net}{fanout}{side})" for fanout in FANOUTS for net in ("d", "y") for side in ("", "_n")]
     script = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"tran {step:g} {STOP:g} 0 {step:g}", "wrdata chain.txt " + " ".join(columns)]
@@ -288,15 +294,24 @@ def mux_figures(environment, sizing):
         found[f"delay_fo{fanout}_ps"] = sum(delays.values()) / 2 * 1e12
 
     # A0 capacitance as the charge of a rise and a fall over the input swing
+    windows = [(start, start + PERIOD / 2) for start in (last - PERIOD / 4 - EDGE, last + PERIOD / 4 - EDGE)]
     swing_in = sizing["levels"]["input_swing"]
-    for state in ("selected", "unselected"):
-        charges = []
-        for start in (last - PERIOD / 4 - EDGE, last + PERIOD / 4 - EDGE):
-            try:
-                charges.append(abs(integral(wave["time"], wave[f"i(v{state})"], start, start + PERIOD / 2)))
-            except MeasureError as error:
-                raise BenchError(f"capacitance: {error}") from None
-        found[f"cap_a0_{state}_ff"] = sum(charges) / 2 / swing_in * 1e15
+    try:
+        for state in ("selected", "unselected"):
+            charges = [abs(integral(wave["time"], wave[f"i(v{state})"], *window)) for window in windows]
+            found[f"cap_a0_{state}_ff"] = sum(charges) / 2 / swing_in * 1e15
+
+        # Load A0 of a fan-out-of-two load over the same rise and fall, each over the pin's own change.
+        switching = []
+        for (start, stop), sign in zip(windows, (1, -1)):
+            change = np.interp(stop, wave["time"], wave["v(sense)"]) - np.interp(start, wave["time"], wave["v(sense)"])
+            if change * sign <= 0:
+                raise BenchError(f"capacitance: the sensed A0 pin moves {change * 1e3:.3g} mV from {start:.4g} s, "
+                                 f"where it should {'rise' if sign > 0 else 'fall'}")
+            switching.append(integral(wave["time"], wave["i(vsense)"], start, stop) / change)
+    except MeasureError as error:
+        raise BenchError(f"capacitance: {error}") from None
+    found["cap_a0_switching_ff"] = sum(switching) / 2 * 1e15
 
     # Take the peaks of the gate under test at a fan-out of two on the settled levels before each input
     # edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
