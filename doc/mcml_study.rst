@@ -168,7 +168,7 @@ The thesis solved the same kind of problem with MATLAB and then moved the sizes 
 Predicted against simulated
 ---------------------------
 
-The sizing's predictions (``make mcml-sizing``) against the ``cml_mux2`` bench on the schematic (``signoff run signoff/gimux_cml.toml``). The simulated delay is the mean of both edges between zero crossings of the differential input and output, with the mux driven by a like gate and loaded by two, as the thesis's tables 5.1 and 5.2 give it.
+The sizing's predictions (``make mcml-sizing``) against the ``cml_mux2`` bench on the schematic (``signoff run signoff/gimux_cml.toml``). The simulated delay is the mean of both edges between zero crossings of the differential input and output of the mux in the chain of figure 5.10: a pwl pair drives a like gate, that gate drives the driver, the driver drives the mux, and the mux drives two like gates on their selected A0 pair, each of which drives one more. This is the fan-out of two that the sizing's objective takes, as the thesis's tables 5.1 and 5.2 give it. At a fan-out of three the same chain gives 80.2, 78.1, 87.0 and 87.2 ps at tt, ss, ff and ss_highres.
 
 .. list-table::
    :header-rows: 1
@@ -183,39 +183,39 @@ The sizing's predictions (``make mcml-sizing``) against the ``cml_mux2`` bench o
      - tail margin, simulated
    * - tt
      - 40.4 ps
-     - 68.1 ps
+     - 63.9 ps
      - 2.09
      - 1.81
      - 273 mV
      - 259 mV
    * - ss
      - 36.9 ps
-     - 64.2 ps
+     - 62.3 ps
      - 1.70
      - 1.44
      - 103 mV
      - 103 mV
    * - ff
      - 44.7 ps
-     - 74.6 ps
+     - 69.1 ps
      - 2.39
      - 2.19
      - 410 mV
      - 401 mV
    * - ss_highres
      - 44.8 ps
-     - 73.6 ps
+     - 69.5 ps
      - 2.07
      - 1.75
      - 72 mV
      - 75 mV
 
-The predicted delay is 39 to 43% short, where the thesis's error was at most 16%. The objective leaves out the Miller charge of the load gates (a selected data pin takes 13.4 fF at tt, against 10.8 fF of gate and overlap), the load resistor's own capacitance and the driver's finite edge. The order of the corners is right: ss is the fastest because its ``rppd`` is low, and ff and ss_highres the slowest because theirs is high. The model's data gain runs 9 to 19% and its select gain 6 to 39% above ngspice.
+The predicted delay is 35 to 41% short, where the thesis's error was at most 16%. The objective leaves out the Miller charge of the load gates (a selected data pin takes 13.4 fF at tt driven alone and 13.9 fF as a load in the chain, against 10.8 fF of gate and overlap), the load resistor's own capacitance and the driver's finite edge. The order of the corners is right: ss is the fastest because its ``rppd`` is low, and ff and ss_highres the slowest because theirs is high. The model's data gain runs 9 to 19% and its select gain 6 to 39% above ngspice.
 
 Figures at every corner
 -----------------------
 
-From ``signoff run signoff/gimux_cml.toml`` on the schematics. The swing is the smaller one-sided peak of Y - Y_N on the settled levels before each input edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
+From ``signoff run signoff/gimux_cml.toml`` on the schematics. The swing is the smaller one-sided peak of Y - Y_N of the mux at a fan-out of two in the delay chain, on the settled levels before each input edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -227,25 +227,25 @@ From ``signoff run signoff/gimux_cml.toml`` on the schematics. The swing is the 
      - ff
      - ss_highres
    * - swing (mV)
-     - 346.0
-     - 281.4
-     - 399.3
-     - 367.0
+     - 345.3
+     - 277.5
+     - 399.1
+     - 365.6
    * - bound sqrt(2) (VGS - Vth) (mV)
      - 117.8
      - 99.1
      - 143.0
      - 103.5
    * - swing ratio (at least 1)
-     - 2.94
-     - 2.84
+     - 2.93
+     - 2.80
      - 2.79
-     - 3.54
+     - 3.53
    * - eta (at least 0.4)
-     - 0.499
-     - 0.481
-     - 0.499
-     - 0.497
+     - 0.498
+     - 0.478
+     - 0.500
+     - 0.496
    * - gain of A0 and A1
      - 1.81
      - 1.44
@@ -282,12 +282,32 @@ From ``signoff run signoff/gimux_cml.toml`` on the schematics. The swing is the 
      - 14.7
      - 13.1
    * - A0 capacitance, unselected (fF)
-     - 8.3
-     - 7.9
-     - 8.8
-     - 7.9
+     - 8.2
+     - 7.8
+     - 8.9
+     - 7.8
+   * - A0 capacitance, switching as a load in the chain (fF)
+     - 13.9
+     - 13.4
+     - 14.4
+     - 13.3
+   * - delay at a fan-out of two (ps)
+     - 63.9
+     - 62.3
+     - 69.1
+     - 69.5
+   * - delay at a fan-out of three (ps)
+     - 80.2
+     - 78.1
+     - 87.0
+     - 87.2
+   * - static power of one mux (uW)
+     - 194.3
+     - 169.4
+     - 223.1
+     - 168.1
 
-Every row holds at every corner with the least gain at ss, 1.44 against the sizing's bound of 1.36. ``tests/test_mcml.py`` checks the figures that ``signoff`` takes as printed against a second opinion at tt: the bound by hand from the printed VGS and Vth, the swing against the tail current times the load (within 5%), the gain against two DC points, the mirror error against the two bare devices, and the A0 capacitance against W L Cox plus overlap. The data pins load 1.5 to 1.7 times more with their pair selected, which a ring sum must take into account.
+Every row holds at every corner with the least gain at ss, 1.44 against the sizing's bound of 1.36. ``tests/test_mcml.py`` checks the figures that ``signoff`` takes as printed against a second opinion at tt: the bound by hand from the printed VGS and Vth, the swing against the tail current times the load (within 5%), the gain against two DC points, the mirror error against the two bare devices, the A0 capacitance against W L Cox plus overlap, and the delay at a fan-out of two against a chain that the test writes itself and that ngspice measures (within 3%). The data pins load 1.5 to 1.7 times more with their pair selected, which a ring sum must take into account.
 
 VCO on the schematics
 ---------------------
