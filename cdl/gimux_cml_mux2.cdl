@@ -16,5 +16,5 @@ MN3 Y A1_N N1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 MN4 N0 S_N T VSS sg13_lv_nmos w=24u l=0.13u ng=6
 MN5 N1 S T VSS sg13_lv_nmos w=24u l=0.13u ng=6
 * tail, mirrored from gimux_cml_bias
-MN6 T VBN VSS VSS sg13_lv_nmos w=48u l=2u ng=12
+MN6 T VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=6
 .ENDS

@@ -57,8 +57,8 @@ def spice_number(text):
 
 def sizes(result):
     mux = result["mux2"]
-    return {"data": mux["data_fingers"], "select": mux["select_fingers"], "tail": mux["tail_fingers"],
-            "load_length": mux["load_length"]}
+    return {"data": mux["data_fingers"], "data_width": mux["data_finger_width"], "select": mux["select_fingers"],
+            "tail": mux["tail_fingers"], "tail_length": mux["tail_length"], "load_length": mux["load_length"]}
 
 
 def model(name, folder):
@@ -247,7 +247,7 @@ def slow(tmp_path_factory):
     data = mux.solve(dict(A0=middle, A0_N=middle, A1=low, A1_N=high, S=low, S_N=high))
     select = mux.solve(dict(A0=high, A0_N=low, A1=low, A1_N=high, S=middle, S_N=middle))
     return {"values": values, "selects": selects, "levels": (high, low, middle), "data": data, "select": select,
-            "constants": mux.constants["select"]}
+            "constants": mux.select}
 
 
 def select_state(slow, instance, name):
@@ -476,7 +476,8 @@ def test_mirror_error(typical):
 
     # check the bare devices at the tail nodes of our own operating point
     drains = [typical["values"]["v(xheld.t)"], typical["values"]["v(xbalanced.t)"]]
-    bare = sizing.mirror_errors(typical["corner"], typical["sizing"]["mux2"]["tail_fingers"], drains,
+    mux = typical["sizing"]["mux2"]
+    bare = sizing.mirror_errors(typical["corner"], mux["tail_fingers"], mux["tail_length"], drains,
                                 folder=typical["folder"] / "mirror")
     for state, drain, error in zip(errors, drains, bare):
         print(f"bare devices {state} at {drain * 1e3:.1f} mV: {error * 100:.3f}%")

@@ -66,7 +66,7 @@ def test_models_by_hand():
 @pytest.mark.parametrize("form", list(fit.FORMS))
 def test_fit_gives_back_constants(form):
     print(f"fitting {form} to a sweep made by its own model")
-    length = fit.TAIL_LENGTH if form.startswith("tail") else fit.SWITCH_LENGTH
+    length = fit.TAIL_LENGTHS[0] if form.startswith("tail") else fit.SWITCH_LENGTH
     points = grid(form)
     points["ids"] = fit.current(form, points, KNOWN[form], fit.WIDTH, length)
     constants = fit.fit_current(form, points, fit.WIDTH, length)

@@ -21,6 +21,8 @@ def differences(committed, built, place=""):
             found.append(f"{where} only in one file")
         elif isinstance(committed[key], dict) and isinstance(built[key], dict):
             found += differences(committed[key], built[key], where)
+        elif isinstance(committed[key], list) and isinstance(built[key], list) and len(committed[key]) == len(built[key]):
+            found += differences(dict(enumerate(committed[key])), dict(enumerate(built[key])), where)
         elif isinstance(committed[key], (int, float)) and isinstance(built[key], (int, float)):
             if not math.isclose(committed[key], built[key], rel_tol=TOLERANCE, abs_tol=1e-12):
                 found.append(f"{where}: {committed[key]} committed, {built[key]} built")
@@ -58,3 +60,11 @@ def test_differences():
     assert differences(committed, {"mux2": {"load_length": 8.01e-6 * 1.011, "data_fingers": 2, "tail_fingers": 12}})
     assert differences(committed, {"mux2": {"load_length": 8.01e-6, "data_fingers": 2}})
     assert differences(committed, {"mux2": {"load_length": 8.01e-6, "data_fingers": 3, "tail_fingers": 12}})
+
+    print("candidates compared entry by entry, and a short list of another length")
+    listed = {"candidate": [{"rank": 1, "tt": {"delay_fo2_ps": 61.0}}, {"rank": 2, "tt": {"delay_fo2_ps": 62.0}}]}
+    close = {"candidate": [{"rank": 1, "tt": {"delay_fo2_ps": 61.2}}, {"rank": 2, "tt": {"delay_fo2_ps": 62.0}}]}
+    assert differences(listed, close) == []
+    far = {"candidate": [{"rank": 1, "tt": {"delay_fo2_ps": 61.0}}, {"rank": 2, "tt": {"delay_fo2_ps": 63.0}}]}
+    assert differences(listed, far) == ["candidate.1.tt.delay_fo2_ps: 62.0 committed, 63.0 built"]
+    assert differences(listed, {"candidate": listed["candidate"][:1]})

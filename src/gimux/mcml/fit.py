@@ -27,12 +27,18 @@ DEVICE = "@n.xm1.nsg13_lv_nmos"
 WIDTH = 4e-6
 SCALED_WIDTH = 8e-6
 SWITCH_LENGTH = 0.13e-6
-# At 1 um the tail ran 10.3% above the mirrored current at ff with its inputs held, so it is
-# made longer to keep the mirror error under 10% (the thesis, section 5.3.1.1)
-TAIL_LENGTH = 2.0e-6
 Z = 0.34e-6
 CAP_WIDTHS = (2e-6, 4e-6, 6e-6, 8e-6)
 SCALED_VSB = 0.25
+
+# The sizing searches these data finger widths and tail lengths, so each has forms of its own.
+# The tail length sets the mirror error (the thesis, section 5.3.1.1): at 1 um an earlier tail ran
+# 10.3% above its mirrored current at ff with its inputs held.
+DATA_WIDTHS = (2e-6, 3e-6, 4e-6)
+TAIL_LENGTHS = (1e-6, 1.5e-6, 2e-6)
+
+# Output drains sit about this far below the supply, which sets their junction bias
+DRAIN_DROP = 0.2
 
 # The thesis's forms miss the kit's PSP device by up to about a third over these ranges
 # (eq. 5.7 worst), so this limit stops a fit that failed, not one that is merely rough.
@@ -67,13 +73,26 @@ class Sweep:
     fingers: int = 1
 
 
-SWEEPS = {
-    "data": Sweep("data", SWITCH_LENGTH, (0.15, 0.25, 0.35), (0.25, 0.6, 0.05), (0.05, 0.4, 0.025), 0.4),
-    "select": Sweep("select", SWITCH_LENGTH, (0.10, 0.20, 0.30), (0.01, 0.15, 0.01), (0.1, 0.45, 0.025), 0.05),
-    "tail": Sweep("tail", TAIL_LENGTH, (0.0,), (0.2, 0.5, 0.05), (0.05, 0.35, 0.025), 0.3),
-}
+def size_name(kind, size):
+    return f"{kind}_{round(size * 1e9)}nm"
 
-# sweep, constants and their starting values
+
+def data_sweep(width):
+    return Sweep(size_name("data", width), SWITCH_LENGTH, (0.15, 0.25, 0.35), (0.25, 0.6, 0.05), (0.05, 0.4, 0.025), 0.4,
+                 width=width)
+
+
+def tail_sweep(length):
+    return Sweep(size_name("tail", length), length, (0.0,), (0.2, 0.5, 0.05), (0.05, 0.35, 0.025), 0.3)
+
+
+SWEEPS = {sweep.name: sweep for sweep in
+          [data_sweep(width) for width in DATA_WIDTHS]
+          + [Sweep("select", SWITCH_LENGTH, (0.10, 0.20, 0.30), (0.01, 0.15, 0.01), (0.1, 0.45, 0.025), 0.05)]
+          + [tail_sweep(length) for length in TAIL_LENGTHS]}
+REFERENCE_SWEEP = size_name("data", WIDTH)
+
+# kind of sweep, constants and their starting values
 FORMS = {
     "data": ("data", ("k", "vth0", "body", "alpha"), (50e-6, 0.3, 0.1, 1.3)),
     "data_clm": ("data", ("k", "vth0", "body", "alpha", "lam"), (50e-6, 0.3, 0.1, 1.3, 0.1)),
@@ -82,6 +101,22 @@ FORMS = {
     "tail_clm": ("tail", ("k", "vth", "alpha", "lam"), (50e-6, 0.3, 1.3, 0.1)),
 }
 LEAST = max(len(names) for _, names, _ in FORMS.values())
+
+
+def form_tables():
+    """Each fitted table with its form and sweep: data forms at every finger width, tail forms at every length."""
+    tables = {}
+    for width in DATA_WIDTHS:
+        for form in ("data", "data_clm"):
+            tables[size_name(form, width)] = (form, size_name("data", width))
+    tables["select"] = ("select", "select")
+    for length in TAIL_LENGTHS:
+        for form in ("tail", "tail_clm"):
+            tables[size_name(form, length)] = (form, size_name("tail", length))
+    return tables
+
+
+TABLES = form_tables()
 BOUNDS = {"k": (1e-9, 1.0), "vth0": (-0.5, 1.5), "vth": (-0.5, 1.5), "body": (-1.0, 2.0),
           "alpha": (0.5, 3.0), "lam": (-5.0, 5.0), "a": (-5.0, 5.0)}
 
@@ -93,27 +128,29 @@ THESIS = {
 }
 EQUATIONS = {"data": "5.5", "data_clm": "5.6", "select": "5.7", "tail": "5.8", "tail_clm": "5.8, 5.6", "caps": "5.1-5.3"}
 
-KEYS = {
-    "data": ["k", "vth0", "body", "alpha", "length"] + ERRORS,
-    "data_clm": ["k", "vth0", "body", "alpha", "lam", "length", "psp_vth0", "psp_body"] + ERRORS,
-    "select": ["k", "vth0", "body", "a", "lam", "length"] + ERRORS,
-    "tail": ["k", "vth", "alpha", "length", "vdsat_offset", "vdsat_slope", "vdsat_max_error_mv"] + ERRORS,
-    "tail_clm": ["k", "vth", "alpha", "lam", "length"] + ERRORS,
-    "caps": ["cox", "cgso", "cgdo", "cj", "cjsw", "z", "length"] + ERRORS,
-    "scaling": ["finger_width", "width", "fingers", "rms_error_pct", "max_error_pct",
-                "single_finger_rms_error_pct", "single_finger_max_error_pct"],
+FORM_KEYS = {
+    "data": ["k", "vth0", "body", "alpha", "width", "length"] + ERRORS,
+    "data_clm": ["k", "vth0", "body", "alpha", "lam", "width", "length", "psp_vth0", "psp_body"] + ERRORS,
+    "select": ["k", "vth0", "body", "a", "lam", "width", "length"] + ERRORS,
+    "tail": ["k", "vth", "alpha", "width", "length", "vdsat_offset", "vdsat_slope", "vdsat_max_error_mv"] + ERRORS,
+    "tail_clm": ["k", "vth", "alpha", "lam", "width", "length"] + ERRORS,
 }
+KEYS = {table: FORM_KEYS[form] for table, (form, _) in TABLES.items()}
+KEYS["caps"] = ["cox", "cgso", "cgdo", "cj", "cjsw", "cj_drain", "cjsw_drain", "drain_bias", "z", "length"] + ERRORS
+KEYS["scaling"] = ["finger_width", "width", "fingers", "rms_error_pct", "max_error_pct",
+                   "single_finger_rms_error_pct", "single_finger_max_error_pct"]
 
 # rows of the printed comparison
 FIT_ERRORS = ["max_error_pct", "holdout_max_error_pct"]
-SHOWN = {
+SHOWN_KEYS = {
     "data": ["k", "alpha", "vth0", "body"] + FIT_ERRORS,
     "data_clm": ["k", "alpha", "lam", "vth0", "body"] + FIT_ERRORS,
     "select": ["k", "a", "lam", "vth0", "body"] + FIT_ERRORS,
     "tail": ["k", "alpha", "vth", "vdsat_offset", "vdsat_slope"] + FIT_ERRORS,
     "tail_clm": ["k", "alpha", "vth", "lam"] + FIT_ERRORS,
-    "caps": ["cox", "cgso", "cgdo", "cj", "cjsw"] + FIT_ERRORS,
 }
+SHOWN = {table: SHOWN_KEYS[form] for table, (form, _) in TABLES.items()}
+SHOWN["caps"] = ["cox", "cgso", "cgdo", "cj", "cjsw", "cj_drain", "cjsw_drain"] + FIT_ERRORS
 
 
 # Models
@@ -277,12 +314,19 @@ def measure(sim, corner, sweep, thresholds=None):
 
 
 def capacitances(sim, corner):
-    """Operating-point capacitances at each width in strong inversion, every terminal but the gate at zero."""
+    """Operating-point capacitances at each width in strong inversion, every terminal but the gate at zero.
+
+    The drain junction is read a second time with the device off and its drain where an output sits.
+    """
     values = []
     for index, width in enumerate(CAP_WIDTHS):
         sim.source(f"caps_{index}.cir", deck(corner, width, SWITCH_LENGTH))
         values.append(operating_point(sim, f"caps_{index}", {"vg": corner["vdd"], "vd": 0.0, "vb": 0.0}, CAPACITANCES))
-    return {name: np.array([value[name] for value in values]) for name in CAPACITANCES}
+        drain = operating_point(sim, f"caps_{index}_drain", {"vg": 0.0, "vd": corner["vdd"] - DRAIN_DROP, "vb": 0.0}, ["cjd"])
+        values[-1]["cjd_drain"] = drain["cjd"]
+    found = {name: np.array([value[name] for value in values]) for name in CAPACITANCES + ["cjd_drain"]}
+    found["drain_bias"] = corner["vdd"] - DRAIN_DROP
+    return found
 
 
 # Fits
@@ -355,11 +399,15 @@ def fit_caps(widths, values, length=SWITCH_LENGTH):
     junction = np.linalg.lstsq(np.vstack([rows[used], rows[used]]),
                                np.concatenate([values["cjs"][used], values["cjd"][used]]), rcond=None)[0]
     constants.update(cj=float(junction[0]), cjsw=float(junction[1]), z=Z, length=length)
+    if "cjd_drain" in values:
+        drain = np.linalg.lstsq(rows[used], values["cjd_drain"][used], rcond=None)[0]
+        constants.update(cj_drain=float(drain[0]), cjsw_drain=float(drain[1]), drain_bias=float(values["drain_bias"]))
 
     model = caps_model(constants, widths, length)
-    measured = np.concatenate([values[name] for name in CAPACITANCES])
-    predicted = np.concatenate([model[name] for name in CAPACITANCES])
-    mask = np.tile(used, len(CAPACITANCES))
+    names = [name for name in CAPACITANCES + ["cjd_drain"] if name in model and name in values]
+    measured = np.concatenate([values[name] for name in names])
+    predicted = np.concatenate([model[name] for name in names])
+    mask = np.tile(used, len(names))
     constants.update(zip(ERRORS, spread(predicted[mask], measured[mask]) + spread(predicted[~mask], measured[~mask])))
     if constants["max_error_pct"] > MAX_ERROR_PCT:
         raise FitError(f"caps: largest error {constants['max_error_pct']:.1f}% on the fitted widths, over {MAX_ERROR_PCT:g}%")
@@ -368,8 +416,11 @@ def fit_caps(widths, values, length=SWITCH_LENGTH):
 
 def caps_model(constants, widths, length):
     junction = constants["cj"] * widths * constants["z"] + constants["cjsw"] * 2 * (widths + constants["z"])
-    return {"cgg": constants["cox"] * widths * length, "cgsol": constants["cgso"] * widths,
-            "cgdol": constants["cgdo"] * widths, "cjs": junction, "cjd": junction}
+    model = {"cgg": constants["cox"] * widths * length, "cgsol": constants["cgso"] * widths,
+             "cgdol": constants["cgdo"] * widths, "cjs": junction, "cjd": junction}
+    if "cj_drain" in constants:
+        model["cjd_drain"] = constants["cj_drain"] * widths * constants["z"] + constants["cjsw_drain"] * 2 * (widths + constants["z"])
+    return model
 
 
 def width_error(reference, scaled):
@@ -383,7 +434,7 @@ def fit_corner(corner, folder):
     """Sweep and fit every form at one corner in one ngspice process."""
     start = time.time()
     label = f"{corner['name']}: "
-    data = SWEEPS["data"]
+    data = SWEEPS[REFERENCE_SWEEP]
     index = data.vsb.index(SCALED_VSB)
     fingered = replace(data, name="fingered", vsb=(SCALED_VSB,), width=SCALED_WIDTH, fingers=round(SCALED_WIDTH / data.width))
     single = replace(fingered, name="single", fingers=1)
@@ -391,25 +442,27 @@ def fit_corner(corner, folder):
     # sweeps, width checks and capacitances
     with Ngspice(folder) as sim:
         measured = {name: measure(sim, corner, sweep) for name, sweep in SWEEPS.items()}
-        threshold = [measured["data"]["threshold"][index]]
+        threshold = [measured[REFERENCE_SWEEP]["threshold"][index]]
         scaled = {sweep.name: dict(measure(sim, corner, sweep, threshold), width=sweep.width) for sweep in (fingered, single)}
         values = capacitances(sim, corner)
 
     # current forms
     results = {}
-    for form, (name, _, _) in FORMS.items():
+    for table, (form, name) in TABLES.items():
         sweep = SWEEPS[name]
-        results[form] = fit_current(form, measured[name], sweep.width, sweep.length, label)
-        results[form]["length"] = sweep.length
-    results["tail"].update(fit_vdsat(measured["tail"], results["tail"]))
+        results[table] = fit_current(form, measured[name], sweep.width, sweep.length, f"{label}{table} ")
+        results[table].update(width=sweep.width, length=sweep.length)
+        if form == "tail":
+            results[table].update(fit_vdsat(measured[name], results[table]))
 
-    # the kit's own threshold of the data level, which the swing bound of a bench reads
-    slope, intercept = np.polyfit(measured["data"]["vsb"], measured["data"]["vth"], 1)
-    results["data_clm"].update(psp_vth0=float(intercept), psp_body=float(slope))
+        # the kit's own threshold of the data level, which the swing bound of a bench reads
+        if form == "data_clm":
+            slope, intercept = np.polyfit(measured[name]["vsb"], measured[name]["vth"], 1)
+            results[table].update(psp_vth0=float(intercept), psp_body=float(slope))
 
     # scaling with W
-    at = measured["data"]["vsb"] == SCALED_VSB
-    reference = {"vgs": measured["data"]["vgs"][at], "ids": measured["data"]["ids"][at], "width": data.width}
+    at = measured[REFERENCE_SWEEP]["vsb"] == SCALED_VSB
+    reference = {"vgs": measured[REFERENCE_SWEEP]["vgs"][at], "ids": measured[REFERENCE_SWEEP]["ids"][at], "width": data.width}
     rms, largest = width_error(reference, scaled["fingered"])
     single_rms, single_largest = width_error(reference, scaled["single"])
     results["scaling"] = {"finger_width": data.width, "width": SCALED_WIDTH, "fingers": fingered.fingers,
@@ -422,7 +475,8 @@ def fit_corner(corner, folder):
     results["report"] = {
         "seconds": time.time() - start,
         "thresholds": {name: points["threshold"] for name, points in measured.items()},
-        "vdss": (float(np.min(measured["tail"]["vdss"])), float(np.max(measured["tail"]["vdss"]))),
+        "vdss": {name: (float(np.min(points["vdss"])), float(np.max(points["vdss"])))
+                 for name, points in measured.items() if name.startswith("tail")},
     }
     return results
 
@@ -496,15 +550,16 @@ def thesis_table():
 
 def format_table(fit):
     """reStructuredText table of the fitted constants at each corner beside the thesis."""
-    corners = [name for name, value in fit.items() if isinstance(value, dict) and "data" in value]
+    corners = [name for name, value in fit.items() if isinstance(value, dict) and "select" in value]
     thesis = thesis_table()
-    header = ["Form", "Eq.", "Constant", "Thesis 0.18 um"] + corners
+    header = ["Table", "Eq.", "Constant", "Thesis 0.18 um"] + corners
     rows = []
-    for form, keys in SHOWN.items():
+    for table, keys in SHOWN.items():
+        form = TABLES[table][0] if table in TABLES else table
         for key in keys:
             reference = thesis.get(form, {}).get(key)
-            cells = [form, EQUATIONS[form], key, "" if reference is None else f"{reference:.4g}"]
-            rows.append(cells + [f"{fit[name][form][key]:.4g}" for name in corners])
+            cells = [table, EQUATIONS[form], key, "" if reference is None else f"{reference:.4g}"]
+            rows.append(cells + [f"{fit[name][table][key]:.4g}" for name in corners])
     return "\n".join(rst_table(header, rows))
 
 
@@ -538,11 +593,12 @@ def main(argv=None):
         print(f"wrote {out}")
         print(format_table(load(out, options.limits)))
         for name, result in results.items():
-            low, high = result["report"]["vdss"]
-            tail_fit, scaling = result["tail"], result["scaling"]
-            print(f"{name}: tail PSP vdss {low:.3f} to {high:.3f} V, vdsat = {tail_fit['vdsat_offset']:.4f} + "
-                  f"{tail_fit['vdsat_slope']:.4f} (vgs - vth) within {tail_fit['vdsat_max_error_mv']:.1f} mV; "
-                  f"{scaling['width']:g} m on {scaling['fingers']} fingers {scaling['max_error_pct']:.2f}% off W/L, "
+            for sweep, (low, high) in result["report"]["vdss"].items():
+                tail_fit = result[sweep]
+                print(f"{name}: {sweep} PSP vdss {low:.3f} to {high:.3f} V, vdsat = {tail_fit['vdsat_offset']:.4f} + "
+                      f"{tail_fit['vdsat_slope']:.4f} (vgs - vth) within {tail_fit['vdsat_max_error_mv']:.1f} mV")
+            scaling = result["scaling"]
+            print(f"{name}: {scaling['width']:g} m on {scaling['fingers']} fingers {scaling['max_error_pct']:.2f}% off W/L, "
                   f"on one finger {scaling['single_finger_max_error_pct']:.1f}%")
     except (FitError, SimulationError) as error:
         raise SystemExit(f"fit: {error}") from None
