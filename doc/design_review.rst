@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gimux (gimux architecture) went through four reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, and the fourth read steps 6 to 8 against the cells as built. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized and exist as schematics, which ``signoff run signoff/gimux_cml.toml`` holds to every row of the specification at four corners. A row whose test is not built yet names its entry in ``signoff/pending``.
+The plan of gimux (gimux architecture) went through five reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, the fourth read steps 6 to 8 against the cells as built, and the fifth simulated the MCML study's schematics in a chain of its own. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized and exist as schematics, which ``signoff run signoff/gimux_cml.toml`` holds to every row of the specification at four corners. A row whose test is not built yet names its entry in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -129,7 +129,7 @@ The changes above were then worked in ngspice on the kit's models (Design review
      - At its ends the VCO is not a plain ring of Liberty arcs. At the fast end the toggling delay muxes couple through the Cgd of the unselected pair and make the period 12.6 to 12.7% longer at every corner. An MCML data pin loads 12.6 fF when its pair is selected and 8.1 fF when it is not, which shifts a ring's period by 14%.
      - breaks a requirement
      - The select of the delay mux is a static mode input, so the fast end is checked in measure mode with the unselected inputs held. The ring sum takes each load pin at its capacitance in its actual select state, and the characteriser measures both values beside the Liberty.
-     - ``make vco`` runs the schematic VCO in measure mode at the fast end. The ``cml_mux2`` bench prints the A0 capacitance with its pair selected and unselected (13.4 and 8.3 fF at tt). The ring row and the capacitances beside the Liberty wait for ``ring_cml_mux2`` and the MCML layout (``plan:test:V2:vco_select_state_caps``, ``plan:figure:cml_pin_caps_by_select``).
+     - ``make vco`` runs the schematic VCO in measure mode at the fast end. The ``cml_mux2`` bench prints the A0 capacitance with its pair selected and unselected (13.4 and 8.2 fF at tt). The ring row and the capacitances beside the Liberty wait for ``ring_cml_mux2`` and the MCML layout (``plan:test:V2:vco_select_state_caps``, ``plan:figure:cml_pin_caps_by_select``).
    * - V3
      - CI signed off two configurations while the plan had three, so the MCML mux was not signed off at all. The ring budget also counted one run for each ring, where the VCO needs 20.
      - breaks a requirement
@@ -175,6 +175,36 @@ A fourth review read the plan, the lock and ``signoff help`` against the cells a
      - a check that would fail a good design
      - The two are compared in ps, within 4% of one stage delay.
      - Waits for ``ring_mux2_1_sel`` (``plan:test:T5:edge_imbalance_ps``).
+
+Review of the MCML study against a second simulation
+-----------------------------------------------------
+
+A fifth review simulated the committed MCML schematics in a chain of its own and searched 182 other sizings in ngspice at all four corners under the same bounds (Design review of the architecture, Review of the MCML study against a second simulation). The sizing was redone as the plan now says, and the figures below come from ``make mcml-sizing`` and the study (``doc/mcml_study.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - U1
+     - The objective's load was two data gates and two drains, 27.5 fF at tt, where the output node carries about 50 fF, so the predicted delay was 39 to 43% short at every corner.
+     - breaks a requirement
+     - The objective's load is the whole output node, with each fan-out pin at its charge over the swing.
+     - The load is every fan-out pin at a charge per width measured on a reference pair in the chain at each corner, the overlaps, the drains and the ``rppd`` end (46.5 fF at tt). ``tests/test_mcml_sizing.py`` holds the load to a hand sum, the ``rppd`` end to the kit's capacitance by hand, and the prediction to the chain's delay at every corner: +8.0, -1.3 and +7.2% at tt, ss and ss_highres, and +12.3% at ff, which is listed (``test:mcml:predicted_delay_ff``).
+   * - U2
+     - The tail and select sizes were trimmed after the optimisation, which could not see them, and the data pair was rounded to 4 um fingers. A sizing with one 3 um data finger and a 96 by 1 um tail met the gain and tail margin and gave 57.1 ps at a fan-out of three, against 80.9 ps. Its mirror error was not simulated.
+     - a weaker design than the method allows
+     - The discrete choices are enumerated inside the search, and a short list is simulated at every corner, mirror error included.
+     - ``make mcml-sizing`` searches 2, 3 and 4 um data fingers, select and tail counts and 1, 1.5 and 2 um tails, and simulates twelve candidates at four corners (``[[candidate]]`` in ``src/gimux/mcml/sizing.toml``, and the study's short list). The review's sizing, simulated with ``python -m gimux.mcml.sizing --simulate 1 3 6 24 1 11.21``, gives 56.6 ps but a mirror error of 13.6% at ff, past the row's 10%, so it is refused. The chosen sizing gives 79.5 ps. ``tests/test_mcml_sizing.py`` checks the choice on stub candidates that the model and ngspice rank apart, in both orders, and one just past the tail margin.
+   * - U3
+     - The delay bench drove the driver gate from an ideal 50 ps ramp and left the load gates unloaded: 68.1 ps at tt where the chain of figure 5.10 gives 64.1 ps.
+     - a figure off by more than the sign-off tolerance
+     - The delay bench is the figure 5.10 chain, at fan-outs of two and three.
+     - The ``cml_mux2`` bench prints the chain's delay at fan-outs of two and three, and ``tests/test_mcml.py`` holds the fan-out of two to a chain that the test writes itself and ngspice measures, within 3% at tt (63.1 against 63.2 ps).
 
 Library review of the built views
 ---------------------------------

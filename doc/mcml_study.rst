@@ -12,7 +12,9 @@ Every figure below was made on the committed schematics by one of these runs:
    * - run
      - what it makes
    * - ``make mcml-sizing``
-     - the fit (``src/gimux/mcml/fit.toml``) and the sizing with its predictions (``src/gimux/mcml/sizing.toml``)
+     - the fit (``src/gimux/mcml/fit.toml``), and the sizing with its short list, its predictions and the short list's ngspice figures (``src/gimux/mcml/sizing.toml``)
+   * - ``python -m gimux.mcml.sizing --simulate ...``
+     - one sizing outside the short list, simulated and judged as the short list is
    * - ``signoff run signoff/gimux_cml.toml``
      - the benches ``cml_mux2`` and ``cml_bias`` on the schematics at the four corners, items ``ROW/schematic``
    * - ``make vco``
@@ -47,10 +49,10 @@ Circuit
      - select pair
    * - ``MN6``
      - T VBN VSS
-     - 48 um (twelve fingers) by 2 um
+     - 24 um (six fingers) by 1 um
      - tail, 160 uA
 
-``gimux_cml_bias`` takes 26.667 uA into IB through a diode-connected device of two tail fingers (8 um by 2 um), so the mirror ratio is 6. A 5 um ``rppd`` filter and an 8 um by 2 um gate capacitor separate IB from the VBN pin. Both schematics are written by ``src/gimux/mcml/schematic.py`` from ``sizing.toml``.
+``gimux_cml_bias`` takes 53.333 uA into IB through a diode-connected device of two tail fingers (8 um by 1 um), so the mirror ratio is 3. A 5 um ``rppd`` filter and an 8 um by 2 um gate capacitor separate IB from the VBN pin. Both schematics are written by ``src/gimux/mcml/schematic.py`` from ``sizing.toml``.
 
 Current and capacitance model
 -----------------------------
@@ -67,7 +69,7 @@ Current and capacitance model
      - swept
    * - ``data``, ``data_clm``
      - 5.5, 5.6
-     - data pairs, saturated
+     - data pairs, saturated, fingers of 2, 3 and 4 um
      - VSB 0.15 to 0.35 V, VDS 0.25 to 0.6 V
    * - ``select``
      - 5.7
@@ -75,14 +77,14 @@ Current and capacitance model
      - VSB 0.1 to 0.3 V, VDS 0.01 to 0.15 V
    * - ``tail``, ``tail_clm``
      - 5.8 (and 5.8 with the term of 5.6)
-     - tail and mirror, L = 2 um
+     - tail, L = 1, 1.5 and 2 um
      - VSB 0, VDS 0.2 to 0.5 V
    * - ``caps``
      - 5.1 to 5.3
      - the RC objective
-     - operating points at 2, 4, 6 and 8 um
+     - operating points at 2, 4, 6 and 8 um, the drain junction again with the device off and its drain 0.2 V below the supply
 
-Every other point of each sweep is held out of the fit. The table gives the constants at tt and ss beside the thesis's 0.18 um constants, and the largest error on the points that the fit did not use.
+Each table of ``fit.toml`` is named by its form and size (``data_clm_3000nm`` for 3 um data fingers, ``tail_1000nm`` for a 1 um tail). Every other point of each sweep is held out of the fit. The table gives the constants of the 4 um data fingers and the 2 um tail at tt and ss beside the thesis's 0.18 um constants, and the largest error on the points that the fit did not use. The other widths and lengths fit as well: the held-out error of ``data_clm`` is 10.3 to 12.1% at every width, and that of ``tail_clm`` 3.3 to 5.3% at every length.
 
 .. list-table::
    :header-rows: 1
@@ -131,18 +133,42 @@ Every other point of each sweep is held out of the fit. The table gives the cons
      - 5.04, 0.620
      - 0.04 / 0.03 / 0.06%
 
-The rms errors are 2 to 11%. Note three differences from the thesis. The fitted exponent is 2.4 to 2.75, not 1.2 to 1.4, and the fitted threshold sits about 0.11 V below the kit's own, because the sweeps start 50 mV above threshold where the alpha-power form bends. Without its VDS term (equation 5.5) the data form misses by up to a quarter, so the sizing uses equation 5.6. The kit's threshold falls as a finger widens, so the forms hold for 4 um fingers only. Two 4 um fingers carry exactly twice the current of one, while a single 8 um finger carries 29 to 33% more than that, so every MCML device is drawn in 4 um fingers. The fit refuses a form whose largest error on the points used passes 40%, which a broken sweep would cause.
+The rms errors are 2 to 11%. Note three differences from the thesis. The fitted exponent is 2.4 to 2.75, not 1.2 to 1.4, and the fitted threshold sits about 0.11 V below the kit's own, because the sweeps start 50 mV above threshold where the alpha-power form bends. Without its VDS term (equation 5.5) the data form misses by up to a quarter, so the sizing uses equation 5.6. The kit's threshold falls as a finger widens (0.453, 0.447 and 0.442 V at zero VSB for 2, 3 and 4 um at tt), so each form holds for the finger width it was swept at, and the sizing searches only the fitted widths. Two 4 um fingers carry exactly twice the current of one, while a single 8 um finger carries 29 to 33% more than that, so every MCML device is drawn in fingers of a fitted width. At the output's bias the drain junction is 25 to 27% below its value at zero bias. The fit refuses a form whose largest error on the points used passes 40%, which a broken sweep would cause.
 
 Sizing
 ------
 
-``src/gimux/mcml/sizing.py`` solves the five node voltages of the mux from the fitted currents and minimises the delay 0.69 R C_L at tt with SciPy's SLSQP. As in section 5.3.3, C_L is the output's fan-out of two data inputs (gate and overlap) and the two data drains on it. The data level uses equation 5.6 and the select level equation 5.7. At select balance the select pair sits about 50 mV above the kit's threshold, where the triode form puts it at its own threshold and doubles its transconductance, so the data level's saturation form takes over above VDS = VGS - Vth.
+``src/gimux/mcml/sizing.py`` solves the five node voltages of the mux from the fitted currents and predicts the delay 0.69 R C_L of section 5.3.3 at tt. The data level uses equation 5.6 and the select level equation 5.7. At select balance the select pair sits about 50 mV above the kit's threshold, where the triode form puts it at its own threshold and doubles its transconductance, so the data level's saturation form takes over above VDS = VGS - Vth.
+
+C_L is every charge that one output takes over its swing, as a capacitance:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - part
+     - how it is modelled
+     - at tt (fF)
+   * - two fan-out A0 pins
+     - a charge per width of data gate, Miller included, measured once at each corner on an 8 um reference pair in the chain of figure 5.10 (1.74 fF/um at tt)
+     - 27.8
+   * - gate-drain overlap of both data devices on the output
+     - Cgdo W, twice for the switching pair's device, whose gate moves against the output
+     - 15.5
+   * - drain junctions of both data devices
+     - the fitted junction at the output's bias, with the kit's diffusion of a schematic device
+     - 2.7
+   * - one end of the ``rppd`` load
+     - read from ngspice at two lengths at each corner
+     - 0.6
+
+The search is a list of discrete choices: data fingers of 2, 3 and 4 um, one to six of them; one to six select fingers and 4 to 24 tail fingers of 4 um; and tails of 1, 1.5 and 2 um. For each choice the shortest load on the 10 nm grid whose gain and swing hold is found by bisection, because both grow with the load while the delay does too. The least tail count whose margin holds is found the same way, because the margin grows with the count. The mirror error is read from ngspice on the bare reference and tail devices, swept in drain voltage once for every tail count and length at each corner, at the tail nodes of the model. The shortest load of a data choice with the widest select and tail bounds every candidate of that choice from below, so the choices are searched in the order of that bound until no choice left can enter the short list. Of the sizes that give one data choice and tail length its least delay, the one of least gate area is kept.
 
 .. list-table::
    :header-rows: 1
    :widths: 35 25 40
 
-   * - constraint
+   * - bound of the search
      - where
      - value in the model
    * - gain of the data and the select path
@@ -157,65 +183,52 @@ Sizing
    * - mirror error, inputs held and balanced, by ngspice on the two devices
      - every corner
      - at most 9%
-   * - data and select fingers, tail fingers, load length
-     - bounds
-     - 1 to 6, 4 to 24, 1 to 20 um
 
-The margins above the specification's limits cover the model's errors, which the next section gives for the sized mux: the data gain 9 to 19% above ngspice and the tail margin within 14 mV. The tail current is fixed at 160 uA, because the RC objective does not change when every width and the current scale together (section 5.5.1.1). The continuous optimum (1.42 data fingers) is rounded both ways, the shortest load on the 10 nm grid that meets every bound is found for each, and the faster one is kept. The tail and select finger counts, which the objective does not see, are then cut to the least that still meets every bound. With an earlier sizing whose tail was 1 um long, the tail ran 10.3% above its mirrored current at ff with its inputs held (``signoff sim signoff/gimux_cml.toml cml_bias --corner ff --schematic``), so the tail is 2 um long, as section 5.3.1.1 sets the tail length by the mirror error.
+The twelve best candidates by the predicted delay, ties going to the smaller gate area, are simulated at all four corners with the ``cml_mux2`` and ``cml_bias`` benches on schematics written for each. The simulated figures must meet the bounds without the model's room: a gain of 1.360 at ss and of 1 elsewhere, a swing ratio of 1, eta of 0.4, a tail margin of 50 mV and a mirror error of 9% at every corner. Of the candidates that meet them all, the fastest at a fan-out of two at tt is kept, and any within 0.5% of it counts as equal, so the least gate area decides. The tail current is fixed at 160 uA, because the RC objective does not change when every width and the current scale together (section 5.5.1.1).
 
-The thesis solved the same kind of problem with MATLAB and then moved the sizes by up to 15% by hand to balance the outputs. Here no size is moved by hand, and the rounding to whole fingers is part of the method.
+The short list of ``make mcml-sizing``, with its delays at tt and the worst figures over the corners:
+
+====  ========  ========  ================  =========  ===============  ==============  ===========  ===========  ==========  ==============================  ================  ==================
+Rank  Data      Select    Tail              Load (um)  Gate area (um2)  Predicted (ps)  FO2 tt (ps)  FO3 tt (ps)  Gain at ss  Tail margin at ss_highres (mV)  Mirror error (%)  Verdict
+====  ========  ========  ================  =========  ===============  ==============  ===========  ===========  ==========  ==============================  ================  ==================
+1     2 x 4 um  6 x 4 um  6 x 4 by 1 um     8.01       34.4             68.3            63.2         79.5         1.42        80.2                            8.5               chosen
+2     2 x 4 um  5 x 4 um  10 x 4 by 1.5 um  8.01       69.4             68.3            63.0         79.3         1.44        78.5                            8.7               held
+3     2 x 4 um  6 x 4 um  12 x 4 by 2 um    8.01       106.4            68.3            63.9         80.2         1.44        75.2                            7.8               held
+4     3 x 3 um  5 x 4 um  6 x 4 by 1 um     7.66       33.9             74.6            64.7         81.2         1.41        80.7                            8.5               held
+5     3 x 3 um  6 x 4 um  8 x 4 by 1.5 um   7.66       58.9             74.6            65.5         82.1         1.40        74.7                            7.6               held
+6     3 x 3 um  5 x 4 um  12 x 4 by 2 um    7.66       105.9            74.6            65.4         81.9         1.42        75.8                            7.8               held
+7     5 x 2 um  5 x 4 um  6 x 4 by 1 um     7.39       34.4             79.5            66.0         83.0         1.38        85.0                            8.5               held
+8     5 x 2 um  6 x 4 um  12 x 4 by 2 um    7.39       107.4            79.5            67.2         84.2         1.39        86.8                            8.0               held
+9     4 x 3 um  5 x 4 um  4 x 4 by 1 um     6.76       27.4             86.5            72.2         91.2         1.36        68.1                            6.5               missed ss.gain_min
+10    4 x 3 um  5 x 4 um  6 x 4 by 1.5 um   6.76       47.4             86.5            72.3         91.4         1.37        65.0                            6.3               held
+11    4 x 3 um  5 x 4 um  8 x 4 by 2 um     6.76       75.4             86.5            72.5         91.6         1.37        63.2                            6.1               held
+12    6 x 2 um  6 x 4 um  4 x 4 by 1 um     6.83       28.5             87.4            71.8         90.5         1.35        70.9                            6.5               missed ss.gain_min
+====  ========  ========  ================  =========  ===============  ==============  ===========  ===========  ==========  ==============================  ================  ==================
+
+The first three candidates share their data pair and load, and the first two lie within 0.5% of each other, so the smaller tail is kept. The thesis solved the same kind of problem with MATLAB and then moved the sizes by up to 15% by hand to balance the outputs. Here no size is moved by hand, and the rounding to whole fingers is part of the search.
+
+Faster data choices do not reach the short list, because the tail margin at ss_highres and the mirror error at ff pull apart. More tail fingers lower the tail's saturation voltage, but they also lower the reference's gate voltage while the tail's drain stays where the stack sets it, so channel-length modulation moves the mirrored current further. With one data finger of 3 um, no tail length and count meets both in the model. The sizing of the design review (one 3 um data finger, six select fingers, a tail of 24 fingers by 1 um and a load of 11.21 um) was simulated with ``python -m gimux.mcml.sizing --simulate 1 3 6 24 1 11.21``. It gives 56.6 ps at a fan-out of three at tt, a gain of 1.40 at ss and a tail margin of 52.0 mV at ss_highres, but its tail runs 13.6% above the mirrored current at ff, past the row's 10%. The chosen sizing gives 79.5 ps at a fan-out of three at tt, where the sizing it replaces gave 80.3 ps in the same chain. A faster mux needs a bias cell whose reference sits at the tail's own drain voltage.
 
 Predicted against simulated
 ---------------------------
 
-The sizing's predictions (``make mcml-sizing``) against the ``cml_mux2`` bench on the schematic (``signoff run signoff/gimux_cml.toml``). The simulated delay is the mean of both edges between zero crossings of the differential input and output of the mux in the chain of figure 5.10: a pwl pair drives a like gate, that gate drives the driver, the driver drives the mux, and the mux drives two like gates on their selected A0 pair, each of which drives one more. This is the fan-out of two that the sizing's objective takes, as the thesis's tables 5.1 and 5.2 give it. At a fan-out of three the same chain gives 80.2, 78.1, 87.0 and 87.2 ps at tt, ss, ff and ss_highres.
+The predictions of the model for the chosen sizing against the ``cml_mux2`` bench on its schematic, both from ``make mcml-sizing``, as the thesis's table 5.1 gives its minimum-delay gates. The simulated delay is the mean of both edges between zero crossings of the differential input and output of the mux in the chain of figure 5.10: a pwl pair drives a like gate, that gate drives the driver, the driver drives the mux, and the mux drives two (or three) like gates on their selected A0 pair, each of which drives one more. The power is the supply times the tail current of one mux, and the PDP is that power times the delay at a fan-out of two.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+==========  ==================  ==================  ======  ==================  ==========  ========
+Corner      Predicted FO2 (ps)  Simulated FO2 (ps)  Error   Simulated FO3 (ps)  Power (uW)  PDP (fJ)
+==========  ==================  ==================  ======  ==================  ==========  ========
+tt          68.3                63.2                +8.0%   79.5                193.4       12.23
+ss          61.3                62.1                -1.3%   77.9                167.6       10.41
+ff          76.5                68.1                +12.3%  85.8                223.7       15.23
+ss_highres  73.9                69.0                +7.2%   86.6                165.9       11.44
+==========  ==================  ==================  ======  ==================  ==========  ========
 
-   * - corner
-     - delay, predicted
-     - delay, simulated
-     - data gain, predicted
-     - data gain, simulated
-     - tail margin, predicted
-     - tail margin, simulated
-   * - tt
-     - 40.4 ps
-     - 63.9 ps
-     - 2.09
-     - 1.81
-     - 273 mV
-     - 259 mV
-   * - ss
-     - 36.9 ps
-     - 62.3 ps
-     - 1.70
-     - 1.44
-     - 103 mV
-     - 103 mV
-   * - ff
-     - 44.7 ps
-     - 69.1 ps
-     - 2.39
-     - 2.19
-     - 410 mV
-     - 401 mV
-   * - ss_highres
-     - 44.8 ps
-     - 69.5 ps
-     - 2.07
-     - 1.75
-     - 72 mV
-     - 75 mV
-
-The predicted delay is 35 to 41% short, where the thesis's error was at most 16%. The objective leaves out the Miller charge of the load gates (a selected data pin takes 13.4 fF at tt driven alone and 13.9 fF as a load in the chain, against 10.8 fF of gate and overlap), the load resistor's own capacitance and the driver's finite edge. The order of the corners is right: ss is the fastest because its ``rppd`` is low, and ff and ss_highres the slowest because theirs is high. The model's data gain runs 9 to 19% and its select gain 6 to 39% above ngspice.
+The prediction is within 8% at tt, ss and ss_highres and 12.3% long at ff, where the plan allows 10% (``test:mcml:predicted_delay_ff`` in ``signoff/pending``). The thesis's error was 16% at most and 8.3% on average. Over the short list the model runs from 8% to 22% long, longer for the wider data pairs, and on the review's 3 um sizing above it is 16% short at tt (38.5 against 45.7 ps), so the fan-out charge per width, measured on 8 um of gate, does not scale exactly with the width. The order of the corners is right: ss is the fastest because its ``rppd`` is low, and ff and ss_highres the slowest because theirs is high. The model's data gain runs 9 to 20% above ngspice (2.09 against 1.81 at tt, 1.70 against 1.42 at ss).
 
 Figures at every corner
 -----------------------
 
-From ``signoff run signoff/gimux_cml.toml`` on the schematics. The swing is the smaller one-sided peak of Y - Y_N of the mux at a fan-out of two in the delay chain, on the settled levels before each input edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
+From ``signoff run signoff/gimux_cml.toml`` on the schematics, and the same figures from ``signoff sim signoff/gimux_cml.toml cml_mux2 cml_bias --corner tt,ss,ff,ss_highres --schematic``. The swing is the smaller one-sided peak of Y - Y_N of the mux at a fan-out of two in the delay chain, on the settled levels before each input edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -227,60 +240,60 @@ From ``signoff run signoff/gimux_cml.toml`` on the schematics. The swing is the 
      - ff
      - ss_highres
    * - swing (mV)
-     - 345.3
-     - 277.5
-     - 399.1
-     - 365.6
+     - 344.9
+     - 273.5
+     - 401.8
+     - 362.0
    * - bound sqrt(2) (VGS - Vth) (mV)
-     - 117.8
-     - 99.1
-     - 143.0
-     - 103.5
+     - 117.3
+     - 97.7
+     - 143.3
+     - 101.9
    * - swing ratio (at least 1)
-     - 2.93
+     - 2.94
      - 2.80
-     - 2.79
-     - 3.53
+     - 2.80
+     - 3.55
    * - eta (at least 0.4)
-     - 0.498
-     - 0.478
-     - 0.500
+     - 0.499
+     - 0.477
+     - 0.499
      - 0.496
    * - gain of A0 and A1
      - 1.81
-     - 1.44
-     - 2.19
-     - 1.75
+     - 1.42
+     - 2.20
+     - 1.73
    * - gain of S
-     - 2.46
-     - 1.72
+     - 2.45
+     - 1.70
      - 3.15
-     - 2.29
+     - 2.26
    * - least gain (at least 1)
      - 1.81
-     - 1.44
-     - 2.19
-     - 1.75
+     - 1.42
+     - 2.20
+     - 1.73
    * - tail margin (at least 50 mV)
-     - 259.2
-     - 103.2
-     - 400.8
-     - 75.2
+     - 259.8
+     - 107.5
+     - 398.1
+     - 80.2
    * - mirror error (at most 10%)
-     - 2.7
-     - 2.0
-     - 7.8
-     - 2.7
+     - 2.5
+     - 3.0
+     - 8.5
+     - 4.0
    * - off current of a held pair (nA)
-     - 231
-     - 1603
-     - 19
-     - 393
+     - 234
+     - 1663
+     - 18
+     - 415
    * - A0 capacitance, selected (fF)
      - 13.4
-     - 12.3
+     - 12.2
      - 14.7
-     - 13.1
+     - 13.0
    * - A0 capacitance, unselected (fF)
      - 8.2
      - 7.8
@@ -292,22 +305,22 @@ From ``signoff run signoff/gimux_cml.toml`` on the schematics. The swing is the 
      - 14.4
      - 13.3
    * - delay at a fan-out of two (ps)
-     - 63.9
-     - 62.3
-     - 69.1
-     - 69.5
+     - 63.2
+     - 62.1
+     - 68.1
+     - 69.0
    * - delay at a fan-out of three (ps)
-     - 80.2
-     - 78.1
-     - 87.0
-     - 87.2
+     - 79.5
+     - 77.9
+     - 85.8
+     - 86.6
    * - static power of one mux (uW)
-     - 194.3
-     - 169.4
-     - 223.1
-     - 168.1
+     - 193.4
+     - 167.6
+     - 223.7
+     - 166.0
 
-Every row holds at every corner with the least gain at ss, 1.44 against the sizing's bound of 1.36. ``tests/test_mcml.py`` checks the figures that ``signoff`` takes as printed against a second opinion at tt: the bound by hand from the printed VGS and Vth, the swing against the tail current times the load (within 5%), the gain against two DC points, the mirror error against the two bare devices, the A0 capacitance against W L Cox plus overlap, and the delay at a fan-out of two against a chain that the test writes itself and that ngspice measures (within 3%). The data pins load 1.5 to 1.7 times more with their pair selected, which a ring sum must take into account.
+Every row holds at every corner with the least gain at ss, 1.42 against the sizing's bound of 1.36, the least tail margin at ss_highres and the largest mirror error at ff. ``tests/test_mcml.py`` checks the figures that ``signoff`` takes as printed against a second opinion at tt: the bound by hand from the printed VGS and Vth, the swing against the tail current times the load (within 5%), the gain against two DC points, the mirror error against the two bare devices, the A0 capacitance against W L Cox plus overlap, and the delay at a fan-out of two against a chain that the test writes itself and that ngspice measures (within 3%). ``tests/test_mcml_sizing.py`` runs ``signoff sim signoff/gimux_cml.toml cml_bias --corner ff --schematic`` and holds its mirror error to the one that the sizing recorded. The data pins load 1.5 to 1.7 times more with their pair selected, which a ring sum must take into account.
 
 VCO on the schematics
 ---------------------
@@ -328,61 +341,61 @@ VCO on the schematics
    * - ss
      - VCO
      - fast
-     - 696.5 ps
-     - 278 mV
+     - 693.9 ps
+     - 271 mV
      - 2.0
      - started
    * - ss
      - VCO
      - slow
-     - 1071.6 ps
-     - 322 mV
+     - 1066.1 ps
+     - 315 mV
      - 1.0
      - started
    * - ss
      - VCO
      - even
-     - 848.7 ps
-     - 306 mV
-     - 1.0
+     - 844.9 ps
+     - 301 mV
+     - 1.1
      - started
    * - ss
      - measure
      - fast
-     - 548.0 ps
-     - 225 mV
-     - 4.8
+     - 547.4 ps
+     - 217 mV
+     - 5.3
      - started
    * - ss_highres
      - VCO
      - fast
-     - 801.9 ps
-     - 361 mV
+     - 795.3 ps
+     - 352 mV
      - 1.4
      - started
    * - ss_highres
      - VCO
      - slow
-     - 1208.7 ps
-     - 410 mV
+     - 1197.0 ps
+     - 402 mV
      - 0.6
      - started
    * - ss_highres
      - VCO
      - even
-     - 972.1 ps
-     - 374 mV
+     - 965.6 ps
+     - 368 mV
      - 0.7
      - started
    * - ss_highres
      - measure
      - fast
-     - 613.2 ps
-     - 336 mV
+     - 609.2 ps
+     - 326 mV
      - 2.2
      - started
 
-The level source's differential is 303.5 mV at ss and 373.3 mV at ss_highres. The period rises from the fast end through the even share to the slow end, by 42% at ss and 40% at ss_highres over the three VCO points. In VCO mode the fast end runs 27% (ss) and 31% (ss_highres) slower than in measure mode, against about 13% on the stand-in of the design review, so the ring sum at the fast end must use measure mode. The error against the Liberty sum, which the plan holds to 6% at the slow end, waits for the MCML Liberty.
+The level source's differential is 300.4 mV at ss and 369.6 mV at ss_highres. The period rises from the fast end through the even share to the slow end, and the tuning range, (f_max - f_min) over their mean, is 42% at ss and 40% at ss_highres. In VCO mode the fast end runs 27% (ss) and 31% (ss_highres) slower than in measure mode, against about 13% on the stand-in of the design review, so the ring sum at the fast end must use measure mode. The error against the Liberty sum, which the plan holds to 6% at the slow end, waits for the MCML Liberty.
 
 Open items
 ----------

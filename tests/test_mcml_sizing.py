@@ -319,3 +319,10 @@ def test_mirror_against_signoff_sim():
     expected = committed()["simulated"]["ff"]["mirror_error_pct"]
     print(f"signoff sim {float(match.group(1)):.3f}%, sizing.toml {expected:.3f}%")
     assert float(match.group(1)) == pytest.approx(expected, abs=0.05)
+
+
+def test_study_tables_current():
+    print("the short list and the predicted against simulated table of doc/mcml_study.rst against sizing.toml")
+    text = (ROOT / "doc" / "mcml_study.rst").read_text()
+    for table in sizing.study_tables(committed()).strip().split("\n\n"):
+        assert table in text, "doc/mcml_study.rst is stale: paste python -m gimux.mcml.sizing --tables"

@@ -53,9 +53,13 @@ def prepare(folder):
 class Ngspice:
     """One ngspice process in pipe mode, fed scripts one at a time."""
 
+    # processes started by this Python process
+    started = 0
+
     def __init__(self, folder):
         self.folder = prepare(folder)
         self.count = 0
+        Ngspice.started += 1
         self.process = subprocess.Popen(
             ["ngspice", "-p"], cwd=self.folder, env=environment(), text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import resource
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -89,6 +90,22 @@ MIRROR_SWEEP = (0.02, 1.0, 0.002)
 
 class SizingError(Exception):
     pass
+
+
+def counted(function, *arguments):
+    """A pool job's result with the count of ngspice processes it started."""
+    before = Ngspice.started
+    result = function(*arguments)
+    return result, Ngspice.started - before
+
+
+def gather(results):
+    """Results of counted jobs, their ngspice processes added to this process's count."""
+    found = []
+    for result, count in results:
+        Ngspice.started += count
+        found.append(result)
+    return found
 
 
 # Corners, limits and the load resistor
@@ -214,8 +231,8 @@ def mirror_tables(corner_list, folder=RUNS, jobs=None):
     keys = [(name, length) for name in corner_list for length in fit.TAIL_LENGTHS]
     workers_used = max(1, min(jobs or workers(), workers(), len(keys)))
     with ProcessPoolExecutor(max_workers=workers_used) as pool:
-        tables = pool.map(mirror_table, [corner_list[name] for name, _ in keys], [length for _, length in keys],
-                          [counts] * len(keys), [folder] * len(keys))
+        tables = gather(pool.map(counted, [mirror_table] * len(keys), [corner_list[name] for name, _ in keys],
+                                 [length for _, length in keys], [counts] * len(keys), [folder] * len(keys)))
         return dict(zip(keys, tables))
 
 
@@ -697,7 +714,8 @@ def pin_charges(problem, folder=RUNS, jobs=None):
     names = list(corner_list)
     count = max(1, min(jobs or workers(), workers(), len(names)))
     with ProcessPoolExecutor(max_workers=count) as pool:
-        runs = pool.map(simulate, [values] * len(names), names, [Path(folder) / "reference"] * len(names))
+        runs = gather(pool.map(counted, [simulate] * len(names), [values] * len(names), names,
+                               [Path(folder) / "reference"] * len(names)))
         found = {}
         for name, figures in zip(names, runs):
             if "cap_a0_switching_ff" not in figures:
@@ -712,8 +730,9 @@ def simulate_short_list(problem, short_list, folder=RUNS, jobs=None):
     jobs_list = [(index, name) for index in range(len(short_list)) for name in problem.corners]
     count = max(1, min(jobs or workers(), workers(), len(jobs_list)))
     with ProcessPoolExecutor(max_workers=count) as pool:
-        runs = pool.map(simulate, [designs[index] for index, _ in jobs_list], [name for _, name in jobs_list],
-                        [Path(folder) / "candidates" / f"candidate_{index + 1}" for index, _ in jobs_list])
+        runs = gather(pool.map(counted, [simulate] * len(jobs_list), [designs[index] for index, _ in jobs_list],
+                               [name for _, name in jobs_list],
+                               [Path(folder) / "candidates" / f"candidate_{index + 1}" for index, _ in jobs_list]))
         simulated = [{} for _ in short_list]
         for (index, name), figures in zip(jobs_list, runs):
             simulated[index][name] = figures
@@ -896,7 +915,10 @@ def main(argv=None):
               f"({values['delay_fo2'] * 1e12 / figures['delay_fo2_ps'] - 1:+.1%}), gain {values['gain_data']:.3f} "
               f"data by the model, {figures['gain_min']:.3f} least simulated, tail margin {figures['tail_margin_mv']:.1f} mV, "
               f"mirror error {figures['mirror_error_pct']:.1f}%")
-    print(f"sizing: {time.time() - start:.0f} s")
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
+    print(f"sizing: {time.time() - start:.0f} s wall, {cpu:.0f} s CPU, {Ngspice.started} ngspice processes")
 
 
 if __name__ == "__main__":

@@ -50,7 +50,11 @@ The MCML mux `gimux_cml_mux2` and its bias cell `gimux_cml_bias` are sized befor
 
     make mcml
 
-This fits the alpha-power current forms and the capacitance forms of `sg13_lv_nmos` to ngspice sweeps at the four corners of `signoff/gimux_cml.limits.toml` (`src/gimux/mcml/fit.py`), sizes the mux with SciPy against the RC delay objective under the gain, swing and tail-margin bounds (`src/gimux/mcml/sizing.py`), writes both schematics from the sizing result (`src/gimux/mcml/schematic.py`) and checks a five-stage VCO built from them (`benches/cml_vco.py`). The fit table `src/gimux/mcml/fit.toml`, the sizing result `src/gimux/mcml/sizing.toml` and the schematics `cdl/gimux_cml_*.cdl` are committed. `make check` writes the same files under `build/mcml` (`make mcml-sizing`), a test compares them with the committed ones, and it runs the VCO check on the committed schematics (`make vco`). `doc/mcml_study.rst` gives the results.
+This fits the alpha-power current forms and the capacitance forms of `sg13_lv_nmos` to ngspice sweeps at the four corners of `signoff/gimux_cml.limits.toml` (`src/gimux/mcml/fit.py`), sizes the mux against the RC delay objective of the whole output node under the gain, swing, tail-margin and mirror bounds, searching every data finger width and count, select and tail count and tail length with its shortest load, then simulates the twelve best candidates at the four corners with the `cml_mux2` and `cml_bias` benches and keeps the fastest that meets every bound (`src/gimux/mcml/sizing.py`), writes both schematics from the sizing result (`src/gimux/mcml/schematic.py`) and checks a five-stage VCO built from them (`benches/cml_vco.py`). The fit table `src/gimux/mcml/fit.toml`, the sizing result `src/gimux/mcml/sizing.toml` and the schematics `cdl/gimux_cml_*.cdl` are committed. `make check` writes the same files under `build/mcml` (`make mcml-sizing`), a test compares them with the committed ones, and it runs the VCO check on the committed schematics (`make vco`). `make mcml-sizing` prints its wall and CPU time and its count of ngspice processes. To simulate one sizing outside the short list and judge it in the same way, run, for example:
+
+    build/venv/bin/python -m gimux.mcml.sizing --simulate 1 3 6 24 1 11.21
+
+which takes the data finger count, the data finger width in um, the select and tail finger counts, the tail length in um and the load length in um. `doc/mcml_study.rst` gives the results, and its two sizing tables are printed by `build/venv/bin/python -m gimux.mcml.sizing --tables`.
 
 `signoff/gimux_cml.toml` signs off the MCML cells at tt, ss, ff and ss_highres. Until their layouts exist, each row of the specification is judged on the schematic by the benches `benches/cml_mux2.py` and `benches/cml_bias.py`, and the layout checks stand in `signoff/pending`.
 
@@ -100,7 +104,7 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | Icarus Verilog | the test that runs the Verilog models with an unknown select |
 | tclsh | the test of the block's routing gate |
 
-The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics (SciPy's least squares fits the MCML device forms and its SLSQP sizes the MCML mux), and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
+The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics (SciPy's least squares fits the MCML device forms, and its root finders solve the sizing model's node voltages), and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
 
 The files under `signoff/*.limits.toml` hold the specification and are locked. You can check them with `signoff lock`.
 
