@@ -137,6 +137,7 @@ def test_least_tail(monkeypatch):
 
     problem.mux = lambda name, sizes: Margin(sizes["tail"])
     problem.holds = lambda sizes: True
+    problem.bounds = BOUNDS
 
     # 0.040 + 0.002 n >= 0.065 from n = 12.5, so 14 on the grid of two
     assert problem.least_tail(SIZES) == 14

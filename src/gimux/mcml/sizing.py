@@ -30,8 +30,6 @@ LOAD_WIDTH = 1e-6
 STAGES = 5
 FANOUT = 2
 GAIN_BOUND = 1.1 / math.cos(math.pi / STAGES)
-TAIL_MARGIN = 0.050
-MIRROR_LIMIT = 0.10
 SLOW = "ss"
 HEADROOM = "ss_highres"
 OBJECTIVE = "tt"
@@ -448,12 +446,16 @@ def area(sizes):
 # The search
 
 class Problem:
-    def __init__(self, fit_table, corner_list, lines, pin_charges, mirrors):
+    def __init__(self, fit_table, corner_list, lines, pin_charges, mirrors, bounds):
         self.fit = fit_table
         self.corners = corner_list
         self.lines = lines
         self.pin_charges = pin_charges
         self.mirrors = mirrors
+        self.bounds = bounds
+
+    def least_margin(self):
+        return self.bounds["tail_margin_mv"] * 1e-3 + TAIL_ROOM
 
     def mux(self, name, sizes):
         return Mux(self.fit[name], self.corners[name], self.lines[name], sizes, self.pin_charges.get(name))
@@ -469,7 +471,7 @@ class Problem:
                 return False
             for name in self.corners:
                 mux = slow if name == SLOW else self.mux(name, sizes)
-                if mux.swing() < mux.bound() * SWING_ROOM:
+                if mux.swing() < mux.bound() * self.bounds["swing_ratio"] * SWING_ROOM:
                     return False
         except SizingError:
             return False
@@ -478,11 +480,11 @@ class Problem:
     def holds(self, sizes):
         """Every bound of the search, the cheap ones first."""
         try:
-            if self.mux(HEADROOM, sizes).tail_margin() < TAIL_MARGIN + TAIL_ROOM:
+            if self.mux(HEADROOM, sizes).tail_margin() < self.least_margin():
                 return False
             if not self.rising(sizes):
                 return False
-            return self.mirror_error(sizes) <= MIRROR_LIMIT * MIRROR_ROOM
+            return self.mirror_error(sizes) <= self.bounds["mirror_error_pct"] / 100 * MIRROR_ROOM
         except SizingError:
             return False
 
@@ -520,7 +522,7 @@ class Problem:
 
         def margin(count):
             try:
-                return self.mux(HEADROOM, dict(sizes, tail=count)).tail_margin() >= TAIL_MARGIN + TAIL_ROOM
+                return self.mux(HEADROOM, dict(sizes, tail=count)).tail_margin() >= self.least_margin()
             except SizingError:
                 return False
 
@@ -801,15 +803,30 @@ def result_text(problem, short_list, designs, simulated, chosen, bounds):
     return "\n".join(lines)
 
 
-def check_one(values, folder=RUNS, jobs=None):
+def set_up(fit_path, folder=RUNS, jobs=None):
+    """The problem with its rppd lines, mirror tables and fan-out charges from ngspice."""
+    corner_list = corners()
+    bounds = limits()
+    print(f"sizing at {', '.join(corner_list)}: gain at least {GAIN_BOUND:.4f} at {SLOW}, "
+          f"tail margin {bounds['tail_margin_mv']:g} mV at {HEADROOM}", flush=True)
+    lines = resistor_lines(corner_list.values(), folder)
+    for name, line in lines.items():
+        print(f"rppd at {name}: {line['per_length'] * 1e-6:.2f} ohm per um at 1 um wide, {line['contacts']:.1f} ohm "
+              f"of contacts, {line['cap_per_length'] * 1e-9:.3f} fF per um and {line['cap_heads'] * 1e15:.3f} fF "
+              "at each end", flush=True)
+    problem = Problem(fit.load(fit_path), corner_list, lines, {}, mirror_tables(corner_list, folder, jobs), bounds)
+    problem.pin_charges = pin_charges(problem, folder, jobs)
+    for name, charge in problem.pin_charges.items():
+        print(f"fan-out pin at {name}: {charge * 1e9:.3f} fF per um of data gate", flush=True)
+    return problem
+
+
+def check_one(values, fit_path=fit.TABLE, folder=RUNS, jobs=None):
     """Model and ngspice figures of one sizing at every corner, with the bounds it misses."""
     data, data_width, select, tail, tail_length, load = values
     sizes = {"data": int(data), "data_width": data_width * 1e-6, "select": int(select), "tail": int(tail),
              "tail_length": tail_length * 1e-6, "load_length": load * 1e-6}
-    corner_list = corners()
-    lines = resistor_lines(corner_list.values(), folder)
-    problem = Problem(fit.load(), corner_list, lines, {}, mirror_tables(corner_list, folder, jobs))
-    problem.pin_charges = pin_charges(problem, folder, jobs)
+    problem = set_up(fit_path, folder, jobs)
     _, simulated = simulate_short_list(problem, [sizes], Path(folder) / "check", jobs)
     predicted = model_figures(problem, sizes)
     print(f"{describe(sizes)}:")
@@ -820,7 +837,7 @@ def check_one(values, folder=RUNS, jobs=None):
               f"(model {min(model['gain_data'], model['gain_select']):.3f}), tail margin {figures['tail_margin_mv']:.1f} mV "
               f"(model {model['tail_margin'] * 1e3:.1f} mV), swing ratio {figures['swing_ratio']:.2f}, eta "
               f"{figures['eta']:.3f}, mirror error {figures['mirror_error_pct']:.2f}%")
-    missed = failures(simulated[0], limits())
+    missed = failures(simulated[0], problem.bounds)
     print("misses: " + ("; ".join(text for _, _, text in missed) if missed else "none"))
 
 
@@ -874,26 +891,14 @@ def main(argv=None):
         return
     if args.simulate:
         try:
-            check_one(args.simulate, args.runs, args.jobs)
+            check_one(args.simulate, args.fit, args.runs, args.jobs)
         except (SizingError, fit.FitError, SimulationError) as error:
             raise SystemExit(f"sizing: {error}") from None
         return
 
     try:
-        corner_list = corners()
-        bounds = limits()
-        print(f"sizing at {', '.join(corner_list)}: gain at least {GAIN_BOUND:.4f} at {SLOW}, "
-              f"tail margin {TAIL_MARGIN * 1e3:.0f} mV at {HEADROOM}", flush=True)
-        lines = resistor_lines(corner_list.values(), args.runs)
-        for name, line in lines.items():
-            print(f"rppd at {name}: {line['per_length'] * 1e-6:.2f} ohm per um at 1 um wide, {line['contacts']:.1f} ohm "
-                  f"of contacts, {line['cap_per_length'] * 1e-9:.3f} fF per um and {line['cap_heads'] * 1e15:.3f} fF "
-                  "at each end", flush=True)
-        mirrors = mirror_tables(corner_list, args.runs, args.jobs)
-        problem = Problem(fit.load(args.fit), corner_list, lines, {}, mirrors)
-        problem.pin_charges = pin_charges(problem, args.runs, args.jobs)
-        for name, charge in problem.pin_charges.items():
-            print(f"fan-out pin at {name}: {charge * 1e9:.3f} fF per um of data gate", flush=True)
+        problem = set_up(args.fit, args.runs, args.jobs)
+        bounds = problem.bounds
         problem, short_list, designs, simulated, chosen = size(problem, bounds, args.runs, args.jobs)
     except (SizingError, fit.FitError, SimulationError) as error:
         raise SystemExit(f"sizing: {error}") from None
