@@ -411,6 +411,17 @@ def test_switching_capacitance(typical):
           f"and {selected:.2f} fF selected and driven alone")
     assert gate < switching < 3 * gate
 
+    # the same pin driven alone by a ramp is a second measurement of the selected charge
+    print(f"switching in the chain against selected and driven alone: {switching / selected - 1:+.1%}")
+    assert switching == pytest.approx(selected, rel=0.15)
+
+
+def test_power_against_bias_bench(typical):
+    values = typical["printed"]
+    by_hand = VDD * values["tail_balanced_ua"]
+    print(f"power {values['power_uw']:.2f} uW printed, {by_hand:.2f} uW from the bias bench's balanced tail at {VDD} V")
+    assert values["power_uw"] == pytest.approx(by_hand, rel=0.01)
+
 
 def chain_deck(environment, sized):
     """The chain of figure 5.10 at a fan-out of two, written apart from the bench."""

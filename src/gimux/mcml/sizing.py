@@ -658,7 +658,10 @@ def design(problem, sizes):
 def simulate(design_values, corner, folder):
     """Both benches on a design's schematics at one corner."""
     folder = Path(folder).resolve()
-    cells = folder / "cdl"
+
+    # Write the schematics into this job's own folder, because the other corners of the same
+    # design run at the same time.
+    cells = folder / corner / "cdl"
     schematic.write(design_values, cells)
     environment = bench.schematic_environment(corner, folder / corner, cells=cells)
     try:
