@@ -207,7 +207,7 @@ Rank  Data      Select    Tail              Load (um)  Gate area (um2)  Predicte
 
 The first three candidates share their data pair and load, and the first two lie within 0.5% of each other, so the smaller tail is kept. The thesis solved the same kind of problem with MATLAB and then moved the sizes by up to 15% by hand to balance the outputs. Here no size is moved by hand, and the rounding to whole fingers is part of the search.
 
-Faster data choices do not reach the short list, because the tail margin at ss_highres and the mirror error at ff pull apart. More tail fingers lower the tail's saturation voltage, but they also lower the reference's gate voltage while the tail's drain stays where the stack sets it, so channel-length modulation moves the mirrored current further. With one data finger of 3 um, no tail length and count meets both in the model. The sizing of the design review (one 3 um data finger, six select fingers, a tail of 24 fingers by 1 um and a load of 11.21 um) was simulated with ``python -m gimux.mcml.sizing --simulate 1 3 6 24 1 11.21``. It gives 56.6 ps at a fan-out of three at tt, a gain of 1.40 at ss and a tail margin of 52.0 mV at ss_highres, but its tail runs 13.6% above the mirrored current at ff, past the row's 10%. The chosen sizing gives 79.5 ps at a fan-out of three at tt, where the sizing it replaces gave 80.3 ps in the same chain. A faster mux needs a bias cell whose reference sits at the tail's own drain voltage.
+Faster data choices do not reach the short list, because the tail margin at ss_highres and the mirror error at ff pull apart. More tail fingers lower the tail's saturation voltage, but they also lower the reference's gate voltage while the tail's drain stays where the stack sets it, so channel-length modulation moves the mirrored current further. With one data finger of 3 um, no tail length and count meets both in the model. The sizing of the design review (one 3 um data finger, six select fingers, a tail of 24 fingers by 1 um and a load of 11.21 um) was simulated with ``python -m gimux.mcml.sizing --simulate 1 3 6 24 1 11.21``. It gives 56.6 ps at a fan-out of three at tt, a gain of 1.40 at ss and a tail margin of 52.0 mV at ss_highres, but its tail runs 13.6% above the mirrored current at ff, past the row's 10%. The chosen sizing gives 79.5 ps at a fan-out of three at tt, where the sizing it replaces gave 80.3 ps in the same chain. A bias cell that held its reference at the tail's own drain voltage would take away the channel-length error that stops the faster sizings. It has not been tried.
 
 Predicted against simulated
 ---------------------------
