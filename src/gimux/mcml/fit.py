@@ -32,8 +32,7 @@ CAP_WIDTHS = (2e-6, 4e-6, 6e-6, 8e-6)
 SCALED_VSB = 0.25
 
 # The sizing searches these data finger widths and tail lengths, so each has forms of its own.
-# The tail length sets the mirror error (the thesis, section 5.3.1.1): at 1 um an earlier tail ran
-# 10.3% above its mirrored current at ff with its inputs held.
+# The tail length trades the mirror error (the thesis, section 5.3.1.1) against the tail's headroom.
 DATA_WIDTHS = (2e-6, 3e-6, 4e-6)
 TAIL_LENGTHS = (1e-6, 1.5e-6, 2e-6)
 
