@@ -90,19 +90,24 @@ class SizingError(Exception):
     pass
 
 
-def counted(function, *arguments):
+def pool_size(jobs, tasks):
+    return max(1, min(jobs or workers(), workers(), tasks))
+
+
+def counted(function, arguments):
     """A pool job's result with the count of ngspice processes it started."""
     before = Ngspice.started
     result = function(*arguments)
     return result, Ngspice.started - before
 
 
-def gather(results):
-    """Results of counted jobs, their ngspice processes added to this process's count."""
+def in_parallel(function, calls, jobs=None):
+    """Results of the function for every tuple of arguments, on a process pool, counting their ngspice processes."""
     found = []
-    for result, count in results:
-        Ngspice.started += count
-        found.append(result)
+    with ProcessPoolExecutor(max_workers=pool_size(jobs, len(calls))) as pool:
+        for result, count in pool.map(counted, [function] * len(calls), calls):
+            Ngspice.started += count
+            found.append(result)
     return found
 
 
@@ -227,11 +232,8 @@ def mirror_tables(corner_list, folder=RUNS, jobs=None):
     """Mirror tables of every searched tail count and length at every corner, in parallel."""
     counts = list(range(FINGERS["tail"][0], FINGERS["tail"][1] + 1, TAIL_STEP))
     keys = [(name, length) for name in corner_list for length in fit.TAIL_LENGTHS]
-    workers_used = max(1, min(jobs or workers(), workers(), len(keys)))
-    with ProcessPoolExecutor(max_workers=workers_used) as pool:
-        tables = gather(pool.map(counted, [mirror_table] * len(keys), [corner_list[name] for name, _ in keys],
-                                 [length for _, length in keys], [counts] * len(keys), [folder] * len(keys)))
-        return dict(zip(keys, tables))
+    tables = in_parallel(mirror_table, [(corner_list[name], length, counts, folder) for name, length in keys], jobs)
+    return dict(zip(keys, tables))
 
 
 # Device currents and capacitances from the fit
@@ -577,7 +579,7 @@ def search(problem, jobs=None):
     the short list is full and no choice left can enter it, so the list does not depend on the batch.
     """
     choices = [(width, count) for width in fit.DATA_WIDTHS for count in range(FINGERS["data"][0], FINGERS["data"][1] + 1)]
-    count = max(1, min(jobs or workers(), workers(), len(choices)))
+    count = pool_size(jobs, len(choices))
     with ProcessPoolExecutor(max_workers=count) as pool:
         bounded = []
         for (width, data), (length, delay) in zip(choices, pool.map(problem.data_load, *zip(*choices))):
@@ -715,32 +717,25 @@ def choose(short_list, simulated, bounds):
 def pin_charges(problem, folder=RUNS, jobs=None):
     """Charge over the swing of one fan-out data pin per width of data gate, from the reference mux."""
     values = design(problem, REFERENCE)
-    corner_list = problem.corners
-    names = list(corner_list)
-    count = max(1, min(jobs or workers(), workers(), len(names)))
-    with ProcessPoolExecutor(max_workers=count) as pool:
-        runs = gather(pool.map(counted, [simulate] * len(names), [values] * len(names), names,
-                               [Path(folder) / "reference"] * len(names)))
-        found = {}
-        for name, figures in zip(names, runs):
-            if "cap_a0_switching_ff" not in figures:
-                raise SizingError(f"reference mux at {name}: no cap_a0_switching_ff")
-            found[name] = figures["cap_a0_switching_ff"] * 1e-15 / (REFERENCE["data"] * REFERENCE["data_width"])
+    names = list(problem.corners)
+    runs = in_parallel(simulate, [(values, name, Path(folder) / "reference") for name in names], jobs)
+    found = {}
+    for name, figures in zip(names, runs):
+        if "cap_a0_switching_ff" not in figures:
+            raise SizingError(f"reference mux at {name}: no cap_a0_switching_ff")
+        found[name] = figures["cap_a0_switching_ff"] * 1e-15 / (REFERENCE["data"] * REFERENCE["data_width"])
     return found
 
 
 def simulate_short_list(problem, short_list, folder=RUNS, jobs=None):
-    """Model figures and both benches at every corner for each candidate, in parallel."""
+    """Both benches at every corner for each candidate, in parallel."""
     designs = [design(problem, sizes) for sizes in short_list]
-    jobs_list = [(index, name) for index in range(len(short_list)) for name in problem.corners]
-    count = max(1, min(jobs or workers(), workers(), len(jobs_list)))
-    with ProcessPoolExecutor(max_workers=count) as pool:
-        runs = gather(pool.map(counted, [simulate] * len(jobs_list), [designs[index] for index, _ in jobs_list],
-                               [name for _, name in jobs_list],
-                               [Path(folder) / "candidates" / f"candidate_{index + 1}" for index, _ in jobs_list]))
-        simulated = [{} for _ in short_list]
-        for (index, name), figures in zip(jobs_list, runs):
-            simulated[index][name] = figures
+    calls = [(index, name) for index in range(len(short_list)) for name in problem.corners]
+    runs = in_parallel(simulate, [(designs[index], name, Path(folder) / "candidates" / f"candidate_{index + 1}")
+                                  for index, name in calls], jobs)
+    simulated = [{} for _ in short_list]
+    for (index, name), figures in zip(calls, runs):
+        simulated[index][name] = figures
     return designs, simulated
 
 
@@ -771,9 +766,8 @@ SIMULATED = ["delay_fo2_ps", "delay_fo3_ps", "gain_min", "tail_margin_mv", "swin
              "power_uw", "cap_a0_switching_ff", "cap_a0_selected_ff", "cap_a0_unselected_ff"]
 
 
-def result_text(problem, short_list, designs, simulated, chosen, bounds):
+def result_text(problem, short_list, designs, simulated, chosen, predicted, bounds):
     values = designs[chosen]
-    predicted = model_figures(problem, short_list[chosen])
     lines = [
         "# Written by src/gimux/mcml/sizing.py (`make mcml`) from fit.toml, not by hand.",
         "# Sizes in SI units on the layout grid: fingers of the fitted widths, loads on a 10 nm grid.",
@@ -906,7 +900,8 @@ def main(argv=None):
     except (SizingError, fit.FitError, SimulationError) as error:
         raise SystemExit(f"sizing: {error}") from None
 
-    Path(args.out).write_text(result_text(problem, short_list, designs, simulated, chosen, bounds))
+    predicted = model_figures(problem, short_list[chosen])
+    Path(args.out).write_text(result_text(problem, short_list, designs, simulated, chosen, predicted, bounds))
     print(f"wrote {args.out}")
     for index, sizes in enumerate(short_list):
         figures = simulated[index]
@@ -915,7 +910,6 @@ def main(argv=None):
               f"{problem.delay(sizes) * 1e12:.1f} ps, simulated "
               + ", ".join(f"{name} {figures[name]['delay_fo2_ps']:.1f}" for name in figures)
               + f" ps; {'; '.join(text for _, _, text in missed) if missed else 'every bound holds'}")
-    predicted = model_figures(problem, short_list[chosen])
     for name, values in predicted.items():
         figures = simulated[chosen][name]
         print(f"{name}: R {values['resistance']:.0f} ohm, load {values['load'] * 1e15:.1f} fF, delay predicted "
