@@ -180,6 +180,28 @@ def test_device_lookup(netlist):
         bench.device(CASES / "no_cells.spice", CELL, "A0")
 
 
+EXTRACTED = """.subckt gimux_cml_mux2 A0 A0_N A1 A1_N S S_N Y Y_N VBN VDD VSS
+X0 N0 A0 Y_N VSS sg13_lv_nmos w=4u l=0.13u
+X1 Y_N A0 N0 VSS sg13_lv_nmos w=4u l=0.13u
+X2 Y_N VSS Y_N VSS sg13_lv_nmos w=4u l=0.13u
+X3 T VBN VSS VSS sg13_lv_nmos w=4u l=1u
+X4 VSS VBN T VSS sg13_lv_nmos w=4u l=1u
+X5 T VBN VSS VSS sg13_lv_nmos w=4u l=1u
+.ends gimux_cml_mux2
+"""
+
+
+def test_device_lookup_extracted(tmp_path):
+    print("fingers of an extracted netlist, either diffusion first, dummies left out")
+    path = tmp_path / "extracted.spice"
+    path.write_text(EXTRACTED)
+    assert bench.devices(path, CELL, "A0", "N0") == ["x0", "x1"]
+    assert bench.devices(path, CELL, "VBN", "VSS") == ["x3", "x4", "x5"]
+    assert bench.device(path, CELL, "VBN", "VSS") == "x3"
+    with pytest.raises(BenchError):
+        bench.devices(path, CELL, "A0", "T")
+
+
 def test_environment_refuses(monkeypatch, tmp_path):
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
 

@@ -50,14 +50,25 @@ def subckt(netlist, cell):
     return [line.split() for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
 
 
-def device(netlist, cell, gate, source=None):
-    """Name of the first MOS instance of the cell whose gate (and source) net is given."""
+def devices(netlist, cell, gate, source=None):
+    """Names of the MOS instances of the cell whose gate net is given, and whose source or drain is source.
+
+    An extracted netlist has one instance per finger and may write either diffusion first.
+    """
+    found = []
     for fields in subckt(netlist, cell):
         if len(fields) < 6 or fields[0][0].upper() != "X" or fields[5].lower() != MOS:
             continue
-        if fields[2] == gate and (source is None or fields[3] == source):
-            return fields[0].lower()
-    raise BenchError(f"{netlist}: {cell} has no {MOS} with gate {gate}" + (f" and source {source}" if source else ""))
+        if fields[2] == gate and (source is None or source in (fields[1], fields[3])):
+            found.append(fields[0].lower())
+    if not found:
+        raise BenchError(f"{netlist}: {cell} has no {MOS} with gate {gate}" + (f" and source {source}" if source else ""))
+    return found
+
+
+def device(netlist, cell, gate, source=None):
+    """Name of the first MOS instance of the cell whose gate (and source or drain) net is given."""
+    return devices(netlist, cell, gate, source)[0]
 
 
 def probe(instance, name, parameter):
@@ -227,16 +238,21 @@ def mux_figures(environment, sizing):
     found = {}
 
     # find the devices whose operating point is read
-    data = device(netlist, CELL, "A0", "N0")
-    data_n = device(netlist, CELL, "A0_N", "N0")
-    tail = device(netlist, CELL, "VBN", "VSS")
+    data_fingers = devices(netlist, CELL, "A0", "N0")
+    data_n_fingers = devices(netlist, CELL, "A0_N", "N0")
+    tail_fingers = devices(netlist, CELL, "VBN", "VSS")
+    data, data_n, tail = data_fingers[0], data_n_fingers[0], tail_fingers[0]
 
     # operating points and small-signal gains
+    # Currents are summed over the fingers, which an extracted netlist holds as devices of their own.
     probes = [probe("xa0_a1low", name, parameter) for name in (data, data_n) for parameter in ("vgs", "vth")]
-    probes += [probe("xtail", tail, parameter) for parameter in ("vds", "vdss", "ids")]
-    probes += [probe("xheld", data_n, "ids"), probe("xheld", data, "ids")]
-    script = ["op", "print v(mid) v(mid_n) v(hi) v(lo) v(vbn) v(xtail.t)", "print " + " ".join(probes),
-              "ac lin 1 1k 1k"]
+    probes += [probe("xtail", tail, parameter) for parameter in ("vds", "vdss")]
+    sums = {"tail_ids": [probe("xtail", name, "ids") for name in tail_fingers],
+            "off_ids": [probe("xheld", name, "ids") for name in data_n_fingers],
+            "on_ids": [probe("xheld", name, "ids") for name in data_fingers]}
+    script = ["op", "print v(mid) v(mid_n) v(hi) v(lo) v(vbn) v(xtail.t)", "print " + " ".join(probes)]
+    script += [f"print {' '.join(terms)}" for terms in sums.values()]
+    script.append("ac lin 1 1k 1k")
     script += [f"let gain_{path} = mag(v(y_{path}) - v(yn_{path}))" for path in PATHS]
     script.append("print " + " ".join(f"gain_{path}" for path in PATHS))
     values = run(folder, "gain", gain_deck(environment, sizing), "\n".join(script))
@@ -249,14 +265,14 @@ def mux_figures(environment, sizing):
         found[f"gain_{path}"] = figures.gain(span, 1.0)
 
     # tail with every input at mid-swing, and the static power that its current sets
-    vds, vdsat, current = need(values, *probes[4:7])
+    vds, vdsat = need(values, *probes[4:6])
+    current, off, on = (sum(need(values, *terms)) for terms in sums.values())
     found["tail_vds_mv"] = vds * 1e3
     found["tail_vdsat_mv"] = vdsat * 1e3
     found["tail_current_ua"] = current * 1e6
     found["power_uw"] = environment["vdd"] * current * 1e6
 
-    # off device of the held pair against the on device
-    off, on = need(values, *probes[7:9])
+    # off devices of the held pair against the on devices
     found["off_current_na"] = off * 1e9
     found["off_share_pct"] = off / (off + on) * 100
 
