@@ -181,7 +181,7 @@ def test_device_lookup(netlist):
 
 
 EXTRACTED = """.subckt gimux_cml_mux2 A0 A0_N A1 A1_N S S_N Y Y_N VBN VDD VSS
-X0 N0 A0 Y_N VSS sg13_lv_nmos w=4u l=0.13u
+X0 n0 A0 Y_N VSS sg13_lv_nmos w=4u l=0.13u
 X1 Y_N A0 N0 VSS sg13_lv_nmos w=4u l=0.13u
 X2 Y_N VSS Y_N VSS sg13_lv_nmos w=4u l=0.13u
 X3 T VBN VSS VSS sg13_lv_nmos w=4u l=1u
@@ -192,7 +192,7 @@ X5 T VBN VSS VSS sg13_lv_nmos w=4u l=1u
 
 
 def test_device_lookup_extracted(tmp_path):
-    print("fingers of an extracted netlist, either diffusion first, dummies left out")
+    print("fingers of an extracted netlist, either diffusion first, inner nets in lower case, dummies left out")
     path = tmp_path / "extracted.spice"
     path.write_text(EXTRACTED)
     assert bench.devices(path, CELL, "A0", "N0") == ["x0", "x1"]

@@ -53,13 +53,15 @@ def subckt(netlist, cell):
 def devices(netlist, cell, gate, source=None):
     """Names of the MOS instances of the cell whose gate net is given, and whose source or drain is source.
 
-    An extracted netlist has one instance per finger and may write either diffusion first.
+    An extracted netlist has one instance per finger, may write either diffusion first and
+    writes inner nets in lower case, so nets are compared as SPICE does, without case.
     """
     found = []
     for fields in subckt(netlist, cell):
         if len(fields) < 6 or fields[0][0].upper() != "X" or fields[5].lower() != MOS:
             continue
-        if fields[2] == gate and (source is None or source in (fields[1], fields[3])):
+        nets = [field.lower() for field in fields[1:4]]
+        if nets[1] == gate.lower() and (source is None or source.lower() in (nets[0], nets[2])):
             found.append(fields[0].lower())
     if not found:
         raise BenchError(f"{netlist}: {cell} has no {MOS} with gate {gate}" + (f" and source {source}" if source else ""))
