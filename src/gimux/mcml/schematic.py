@@ -43,9 +43,14 @@ MN1 VSS VBN VSS VSS sg13_lv_nmos w=$capacitor_width l=$capacitor_length ng=$capa
 """)
 
 
+def um(value):
+    """SI metres in um, on the 5 nm grid."""
+    return round(round(value * 1e6 / 0.005) * 0.005, 3)
+
+
 def microns(value):
     """SI metres as a CDL size in um, on the 5 nm grid."""
-    return f"{round(value * 1e6 / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
+    return f"{um(value):.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def load(path=SIZING):
@@ -55,19 +60,35 @@ def load(path=SIZING):
     return tomllib.loads(path.read_text())
 
 
-def fields(sizing):
+def sizes(sizing):
+    """Every device size of both cells, in metres, and the finger counts, which the schematics and the layouts share."""
     mux, bias = sizing["mux2"], sizing["bias"]
-    values = {"length": microns(mux["length"]), "tail_length": microns(mux["tail_length"])}
-    for name in ("load_width", "load_length", "data_width", "select_width", "tail_width"):
-        values[name] = microns(mux[name])
-    for name in ("data_fingers", "select_fingers", "tail_fingers"):
-        values[name] = str(int(mux[name]))
-    for name in ("filter_width", "filter_length", "capacitor_width", "capacitor_length"):
-        values[name] = microns(bias[name])
-    values["reference_fingers"] = str(int(bias["reference_fingers"]))
-    values["capacitor_fingers"] = str(int(bias["capacitor_fingers"]))
-    values["reference_width"] = microns(mux["tail_width"] / mux["tail_fingers"] * bias["reference_fingers"])
+    values = {name: mux[name] for name in ("length", "tail_length", "load_width", "load_length",
+                                           "data_width", "select_width", "tail_width")}
+    values |= {name: bias[name] for name in ("filter_width", "filter_length", "capacitor_width", "capacitor_length")}
+    counts = {"data_fingers": mux, "select_fingers": mux, "tail_fingers": mux,
+              "reference_fingers": bias, "capacitor_fingers": bias}
+    for name, table in counts.items():
+        if int(table[name]) != table[name] or table[name] < 1:
+            raise ValueError(f"{name} is {table[name]}, not a whole number of fingers")
+        values[name] = int(table[name])
+    values["tail_finger_width"] = mux["tail_width"] / mux["tail_fingers"]
+    values["reference_width"] = values["tail_finger_width"] * bias["reference_fingers"]
+    values["data_finger_width"] = mux["data_finger_width"]
+    if abs(values["data_finger_width"] * values["data_fingers"] - values["data_width"]) > 1e-12:
+        raise ValueError(f"data_width {values['data_width']} is not data_fingers times data_finger_width")
+    values["select_finger_width"] = mux["select_width"] / mux["select_fingers"]
+    values["capacitor_finger_width"] = bias["capacitor_width"] / bias["capacitor_fingers"]
     return values
+
+
+def fields(sizing):
+    values = sizes(sizing)
+    names = ("length", "tail_length", "load_width", "load_length", "data_width", "select_width", "tail_width",
+             "filter_width", "filter_length", "capacitor_width", "capacitor_length", "reference_width")
+    text = {name: microns(values[name]) for name in names}
+    text |= {name: str(values[name]) for name in values if name.endswith("_fingers")}
+    return text
 
 
 def write(sizing, folder):
