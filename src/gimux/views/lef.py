@@ -17,7 +17,7 @@ def site():
 def layer_block(shapes, indent):
     """LAYER and RECT lines; the kit's LEF names the metals as its GDS layers do."""
     text = ""
-    for layer in ("Metal1", "Metal2"):
+    for layer in ("Metal1", "Metal2", "Metal3"):
         rects = [rect for shape_layer, rect in shapes if shape_layer == layer]
         if rects:
             text += f"{indent}LAYER {layer} ;\n"
@@ -73,7 +73,10 @@ def check_record(layout):
 
 
 def antenna_areas(layout):
-    """Gate area on each input pin and drain diffusion area on each output pin, in um2."""
+    """Gate area on each input pin and drain diffusion area on each output pin, in um2.
+
+    An analog pin gets whichever of the two it reaches, and must reach one.
+    """
     check_record(layout)
     gate_areas, diffusion_areas = {}, {}
     for pin in layout.signal_pins("INPUT"):
@@ -86,6 +89,15 @@ def antenna_areas(layout):
         if area <= 0:
             raise DeviceRecordError(f"{layout.name}: output {pin.name} reaches no recorded diffusion")
         diffusion_areas[pin.name] = area
+    for pin in (pin for pin in layout.pins if pin.use == "ANALOG"):
+        gate = sum(device.width * device.length for device in layout.transistors if device.gate == pin.name)
+        diffusion = sum(region.area for region in layout.diffusions if region.net == pin.name)
+        if gate <= 0 and diffusion <= 0:
+            raise DeviceRecordError(f"{layout.name}: analog pin {pin.name} reaches no recorded gate or diffusion")
+        if gate > 0:
+            gate_areas[pin.name] = gate
+        if diffusion > 0:
+            diffusion_areas[pin.name] = diffusion
     return gate_areas, diffusion_areas
 
 
@@ -96,9 +108,12 @@ def area_text(value):
 def macro(layout):
     pins = {pin.name: pin for pin in layout.pins}
     gate_areas, diffusion_areas = antenna_areas(layout)
+    # A block stands on no site.
+    kind = "BLOCK" if layout.block else CLASSES.get(layout.footprint, "CORE")
+    site = "" if layout.block else "  SITE GimuxSite ;\n"
     text = (f"VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
-            f"MACRO {layout.name}\n  CLASS {CLASSES.get(layout.footprint, 'CORE')} ;\n  ORIGIN 0 0 ;\n  FOREIGN {layout.name} 0 0 ;\n"
-            f"  SIZE {layout.width:g} BY {template.HEIGHT:g} ;\n  SYMMETRY X Y ;\n  SITE GimuxSite ;\n")
+            f"MACRO {layout.name}\n  CLASS {kind} ;\n  ORIGIN 0 0 ;\n  FOREIGN {layout.name} 0 0 ;\n"
+            f"  SIZE {layout.width:g} BY {layout.height:g} ;\n  SYMMETRY X Y ;\n{site}")
 
     # pins with every shape of their net
     for name in sorted(pins, key=lambda name: (name in ("VDD", "VSS"), name)):
