@@ -12,7 +12,7 @@ import pytest
 
 from gimux import antenna
 from gimux import template as t
-from gimux.cells import GENERATORS, mux2_1
+from gimux.cells import BLOCKS, GENERATORS, mux2_1
 from gimux.devices import RuleError, transistor_row
 from gimux.grid import Grid
 from gimux.tech import RULES
@@ -338,7 +338,7 @@ def test_openroad_reads_the_areas(tmp_path):
     cells = sorted((ROOT / "lef").glob("gimux_*.lef"))
     areas = antenna.read_lef_areas([tech_lef()] + cells, tmp_path)
     names = {cell for cell, _ in areas}
-    assert names == set(GENERATORS)
+    assert names == set(GENERATORS) | set(BLOCKS)
     for name in sorted(names):
         for pin, (gate, diffusion) in committed_areas(name).items():
             direction, read_gate, read_diffusion = areas[name, pin]
