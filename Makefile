@@ -48,7 +48,8 @@ lef: build
 	cp build/lef/*.lef lef/ && \
 	echo "lef: copied $$(ls build/lef/*.lef | wc -l) LEF files from build/lef over lef/"
 
-# Check every signal pin of the committed LEF for an access point on the kit's tracks and the template's, in the project's check and in OpenROAD's.
+# Check every signal pin of the committed LEF, and every analog pin of a block, for an access point on the kit's tracks and
+# the template's, in the project's check and in OpenROAD's, and each block pin and pair for its place at the edge.
 access: venv
 	@start=$$(date +%s); \
 	echo "== access"; \

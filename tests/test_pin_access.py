@@ -2,6 +2,7 @@
 
 import re
 import shutil
+import types
 from pathlib import Path
 
 import klayout.db as kdb
@@ -15,6 +16,9 @@ LEF = ROOT / "lef"
 CASES = ROOT / "tests" / "cases" / "access"
 ROW_CELLS = {"gimux_mux2_1": ["A0", "A1", "S", "X"], "gimux_tbuf_8": ["A", "EN", "Z"],
              "gimux_inv_2": ["A", "Y"], "gimux_tie": ["HI", "LO"]}
+BLOCK_PINS = {"gimux_cml_mux2": ["A0", "A0_N", "A1", "A1_N", "S", "S_N", "VBN", "Y", "Y_N"],
+              "gimux_cml_bias": ["IB", "VBN"]}
+PAIRS = {"A0": "A0_N", "A1": "A1_N", "S": "S_N", "Y": "Y_N"}
 
 # a grid with round numbers for the hand-made cases: Metal2 x = 0 + 480 k, Metal1 and Metal3 y = 0 + 420 k
 PLAIN = TrackGrid("plain", Tracks(0, 420), Tracks(0, 480), Tracks(0, 420))
@@ -380,3 +384,232 @@ def test_report_that_contradicts_itself(name, message):
 def test_unparsed_report(name, message):
     with pytest.raises(AccessError, match=message):
         access.read_router_report(CASES / name)
+
+
+# the MCML blocks
+
+def test_block_pins_and_pairs():
+    pins, pairs = access.block_pins()
+    assert {block: sorted(names) for block, names in pins.items()} == BLOCK_PINS
+    assert pairs == {"gimux_cml_mux2": PAIRS, "gimux_cml_bias": {}}
+
+
+def test_every_block_pin_on_both_grids():
+    results, faults = access.check_blocks(LEF, grids())
+    print(f"checked {len(results)} block pins and grids, {len(faults)} faults")
+    assert faults == []
+    for block, pins in BLOCK_PINS.items():
+        for pin in pins:
+            for grid in access.GRIDS:
+                assert results[block, pin, grid], f"{block} {pin} on {grid}"
+
+
+def test_block_pins_meet_the_edge_on_template_tracks():
+    for block, pins in BLOCK_PINS.items():
+        macro = access.read_macro(LEF / f"{block}.lef", block)
+        for pin in pins:
+            (place,) = access.edge_pins(macro, pin)
+            print(f"{block} {pin}: {place.describe()}")
+            assert (place.doubled / 2 - 240) % 480 == 0
+
+
+def test_openroad_agrees_on_the_blocks(tmp_path):
+    # Both kinds go in one run, as make access runs them, and the row cells must see exactly what a run of their own sees.
+    grid_list = grids()
+    row_results, _ = access.check(LEF, grid_list)
+    block_results, _ = access.check_blocks(LEF, grid_list)
+    cells, blocks = sorted(ROW_CELLS), sorted(BLOCK_PINS)
+    macros = {cell: access.read_macro(LEF / f"{cell}.lef", cell) for cell in cells + blocks}
+    for grid in grid_list:
+        report = access.run_openroad(grid, LEF, access.tech_lef_path(), sorted(cells + blocks), tmp_path / "both")
+        alone = access.run_openroad(grid, LEF, access.tech_lef_path(), cells, tmp_path / "rows")
+        rows = report.of(cells)
+        assert (rows.instances, rows.points, rows.empty) == (alone.instances, alone.points, alone.empty)
+
+        part = report.of(blocks)
+        faults, notes = access.router_faults(part, grid, macros, block_results)
+        print(f"OpenROAD on {grid.name}: {len(part.points)} block access points, {len(notes)} notes")
+        assert faults == []
+        terminals = {(point.instance, point.pin) for point in part.points if point.judged(grid)}
+        assert len(terminals) == 4 * sum(len(pins) for pins in BLOCK_PINS.values())
+        assert access.router_faults(rows, grid, macros, row_results)[0] == []
+
+
+def test_command_passes_the_blocks(capsys):
+    assert access.main(["--lef", str(LEF), "--cell", "gimux_cml_mux2", "--cell", "gimux_cml_bias"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "11 pins of 2 blocks on the lef and template tracks, 0 faults" in out
+    assert re.search(r"^gimux_cml_mux2: 9 pins checked, access points [1-9]\d* on the lef tracks and [1-9]\d* on the template tracks$", out, re.M)
+    assert re.search(r"^gimux_cml_bias: 2 pins checked, access points [1-9]\d* on the lef tracks and [1-9]\d* on the template tracks$", out, re.M)
+    assert "gimux_cml_bias IB on lef: " in out and "gimux_cml_mux2 VBN on template: " in out
+
+
+# a block pin moved
+
+@pytest.mark.parametrize("dx, centre", [(0.005, "3.125"), (-0.005, "3.115")])
+def test_block_pin_5_nm_off_its_track_fails(tmp_path, dx, centre):
+    folder = lef_copy(tmp_path / "lef", "gimux_cml_mux2", "A0", dx, 0)
+    _, faults = access.check_blocks(folder, grids(), ["gimux_cml_mux2"])
+    assert faults == [f"gimux_cml_mux2 A0: its Metal2 at the top edge is centred at x = {centre}, "
+                      "off the template Metal2 tracks (x = 0.24 + 0.48 k)"]
+
+
+def test_block_pin_5_nm_short_of_the_edge_fails(tmp_path):
+    folder = lef_copy(tmp_path / "lef", "gimux_cml_mux2", "A0", 0, -0.005)
+    _, faults = access.check_blocks(folder, grids(), ["gimux_cml_mux2"])
+    assert faults == ["gimux_cml_mux2 A0: its Metal2 meets neither the bottom nor the top edge"]
+
+
+def test_command_fails_on_a_moved_block_pin(tmp_path, capsys):
+    folder = lef_copy(tmp_path / "lef", "gimux_cml_mux2", "A0", 0.005, 0)
+    assert access.main(["--lef", str(folder), "--cell", "gimux_cml_mux2"]) == 1
+    captured = capsys.readouterr()
+    assert "FAIL gimux_cml_mux2 A0: its Metal2 at the top edge is centred at x = 3.125" in captured.err
+    assert "9 pins of 1 block on the lef and template tracks, 1 faults" in captured.out
+
+
+@pytest.mark.parametrize("pin, dx, message", [
+    ("A0", -0.48, "gimux_cml_mux2 A0 and A0_N: at x = 2.640 and 3.600 on the top edge, 0.960 apart"),
+    ("A0_N", 0.48, "gimux_cml_mux2 A0 and A0_N: at x = 3.120 and 4.080 on the top edge, 0.960 apart"),
+])
+def test_block_pair_two_tracks_apart_fails(tmp_path, pin, dx, message):
+    # either half one track away from the other, still on a template track with its access points
+    folder = lef_copy(tmp_path / "lef", "gimux_cml_mux2", pin, dx, 0)
+    results, faults = access.check_blocks(folder, grids(), ["gimux_cml_mux2"])
+    assert faults == [f"{message}, not on adjacent template Metal2 tracks (0.48 apart)"]
+    assert all(results["gimux_cml_mux2", pin, grid] for grid in access.GRIDS)
+
+
+def test_analog_pin_half_a_metal3_track_down_fails_on_the_lef_grid(tmp_path):
+    # The VBN tab holds one Via2 landing on the LEF's Metal3 track at 0.42; 0.21 lower it sits on the template's.
+    folder = lef_copy(tmp_path / "lef", "gimux_cml_mux2", "VBN", 0, -0.21)
+    lef, template = grids()
+    results, faults = access.check_blocks(folder, [lef, template], ["gimux_cml_mux2"])
+    assert faults == ["gimux_cml_mux2 VBN: no access point on the lef tracks (Metal2 x = 0 + 0.48 k, Metal1 and Metal3 y = 0 + 0.42 k)"]
+    assert results["gimux_cml_mux2", "VBN", "template"]
+
+    # OpenROAD offers Via2 on the pin's centre line, which it calls OnGrid, but none on a LEF Metal2 track
+    macros = {"gimux_cml_mux2": access.read_macro(folder / "gimux_cml_mux2.lef", "gimux_cml_mux2")}
+    report = access.run_openroad(lef, folder, access.tech_lef_path(), ["gimux_cml_mux2"], tmp_path / "runs")
+    router, _ = access.router_faults(report, lef, macros, results)
+    print("\n".join(router))
+    assert len(router) == 4 and all(" VBN: OpenROAD has no access point on the lef tracks" in fault for fault in router)
+
+
+# the rules of a block pin on hand-made blocks
+
+def wire(x, edge, height=25200):
+    """A Metal2 pin 0.20 wide centred at x, 0.985 long from the bottom or top edge."""
+    return (x - 100, 0, x + 100, 985) if edge == "bottom" else (x - 100, height - 985, x + 100, height)
+
+
+def block(pins):
+    shapes = {name: {"Metal2": kdb.Region(kdb.Box(*box))} for name, box in pins.items()}
+    return Macro("case", 14400, 25200, shapes, {})
+
+
+@pytest.mark.parametrize("true, complement, fault", [
+    (3120, 3600, None),
+    (3600, 3120, None),
+    (2640, 3600, "case A and A_N: at x = 2.640 and 3.600 on the top edge, 0.960 apart, not on adjacent template Metal2 tracks (0.48 apart)"),
+    (3600, 2640, "case A and A_N: at x = 3.600 and 2.640 on the top edge, 0.960 apart, not on adjacent template Metal2 tracks (0.48 apart)"),
+    (3120, 3120, "case A and A_N: at x = 3.120 and 3.120 on the top edge, 0.000 apart, not on adjacent template Metal2 tracks (0.48 apart)"),
+])
+def test_pair_on_adjacent_tracks(true, complement, fault):
+    case = block({"A": wire(true, "top"), "A_N": wire(complement, "top")})
+    faults = access.edge_faults(case, ["A", "A_N"], {"A": "A_N"}, access.template_grid())
+    assert faults == ([fault] if fault else [])
+
+
+def test_pair_on_both_edges_fails():
+    case = block({"A": wire(3120, "top"), "A_N": wire(3600, "bottom")})
+    faults = access.edge_faults(case, ["A", "A_N"], {"A": "A_N"}, access.template_grid())
+    assert faults == ["case A and A_N: A meets the top edge and A_N the bottom edge, so they are not side by side"]
+
+
+def test_pin_across_the_block_fails():
+    case = block({"A": (3020, 0, 3220, 25200)})
+    faults = access.edge_faults(case, ["A"], {}, access.template_grid())
+    assert faults == ["case A: its Metal2 meets the edges 2 times, at x = 3.120 on the bottom edge, x = 3.120 on the top edge, not once"]
+
+
+@pytest.mark.parametrize("left, right, count", [(3015, 3225, 0), (3015, 3220, 1), (3020, 3225, 1)])
+def test_odd_wire_is_centred_to_the_nm(left, right, count):
+    # a 0.21 wire centred on the track passes, and either edge 5 nm in moves its centre 2.5 nm off
+    case = block({"A": (left, 24215, right, 25200)})
+    assert len(access.edge_faults(case, ["A"], {}, access.template_grid())) == count
+
+
+def test_missing_block_lef(tmp_path):
+    folder = lef_copy(tmp_path / "lef")
+    (folder / "gimux_cml_bias.lef").unlink()
+    with pytest.raises(AccessError, match="gimux_cml_bias.lef: no such LEF"):
+        access.check_blocks(folder, grids())
+
+
+def cut_before(text, marker):
+    return text[:text.index(marker)]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("RECT 7.340 0.000 7.540 0.985 ;", "RECT 7.340 0.000 7.540 ;"), "KLayout can't read it"),
+    (lambda text: cut_before(text, "  OBS\n"), "has no END gimux_cml_mux2, so the LEF was cut short"),
+    (lambda text: cut_before(text, "  PIN S\n") + "  PIN S\n    DIRECTION INPUT ;\n", "KLayout can't read it"),
+    (lambda text: cut_before(text, "  PIN S_N\n") + text[text.index("  PIN VBN\n"):], "no PIN S_N"),
+    (lambda text: text.replace("  SIZE 14.4 BY 25.2 ;\n", ""), "has no SIZE"),
+    (lambda text: text.replace("gimux_cml_mux2", "gimux_cml_mux3"), "no MACRO gimux_cml_mux2"),
+    (lambda text: "", "no MACRO gimux_cml_mux2"),
+])
+def test_garbled_block_lef(tmp_path, garble, message):
+    folder = lef_copy(tmp_path / "lef")
+    path = folder / "gimux_cml_mux2.lef"
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(AccessError, match=message):
+        access.check_blocks(folder, grids(), ["gimux_cml_mux2"])
+
+
+def test_unknown_block():
+    with pytest.raises(AccessError, match="no block named nokit"):
+        access.block_pins(["nokit"])
+
+
+def test_pair_naming_no_pin(monkeypatch):
+    layout = types.SimpleNamespace(pins=[types.SimpleNamespace(name="A", use="SIGNAL")], complements={"A": "A_N"})
+    monkeypatch.setitem(access.BLOCKS, "case", lambda: layout)
+    with pytest.raises(AccessError, match="case: its pairs name A_N, which are not signal pins"):
+        access.block_pins(["case"])
+
+
+def test_openroad_missing_block_lef(tmp_path):
+    folder = lef_copy(tmp_path / "lef")
+    (folder / "gimux_cml_mux2.lef").unlink()
+    with pytest.raises(AccessError, match="gimux_cml_mux2.lef: no such LEF"):
+        access.run_openroad(grids()[0], folder, access.tech_lef_path(), ["gimux_cml_mux2"], tmp_path / "runs")
+
+
+# OpenROAD's report of a block
+
+def block_router(name):
+    lef = grids()[0]
+    results, _ = access.check_blocks(LEF, [lef], ["gimux_cml_bias"])
+    macros = {"gimux_cml_bias": access.read_macro(LEF / "gimux_cml_bias.lef", "gimux_cml_bias")}
+    return access.router_faults(access.read_router_report(CASES / name), lef, macros, results)
+
+
+def test_block_report_on_the_tracks():
+    # The IB point at x 4.56 is called OnGrid off the LEF's Metal2 tracks, which is no contradiction for a block.
+    assert block_router("report_block_good.txt") == ([], [])
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("report_block_centre_line.txt", "gimux_cml_bias_R0 IB: OpenROAD has no access point on the lef tracks (found: "
+     "Metal2 (4.560, 0.000) OnGrid/OnGrid, Metal2 (4.560, 0.420) OnGrid/OnGrid up, Metal1 (4.320, 0.420) OnGrid/OnGrid, "
+     "Metal1 (4.320, 0.565) OnGrid/OnGrid and 1 more)"),
+    ("report_block_off_metal3.txt", "gimux_cml_bias_R0 VBN: OpenROAD has no access point on the lef tracks (found: "
+     "Metal2 (5.280, 14.805) OnGrid/OnGrid up)"),
+    ("report_block_missing.txt", "gimux_cml_bias_R0 VBN: missing from OpenROAD's report"),
+])
+def test_block_report_off_the_tracks(name, fault):
+    faults, _ = block_router(name)
+    assert faults == [fault]

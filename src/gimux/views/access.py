@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import template
-from ..cells import GENERATORS
+from ..cells import BLOCKS, GENERATORS
 from ..tech import GRID, RULES
 
 HERE = Path(__file__).resolve().parent
@@ -163,6 +163,10 @@ def read_macro(path, name):
     cell = layout.cell(name)
     if cell is None:
         raise AccessError(f"{path}: no MACRO {name}")
+
+    # Ask for the macro's own END, because KLayout reads a file cut off between two statements without a word.
+    if not re.search(rf"^\s*END\s+{re.escape(name)}\s*$", path.read_text(), re.M):
+        raise AccessError(f"{path}: MACRO {name} has no END {name}, so the LEF was cut short")
     if abs(layout.dbu - 0.001) > 1e-12:
         raise AccessError(f"{path}: read with a database unit of {layout.dbu} um, not 1 nm")
 
@@ -351,8 +355,13 @@ def signal_pins(cells=None):
 
 def check(lef_folder, track_grids, cells=None):
     """Access points of every signal pin on each grid, and a message for each pin with none."""
+    return judge(lef_folder, track_grids, signal_pins(cells))
+
+
+def judge(lef_folder, track_grids, named_pins):
+    """Access points of the named pins of each cell on each grid, and a message for each pin with none."""
     results, faults = {}, []
-    for cell, pins in signal_pins(cells).items():
+    for cell, pins in named_pins.items():
         if not pins:
             continue
         macro = read_macro(Path(lef_folder) / f"{cell}.lef", cell)
@@ -365,6 +374,94 @@ def check(lef_folder, track_grids, cells=None):
                 results[cell, pin, grid.name] = points
                 if not points:
                     faults.append(f"{cell} {pin}: no access point on the {grid.name} tracks ({grid.describe()})")
+    return results, faults
+
+
+def block_pins(blocks=None):
+    """The signal and analog pins of each block, and its pairs of true and complement pins, as its generator draws them."""
+    pins, pairs = {}, {}
+    for name in blocks or BLOCKS:
+        if name not in BLOCKS:
+            raise AccessError(f"no block named {name}")
+        layout = BLOCKS[name]()
+        pins[name] = [pin.name for pin in layout.pins if pin.use in ("SIGNAL", "ANALOG")]
+        pairs[name] = dict(layout.complements)
+        strays = sorted({*pairs[name], *pairs[name].values()} - set(pins[name]))
+        if strays:
+            raise AccessError(f"{name}: its pairs name {', '.join(strays)}, which are not signal pins")
+    return pins, pairs
+
+
+@dataclass(frozen=True)
+class EdgePin:
+    """Where a block pin's Metal2 meets the bottom or top edge, x in nm."""
+
+    edge: str
+    left: int
+    right: int
+
+    @property
+    def doubled(self):
+        """Twice the centre, which is a whole number of nm for a wire of either parity."""
+        return self.left + self.right
+
+    def describe(self):
+        return f"x = {self.doubled / 2000:.3f} on the {self.edge} edge"
+
+
+def edge_pins(macro, pin):
+    """Each stretch of the bottom and top edges that the pin's Metal2 meets."""
+    metal = macro.pins.get(pin, {}).get("Metal2", kdb.Region()).merged()
+    found = []
+    for edge, bottom in (("bottom", 0), ("top", macro.height - 1)):
+        strip = metal & kdb.Region(kdb.Box(0, bottom, macro.width, bottom + 1))
+        boxes = sorted((polygon.bbox() for polygon in strip.each_merged()), key=lambda box: box.left)
+        found += [EdgePin(edge, box.left, box.right) for box in boxes]
+    return found
+
+
+def edge_faults(macro, pins, pairs, grid):
+    """A message for each pin that meets the edge other than once on a Metal2 track, and for each pair not side by side."""
+    faults, places = [], {}
+    tracks = grid.metal2
+    rule = f"x = {tracks.offset / 1000:g} + {tracks.pitch / 1000:g} k"
+    for pin in pins:
+        found = edge_pins(macro, pin)
+        if not found:
+            faults.append(f"{macro.name} {pin}: its Metal2 meets neither the bottom nor the top edge")
+        elif len(found) > 1:
+            faults.append(f"{macro.name} {pin}: its Metal2 meets the edges {len(found)} times, "
+                          f"at {', '.join(place.describe() for place in found)}, not once")
+        elif (found[0].doubled - 2 * tracks.offset) % (2 * tracks.pitch):
+            faults.append(f"{macro.name} {pin}: its Metal2 at the {found[0].edge} edge is centred at "
+                          f"x = {found[0].doubled / 2000:.3f}, off the {grid.name} Metal2 tracks ({rule})")
+        else:
+            places[pin] = found[0]
+
+    # the halves of a pair meet the same edge on adjacent tracks
+    for true, complement in sorted(pairs.items()):
+        if true not in places or complement not in places:
+            continue
+        one, other = places[true], places[complement]
+        if one.edge != other.edge:
+            faults.append(f"{macro.name} {true} and {complement}: {true} meets the {one.edge} edge and {complement} "
+                          f"the {other.edge} edge, so they are not side by side")
+        elif abs(one.doubled - other.doubled) != 2 * tracks.pitch:
+            faults.append(f"{macro.name} {true} and {complement}: at x = {one.doubled / 2000:.3f} and "
+                          f"{other.doubled / 2000:.3f} on the {one.edge} edge, {abs(one.doubled - other.doubled) / 2000:.3f} "
+                          f"apart, not on adjacent {grid.name} Metal2 tracks ({tracks.pitch / 1000:g} apart)")
+    return faults
+
+
+def check_blocks(lef_folder, track_grids, blocks=None):
+    """Access points of every signal and analog pin of each block on each grid, and a message for each pin with none,
+    for each pin off the template's Metal2 tracks at the edge and for each pair not on adjacent tracks."""
+    pins, pairs = block_pins(blocks)
+    results, faults = judge(lef_folder, track_grids, pins)
+    grid = template_grid()
+    for name in pins:
+        macro = read_macro(Path(lef_folder) / f"{name}.lef", name)
+        faults += edge_faults(macro, pins[name], pairs[name], grid)
     return results, faults
 
 
@@ -390,6 +487,20 @@ class RouterPoint:
             return self.up and self.low == "OnGrid" and self.high == "OnGrid"
         return False
 
+    def on_tracks(self, grid):
+        """A Via1 up onto a Metal2 track, or a Via2 up where a Metal2 and a Metal3 track cross, by the point's own place."""
+        if not self.up:
+            return False
+        if self.layer == "Metal1":
+            return grid.metal2.holds(self.x)
+        if self.layer == "Metal2":
+            return grid.metal2.holds(self.x) and grid.metal3.holds(self.y)
+        return False
+
+    def judged(self, grid):
+        # Judge a block's points by place, because the router marks every point on a block pin's centre line OnGrid.
+        return self.on_tracks(grid) if self.cell in BLOCKS else self.on_grid
+
     def describe(self):
         return f"{self.layer} ({self.x / 1000:.3f}, {self.y / 1000:.3f}) {self.low}/{self.high}{' up' if self.up else ''}"
 
@@ -400,6 +511,12 @@ class RouterReport:
     instances: dict
     points: list
     empty: list
+
+    def of(self, cells):
+        """The same report with only the instances of cells."""
+        instances = {name: placed for name, placed in self.instances.items() if placed[0] in cells}
+        return RouterReport(self.tracks, instances, [point for point in self.points if point.instance in instances],
+                            [(name, pin) for name, pin in self.empty if name in instances])
 
 
 def read_router_report(path):
@@ -495,7 +612,7 @@ def router_faults(report, grid, macros, results):
         checks = {"Metal1": (("low", point.y, grid.metal1), ("high", point.x, grid.metal2)),
                   "Metal2": (("low", point.x, grid.metal2), ("high", point.y, grid.metal3))}.get(point.layer, ())
         for side, value, tracks in checks:
-            if getattr(point, side) == "OnGrid" and not tracks.holds(value):
+            if point.cell not in BLOCKS and getattr(point, side) == "OnGrid" and not tracks.holds(value):
                 raise AccessError(f"{point.instance} {point.pin}: OpenROAD calls {point.describe()} OnGrid off the {grid.name} tracks")
         shapes = macro.pins.get(point.pin, {}).get(point.layer, kdb.Region())
         inside = any(polygon.inside(kdb.Point(point.x, point.y)) for polygon in shapes.each_merged())
@@ -507,8 +624,12 @@ def router_faults(report, grid, macros, results):
     for instance, (cell, orient, _, _) in sorted(report.instances.items()):
         for pin in sorted({pin for (name, pin) in terminals if name == instance} | {pin for name, pin in report.empty if name == instance}):
             points = terminals.get((instance, pin), [])
-            good = [point for point in points if point.on_grid]
-            if not good:
+            good = [point for point in points if point.judged(grid)]
+            if not good and cell in BLOCKS:
+                found = ", ".join(point.describe() for point in points[:4]) or "none"
+                more = f" and {len(points) - 4} more" if len(points) > 4 else ""
+                faults.append(f"{instance} {pin}: OpenROAD has no access point on the {grid.name} tracks (found: {found}{more})")
+            elif not good:
                 found = ", ".join(point.describe() for point in points) or "none"
                 faults.append(f"{instance} {pin}: OpenROAD has no access point on the {grid.name} tracks (preferred: {found})")
             own = results.get((cell, pin, grid.name), [])
@@ -516,7 +637,7 @@ def router_faults(report, grid, macros, results):
                 if not any(mine.layer == point.layer and mine.x == point.x and (mine.via == "Via1" or mine.y == point.y) for mine in own):
                     notes.append(f"{instance} {pin}: OpenROAD's {point.describe()} is not among the project check's points")
 
-    # check that every signal pin of every placed cell was judged
+    # check that every signal and analog pin of every placed cell was judged
     for instance, (cell, orient, _, _) in report.instances.items():
         for (name, pin, grid_name) in results:
             if name == cell and grid_name == grid.name and (instance, pin) not in terminals and (instance, pin) not in report.empty:
@@ -524,49 +645,94 @@ def router_faults(report, grid, macros, results):
     return faults, notes
 
 
+def print_points(results):
+    """Each pin's access points on each grid."""
+    for (cell, pin, grid), points in results.items():
+        if points:
+            tracks = sorted({point.x for point in points})
+            print(f"{cell} {pin} on {grid}: {len(points)} point{'s' * (len(points) > 1)} on Metal2 tracks "
+                  f"{', '.join(f'{x / 1000:.2f}' for x in tracks)}; best {best(points).describe()}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that every signal pin of the row cells has an access point "
-                                                 "on the technology LEF's tracks and on the template's.")
+    parser = argparse.ArgumentParser(description="Check that every signal pin of the row cells, and every signal and analog "
+                                                 "pin of the blocks, has an access point on the technology LEF's tracks "
+                                                 "and on the template's.")
     parser.add_argument("--lef", default="lef", help="folder of the cell LEF and gimux_site.lef (default: lef)")
     parser.add_argument("--tech-lef", help="the kit's technology LEF (default: under $PDK_ROOT)")
     parser.add_argument("--grid", action="append", choices=GRIDS, help="a track grid to check on (default: both)")
-    parser.add_argument("--cell", action="append", help="a cell to check (default: every cell)")
+    parser.add_argument("--cell", action="append", help="a row cell or block to check (default: every one)")
     parser.add_argument("--openroad", action="store_true", help="also run OpenROAD's pin access on each grid")
     parser.add_argument("--out", default="build/access", help="folder of the OpenROAD runs (default: build/access)")
     arguments = parser.parse_args(argv)
     start = time.time()
     try:
         track_grids = grids(arguments.grid or GRIDS, arguments.tech_lef)
-        results, faults = check(arguments.lef, track_grids, arguments.cell)
+        results, faults, block_results, block_faults = {}, [], {}, []
 
-        # print each pin's access points on each grid
-        for (cell, pin, grid), points in results.items():
-            if points:
-                tracks = sorted({point.x for point in points})
-                print(f"{cell} {pin} on {grid}: {len(points)} point{'s' * (len(points) > 1)} on Metal2 tracks "
-                      f"{', '.join(f'{x / 1000:.2f}' for x in tracks)}; best {best(points).describe()}")
+        # check the row cells, then the blocks
+        names = arguments.cell
+        cells = [name for name in names if name not in BLOCKS] if names else None
+        blocks = [name for name in names if name in BLOCKS] if names else None
+        if cells is None or cells:
+            results, faults = check(arguments.lef, track_grids, cells)
+            print_points(results)
+        if blocks is None or blocks:
+            block_results, block_faults = check_blocks(arguments.lef, track_grids, blocks)
+            print_points(block_results)
+            for block in sorted({cell for cell, _, _ in block_results}):
+                pins = {pin for cell, pin, _ in block_results if cell == block}
+                found = " and ".join(f"{sum(len(block_results[block, pin, grid.name]) for pin in pins)} on the {grid.name} tracks"
+                                     for grid in track_grids)
+                print(f"{block}: {len(pins)} pins checked, access points {found}")
+
         if arguments.openroad:
-            cells = sorted({cell for cell, _, _ in results})
-            macros = {cell: read_macro(Path(arguments.lef) / f"{cell}.lef", cell) for cell in cells}
+            row_cells = sorted({cell for cell, _, _ in results})
+            block_cells = sorted({cell for cell, _, _ in block_results})
+            placed = sorted(row_cells + block_cells)
+            macros = {cell: read_macro(Path(arguments.lef) / f"{cell}.lef", cell) for cell in placed}
             tech_lef = tech_lef_path(arguments.tech_lef)
             for grid in track_grids:
-                report = run_openroad(grid, arguments.lef, tech_lef, cells, arguments.out)
-                router, notes = router_faults(report, grid, macros, results)
-                judged = sum(1 for point in report.points if point.on_grid)
-                print(f"OpenROAD on {grid.name}: {len(report.instances)} instances, {len(report.points)} preferred "
-                      f"access points, {judged} on the tracks")
-                for note in notes:
-                    print(f"note: {note}")
-                faults += router
+                report = run_openroad(grid, arguments.lef, tech_lef, placed, arguments.out)
+                if row_cells:
+                    part = report.of(row_cells)
+                    router, notes = router_faults(part, grid, macros, results)
+                    judged = sum(1 for point in part.points if point.on_grid)
+                    print(f"OpenROAD on {grid.name}: {len(part.instances)} instances, {len(part.points)} preferred "
+                          f"access points, {judged} on the tracks")
+                    for note in notes:
+                        print(f"note: {note}")
+                    faults += router
+
+                # a block has no preferred points, so count every point of its instances
+                for block in block_cells:
+                    part = report.of([block])
+                    router, notes = router_faults(part, grid, macros, block_results)
+                    judged = sum(1 for point in part.points if point.judged(grid))
+                    print(f"OpenROAD on {grid.name}: {block} in {len(part.instances)} instances, {len(part.points)} "
+                          f"access points, {judged} on the tracks")
+                    for note in notes:
+                        print(f"note: {note}")
+                    block_faults += router
     except AccessError as error:
         print(f"access: error: {error}", file=sys.stderr)
         return 1
-    for fault in faults:
+
+    # sum up the row cells and the blocks, with the time on the last line
+    for fault in faults + block_faults:
         print(f"FAIL {fault}", file=sys.stderr)
-    pins = len({(cell, pin) for cell, pin, _ in results})
-    names = " and ".join(grid.name for grid in track_grids)
-    print(f"access: {pins} pins on the {names} tracks, {len(faults)} faults, {time.time() - start:.1f} s")
-    return 1 if faults else 0
+    grid_names = " and ".join(grid.name for grid in track_grids)
+    summary = []
+    if cells is None or cells:
+        summary.append(f"access: {len({(cell, pin) for cell, pin, _ in results})} pins on the {grid_names} tracks, "
+                       f"{len(faults)} faults")
+    if blocks is None or blocks:
+        count = len({cell for cell, _, _ in block_results})
+        summary.append(f"access: {len({(cell, pin) for cell, pin, _ in block_results})} pins of {count} "
+                       f"block{'s' * (count != 1)} on the {grid_names} tracks, {len(block_faults)} faults")
+    summary[-1] += f", {time.time() - start:.1f} s"
+    print("\n".join(summary))
+    return 1 if faults or block_faults else 0
 
 
 if __name__ == "__main__":
