@@ -297,18 +297,84 @@ The pins reach the tracks as follows, as ``make access`` printed them at commit 
 
 Each strip is 0.53 wide and 0.26 high, so it holds a lying landing on a track of each grid, 0.24 apart. In ``gimux_mux2_1`` the strips of S and X lie on the sides away from A0 and NET6, where the Metal2 over them clears the Metal2 of those nets.
 
+Pins of the blocks
+~~~~~~~~~~~~~~~~~~
+
+The MCML blocks ``gimux_cml_mux2`` and ``gimux_cml_bias`` are LEF blocks (CLASS BLOCK), several rows tall and without a site, and a router reaches their pins at the bottom and top edges. Each signal and analog pin is a Metal2 wire 0.20 wide that meets one of those edges centred on a template Metal2 track. Near the edge, a tab of the pin's net on a Metal3 track of the technology LEF holds a Via2 on the LEF's Metal2 track beside the pin. The true and complement pins of a pair meet the same edge on adjacent template tracks, 0.48 apart.
+
+The pins meet the edges as follows, and reach the Metal2 tracks listed, as ``make access`` printed them at commit ceb710d. Coordinates are in the block's own frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 14 26 26
+
+   * - block
+     - pin
+     - edge
+     - x at the edge
+     - LEF, Metal2 x of the points
+     - template, Metal2 x of the points
+   * - ``gimux_cml_mux2``
+     - A0, A0_N
+     - top
+     - 3.12, 3.60
+     - 2.88, 3.84
+     - 2.64 and 3.12, 3.60 and 4.08
+   * - ``gimux_cml_mux2``
+     - A1, A1_N
+     - top
+     - 10.80, 11.28
+     - 10.56, 11.52
+     - 10.32 and 10.80, 11.28 and 11.76
+   * - ``gimux_cml_mux2``
+     - Y, Y_N
+     - top
+     - 7.44, 6.96
+     - 7.68 and 8.16, 6.24 and 6.72
+     - 7.44 to 8.40, 6.00 to 6.96
+   * - ``gimux_cml_mux2``
+     - S, S_N
+     - bottom
+     - 7.44, 6.96
+     - 7.68, 6.72
+     - 7.44 and 7.92, 6.48 and 6.96
+   * - ``gimux_cml_mux2``
+     - VBN
+     - bottom
+     - 9.36
+     - 9.60
+     - 9.36
+   * - ``gimux_cml_bias``
+     - IB
+     - bottom
+     - 4.56
+     - 4.32 to 6.72
+     - 4.56 to 6.48
+   * - ``gimux_cml_bias``
+     - VBN
+     - top
+     - 5.04
+     - 3.84 to 6.72
+     - 3.60 to 6.48
+
+On the LEF's grid each pin of the mux has one Via2 point, on its tab (y 24.36 at the top edge, 0.84 for S and S_N, 0.42 for VBN). Every pin but VBN also has a Via1 point inside the block, on a gate pad for the inputs and on the output strap for Y and Y_N. The pins of the bias cell also reach the Metal1 of the devices that they join, so they reach more tracks.
+
 Checking pin access
 ~~~~~~~~~~~~~~~~~~~
 
-To check every signal pin of the committed LEF on both grids, run:
+To check every signal pin of the committed LEF, and every analog pin of the blocks, on both grids, run:
 
 .. code-block:: text
 
    make access
 
-This runs ``python -m gimux.views.access --openroad``. The check reads each cell's LEF with KLayout, the LEF's grid from the technology LEF under ``$PDK_ROOT`` and the template's from ``src/gimux/template.py``, and prints each pin's points on each grid with the best of them (one on a horizontal track first, then the one with the longest range of via centres). It fails, with the pin and the grid, for a pin without a point, for a grid that a mirrored cell sees differently, and for a LEF that is missing or can't be read. You can name one grid with ``--grid lef`` or ``--grid template``, one cell with ``--cell``, and another LEF folder with ``--lef``. Without ``--openroad`` it runs in well under a second.
+This runs ``python -m gimux.views.access --openroad``. The check reads each cell's LEF with KLayout, the LEF's grid from the technology LEF under ``$PDK_ROOT`` and the template's from ``src/gimux/template.py``, and prints each pin's points on each grid with the best of them (one on a horizontal track first, then the one with the longest range of via centres). It fails, with the pin and the grid, for a pin without a point, for a grid that a mirrored cell sees differently, and for a LEF that is missing or can't be read. You can name one grid with ``--grid lef`` or ``--grid template``, one cell or block with ``--cell``, and another LEF folder with ``--lef``. Without ``--openroad`` it runs in well under a second.
 
-With ``--openroad``, OpenROAD's detailed router gives a second opinion on each grid, in ``build/access/GRID``. ``src/gimux/views/pin_access.tcl`` runs in ``openroad -exit -no_init``. It reads the technology LEF, ``lef/gimux_site.lef`` and the cell LEF, places each row cell in R0 and MY in a row of GimuxSite and in MX and R180 in the flipped row above, makes the tracks (``make_tracks`` without options for the LEF's grid, the template's offsets on Metal1 to Metal5 for the other), runs ``pin_access`` and writes ``pin_access.odb``. ``src/gimux/views/pin_access_dump.py`` then runs in ``openroad -python`` and writes ``access_points.txt``, which gives each instance terminal's preferred access points in the cell's frame with their types (OnGrid, HalfGrid, Center, EncOpt or NearbyGrid). The Tcl binding of this OpenROAD returns an access point's type as an opaque pointer, so the types are read in the Python binding, from the byte that the pointer holds.
+The blocks are checked in the same way, with their pins and pairs taken from their generators (``BLOCKS`` in ``src/gimux/cells``) and their shapes from the LEF. A block also fails for a pin whose Metal2 meets the bottom and top edges other than exactly once, or is not centred on a template Metal2 track there to the nm, and for a pair whose halves meet different edges or are not 0.48 apart. Each block gets a line with the pins checked and the access points on each grid, and its last two lines sum up the row cells and the blocks. A LEF that ends before the END line of its MACRO fails too, because KLayout reads a file cut off between two statements without an error.
+
+With ``--openroad``, OpenROAD's detailed router gives a second opinion on each grid, in ``build/access/GRID``. ``src/gimux/views/pin_access.tcl`` runs in ``openroad -exit -no_init``. It reads the technology LEF, ``lef/gimux_site.lef`` and the cell LEF, places each row cell in R0 and MY in a row of GimuxSite and in MX and R180 in the flipped row above, places each block in all four orientations side by side as a macro one row clear above the rows, makes the tracks (``make_tracks`` without options for the LEF's grid, the template's offsets on Metal1 to Metal5 for the other), runs ``pin_access`` and writes ``pin_access.odb``. ``src/gimux/views/pin_access_dump.py`` then runs in ``openroad -python`` and writes ``access_points.txt``, which gives each instance terminal's preferred access points in the cell's frame with their types (OnGrid, HalfGrid, Center, EncOpt or NearbyGrid). The Tcl binding of this OpenROAD returns an access point's type as an opaque pointer, so the types are read in the Python binding, from the byte that the pointer holds.
+
+The core takes in the blocks as well, because ``initialize_floorplan`` refuses an instance taller than the core. The row cells keep their places of a run without the blocks, and a test compares the row cells' report of the two runs. The router keeps no preferred access points on the terminals of a block, only every point of the instance's pin access, so the report gives all of them. Neither binding wraps the vector that ``dbMPin.getPinAccess`` returns, so the dump reads its pointers in the same way and refuses any that is not an access point of the design.
 
 OpenROAD's point counts as on the tracks as follows:
 
@@ -323,6 +389,32 @@ OpenROAD's point counts as on the tracks as follows:
    * - Metal2
      - its low type, its own Metal2 track in x, and its high type, the Metal3 track in y, are both OnGrid, and it has a via up
 
-The comparison fails for an instance terminal without such a point. It stops with an error when an OnGrid coordinate is off the grid's tracks or a point lies off its pin (other than NearbyGrid), because either means that the report was misread, and when the run made other tracks than the grid asked for. OpenROAD accepts a via whose Metal1 overhangs the pin where nothing else is near, so it can choose a point that the project's check does not list; such points are printed as notes and are not faults.
+On a block pin the router calls every point on the pin's centre line OnGrid, whatever the tracks (the Metal2 of A0 of the mux at x 2.64 on the LEF's grid, for one). A block's point therefore counts by its place: it has a via up, x on a Metal2 track and, for a Metal2 point, y on a Metal3 track.
+
+The comparison fails for an instance terminal without such a point. It stops with an error when an OnGrid coordinate is off the grid's tracks or a point lies off its pin (other than NearbyGrid), because either means that the report was misread, and when the run made other tracks than the grid asked for. OpenROAD accepts a via whose Metal1 overhangs the pin where nothing else is near, so it can choose a point that the project's check does not list; such points are printed as notes and are not faults. On the blocks it also takes Via2 points whose end caps leave the Metal2 pin (S and S_N of the mux at y 5.67, and VBN of the mux and IB of the bias cell at 0.63, on the template's grid).
 
 At commit 1a3973b, ``make access`` passed on both grids, with 44 preferred points of 16 instances on each grid, all on the tracks. At the same commit, ``python -m gimux.views.access --openroad --lef DIR``, with DIR holding the LEF of commit 94a5ced from before the strips and tabs, failed: the project's check found no point on the LEF's tracks for eight of the eleven pins (A0, A1, S and X of ``gimux_mux2_1``, both pins of ``gimux_inv_2`` and of ``gimux_tie``) and none on the template's for ``gimux_mux2_1`` S, ``gimux_inv_2`` A and both pins of ``gimux_tie``. OpenROAD agreed on the LEF's tracks, and on the template's it accepted all four with vias whose Metal1 overhangs the pin by up to 0.09.
+
+At commit ceb710d, ``make access`` passed on both grids with the blocks, and its lines for the row cells were the same as at commit 9fc67e2, apart from the time, which moved to the last line. OpenROAD gave the following points for the four instances of each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - block
+     - LEF, points
+     - LEF, on the tracks
+     - template, points
+     - template, on the tracks
+   * - ``gimux_cml_mux2``
+     - 1044
+     - 44
+     - 964
+     - 764
+   * - ``gimux_cml_bias``
+     - 184
+     - 104
+     - 120
+     - 120
+
+With VBN of the mux moved 0.21 down in a copy of its LEF (``tests/test_pin_access.py``), its tab leaves the LEF's Metal3 tracks, and both the project's check and OpenROAD find no point on the LEF's grid, while the template's still holds it.

@@ -68,7 +68,7 @@ The block in `flow/block/gimux_block.v` is structural Verilog, so no synthesis i
 
 ## Pin access
 
-To check that every signal pin of the committed LEF has a Via1 access point on the technology LEF's routing tracks and on the template's, in the project's own check and in OpenROAD's `pin_access`, run:
+To check that every signal pin of the committed LEF, and every analog pin of the MCML blocks, has an access point on the technology LEF's routing tracks and on the template's, in the project's own check and in OpenROAD's `pin_access`, and that every block pin meets the block's edge on a template Metal2 track beside its complement, run:
 
     make access
 
