@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from gimux.views.delays import LibertyError, all_arcs, all_comparisons, cell_arcs, check_kit, compare, condition_labels, \
+from gimux.views.delays import LibertyError, all_arcs, all_comparisons, bias_pins, cell_arcs, check_kit, compare, condition_labels, \
     delay_rows, document, main, pdk_file, read_corners, read_kit, read_liberty, truth_table
 from rst_tables import table_rows
 
@@ -333,3 +333,37 @@ def test_two_groups_for_one_state_fail(tmp_path):
     path = variant(tmp_path, 'when : "A0&!A1";', 'when : "A1&!A0";', case=CONDITIONAL)
     with pytest.raises(LibertyError, match=r"gimux_tt\.lib: cell gimux_mux2_1 arc S to X: two combinational groups for the same state"):
         compare({"tt": read_liberty(path, "tt")}, {}, "gimux_mux2_1", {"gimux_mux2_1": {}})
+
+
+# Bias pins of the MCML cells
+
+BIAS_PIN = """    pin (VB) {
+      direction : input;
+    }
+    pin (A) {"""
+
+
+def test_bias_pin_needs_no_capacitance(tmp_path):
+    print("a bias pin named by the configuration is no signal input and needs no capacitance")
+    path = variant(tmp_path, "    pin (A) {", BIAS_PIN)
+    with pytest.raises(LibertyError, match="no capacitance"):
+        small_arcs(path)
+    arcs = cell_arcs(read_liberty(path, "tt"), "small_tbuf", frozenset({"VB"}))
+    assert sorted(arc.source for arc in arcs) == ["A", "EN", "EN"]
+
+    print("a timing group related to a bias pin fails")
+    with pytest.raises(LibertyError, match="related to bias pin A"):
+        cell_arcs(read_liberty(path, "tt"), "small_tbuf", frozenset({"VB", "A"}))
+
+
+def test_bias_pins_of_the_configuration(tmp_path):
+    print("bias pins from the MCML configuration, and a missing or garbled one")
+    found = bias_pins()
+    assert found["gimux_cml_mux2"] == {"VBN"}
+    assert found["gimux_cml_bias"] == {"IB", "VBN"}
+    with pytest.raises(LibertyError, match="no such configuration"):
+        bias_pins(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[cell]\nname = ")
+    with pytest.raises(LibertyError, match="not readable as TOML"):
+        bias_pins(garbled)

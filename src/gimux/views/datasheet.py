@@ -1,6 +1,7 @@
 """Cell datasheets"""
 
 import argparse
+import csv
 import shutil
 import subprocess
 import sys
@@ -9,9 +10,9 @@ from pathlib import Path
 from liberty.boolean_functions import parse_boolean_function
 
 from ..template import HEIGHT
-from .delays import FIRST_LOAD, KIT_CELLS, POWER_AXES, SLEW_INDEX, LibertyError, check_kit, compare, condition_labels, \
-    conditions_text, corners_text, delay_rows, input_names, kit_entry, pdk_file, read_corners, read_kit, rst_table, \
-    sources_rows, text, truth_table
+from .delays import FIRST_LOAD, KIT_CELLS, MCML_CORNERS, POWER_AXES, SLEW_INDEX, LibertyError, bias_pins, check_kit, \
+    compare, condition_labels, conditions_text, corners_text, delay_rows, input_names, kit_entry, pdk_file, read_corners, \
+    read_kit, rst_table, sources_rows, text, truth_table
 
 COMMAND = "make doc"
 MODULE = "python -m gimux.views.datasheet"
@@ -21,6 +22,9 @@ KIT_SITE_WIDTH = 0.48
 FLAGS = ("is_filler_cell", "dont_touch", "dont_use")
 PICTURE = Path(__file__).with_name("klayout_picture.py")
 LOAD_TOLERANCE_FF = 1e-3
+BLOCK_COMMAND = "make mcml-lib"
+PIN_CAPS = "gimux_cml_pin_caps.csv"
+PIN_CAP_COLUMNS = ["corner", "cell", "pin", "selected_when", "unselected_when", "selected_ff", "unselected_ff"]
 
 
 def first(mapping):
@@ -415,14 +419,141 @@ def datasheet(layout, libraries, kits, kit_cells=KIT_CELLS):
     return "\n".join(lines) + "\n"
 
 
-def index_page(layouts, libraries):
-    liberty = first(libraries)
+def read_pin_caps(path):
+    """Rows of the MCML pin capacitance table, keyed by (cell, pin, corner); a missing or garbled table fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no pin capacitance table (run {BLOCK_COMMAND})")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not lines or lines[0].split(",") != PIN_CAP_COLUMNS:
+        raise LibertyError(f"{path}: the columns are not {','.join(PIN_CAP_COLUMNS)}")
+    found = {}
+    for number, row in enumerate(rows, start=2):
+        if None in row or any(value is None or value == "" for value in row.values()):
+            raise LibertyError(f"{path}: row {number} does not fill every column")
+        try:
+            selected, unselected = float(row["selected_ff"]), float(row["unselected_ff"])
+        except ValueError:
+            raise LibertyError(f"{path}: row {number} has a capacitance that is not a number") from None
+        key = (row["cell"], row["pin"], row["corner"])
+        if key in found:
+            raise LibertyError(f"{path}: two rows for {row['cell']} {row['pin']} at {row['corner']}")
+        found[key] = (row["selected_when"], row["unselected_when"], selected, unselected)
+    return found
+
+
+def block_pin_rows(layout, libraries, bias, pin_caps):
+    """Pin capacitance of a block at every corner, with each data pin's capacitance with its pair unselected."""
+    header = ["Pin", "Direction"] + [f"{corner} (fF)" for corner in libraries]
+    data = sorted({pin for cell, pin, _ in pin_caps if cell == layout.name})
+    header += [f"Unselected {corner} (fF)" for corner in libraries] if data else []
     rows = []
-    for layout in layouts:
+    for pin in sorted(layout.pins, key=lambda pin: (pin.use not in ("SIGNAL", "ANALOG"), pin.name in bias, pin.direction != "INPUT", pin.name)):
+        direction = pin.direction.lower()
+        if pin.use not in ("SIGNAL", "ANALOG") or pin.name in bias:
+            kind = pin.use.lower() if pin.use not in ("SIGNAL", "ANALOG") else f"bias {direction}"
+            rows.append([pin.name, kind] + [""] * (len(header) - 2))
+            continue
+        row = [pin.name, direction]
+        row += [capacitance_text(liberty, liberty.cell(layout.name), pin.name, direction) for liberty in libraries.values()]
+        if data:
+            row += [f"{pin_caps[(layout.name, pin.name, corner)][3]:.3f}" if (layout.name, pin.name, corner) in pin_caps else ""
+                    for corner in libraries]
+        rows.append(row)
+    missing = [pin for pin in data for corner in libraries if (layout.name, pin, corner) not in pin_caps]
+    if missing:
+        raise LibertyError(f"{layout.name}: the pin capacitance table lacks {', '.join(sorted(set(missing)))} at some corner")
+    return rst_table(header, rows), data
+
+
+def check_block(layout, libraries, bias):
+    """The Liberty cell at every corner matches the block's area and its signal and bias pins."""
+    pins = {pin.name: pin.direction.lower() for pin in layout.pins if pin.use in ("SIGNAL", "ANALOG")}
+    for liberty in libraries.values():
+        if layout.name not in liberty.cells():
+            liberty.fail(f"no cell {layout.name}, which the generators build (run {BLOCK_COMMAND})")
         cell = liberty.cell(layout.name)
-        outputs = [f"{name} = {text(pin['function'])}" for name, pin in liberty_pins(liberty, cell).items()
-                   if text(pin.get("direction", "")) == "output" and pin.get("function") is not None]
-        rows.append([f"`{layout.name} <{layout.name}.rst>`_", ", ".join(outputs) or "none", f"{layout.area:.2f}"])
+        area = liberty.number(cell, "area", f"cell {layout.name}")
+        if abs(area - layout.area) > 1e-4:
+            liberty.fail(f"cell {layout.name} has area {area:g}, the layout {layout.area:g}")
+        found = {name: text(pin.get("direction", "")) for name, pin in liberty_pins(liberty, cell).items()}
+        if found != pins:
+            liberty.fail(f"cell {layout.name} has pins {found}, the layout {pins}")
+        unknown = sorted(set(bias) - set(found))
+        if unknown:
+            liberty.fail(f"cell {layout.name}: bias pins {', '.join(unknown)} are not in the Liberty")
+
+
+def block_datasheet(layout, libraries, bias, pin_caps):
+    """Datasheet of an MCML block from its generator, its Liberty at every corner and the pin capacitance table."""
+    name = layout.name
+    check_block(layout, libraries, bias)
+    cell = first(libraries).cell(name)
+    files = ", ".join(f"``{liberty.name}``" for liberty in libraries.values())
+    lines = [f".. Generated by `{COMMAND}` ({MODULE}); do not edit.", "",
+             name, "=" * len(name), "",
+             f"This datasheet was written by ``{COMMAND}`` from the cell's generator, {files} and ``lib/{PIN_CAPS}``.", "",
+             f".. image:: ../../build/doc/{name}.png", f"   :alt: layout of {name}", ""]
+
+    # describe function and pins
+    lines += ["Function", "--------", ""] + function_lines(first(libraries), cell)
+    if layout.complements:
+        pairs = ", ".join(f"{true} and {complement}" for true, complement in layout.complements.items())
+        lines += ["", f"The cell is differential: {pairs} are true and complement pins, and each input pair must switch together."]
+    lines += ["", "Pins", "----", ""]
+    rows, data = block_pin_rows(layout, libraries, bias, pin_caps)
+    text_line = ("Pin capacitance is the charge of a rise and a fall over the pin's declared swing, with its complement "
+                 "driven together, at each corner.")
+    if data:
+        text_line += (" A data pin loads less when the select leaves its pair unselected, and the Liberty carries the "
+                      "selected figure, so the last columns give the unselected one from the pin capacitance table.")
+    if bias:
+        text_line += " Bias pins carry no signal and have no capacitance in the Liberty."
+    lines += [text_line, ""] + rows
+
+    # give the block's size
+    lines += ["", "Size", "----", "",
+              f"The cell is a block of {layout.rows} rows of {HEIGHT:g} um and {sites(layout.sites)} sites. The kit has no cell of this kind.", ""]
+    lines += rst_table(["Cell", "Area (um2)", "Width (um)", "Height (um)"],
+                       [[name, f"{layout.area:.2f}", f"{layout.width:g}", f"{layout.height:g}"]])
+
+    # add the delays
+    comparison = compare(libraries, {}, name, bias=frozenset(bias))
+    lines += ["", "Delays", "------", ""]
+    if comparison.pairs:
+        lines += [conditions_text(comparison) + " Delays and slews are taken between crossings of each pin's own mid-swing.", ""]
+        lines += delay_rows(comparison, libraries)
+    else:
+        lines.append("The cell has no timing arcs.")
+
+    # add energy and leakage
+    lines += ["", "Energy", "------", ""] + energy_lines(name, libraries)
+    leakage = leakage_rows(name, libraries)
+    lines += ["", "Static power", "------------", "",
+              "An MCML cell draws its tail current in every state, so the Liberty's leakage is its static power.", ""]
+    lines += rst_table(["State"] + [f"{corner} (pW)" for corner in libraries], leakage)
+
+    # name the files it was written from
+    lines += ["", "Source", "------", "",
+              f"The numbers were read from the files below, which ``{BLOCK_COMMAND}`` writes. {corners_text(libraries)} "
+              f"This page was written by ``{COMMAND}`` ({MODULE}) from these files and the cell's generator alone, "
+              "so a page written again from the same files is the same.", ""]
+    lines += sources_rows(libraries, {})
+    return "\n".join(lines) + "\n"
+
+
+def index_page(layouts, libraries, blocks=(), block_libraries=None):
+    rows = []
+    for group, found in ((layouts, libraries), (blocks, block_libraries)):
+        if not group:
+            continue
+        liberty = first(found)
+        for layout in group:
+            cell = liberty.cell(layout.name)
+            outputs = [f"{name} = {text(pin['function'])}" for name, pin in liberty_pins(liberty, cell).items()
+                       if text(pin.get("direction", "")) == "output" and pin.get("function") is not None]
+            rows.append([f"`{layout.name} <{layout.name}.rst>`_", ", ".join(outputs) or "none", f"{layout.area:.2f}"])
     lines = [f".. Generated by `{COMMAND}` ({MODULE}); do not edit.", "",
              "Cell datasheets", "===============", "",
              "Each cell of the library has a datasheet, written from its generator and the committed Liberty.", ""]
@@ -450,26 +581,34 @@ def render(names, gds_folder, out_folder):
 
 
 def main(argv=None):
-    from ..cells import GENERATORS
+    from ..cells import BLOCKS, GENERATORS
 
     parser = argparse.ArgumentParser(prog=MODULE)
-    parser.add_argument("--lib", default="lib", help="folder of gimux_tt.lib, gimux_ss.lib and gimux_ff.lib")
+    parser.add_argument("--lib", default="lib", help="folder of gimux_CORNER.lib, gimux_cml_CORNER.lib and the MCML pin capacitance table")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc/cells")
     parser.add_argument("--pictures", default="build/doc")
     arguments = parser.parse_args(argv)
     try:
         libraries = read_corners(arguments.lib)
+        block_libraries = read_corners(arguments.lib, MCML_CORNERS, "gimux_cml")
+        pin_caps = read_pin_caps(Path(arguments.lib) / PIN_CAPS)
+        bias = bias_pins()
         kits = read_kit(libraries)
         layouts = [build() for build in GENERATORS.values()]
-        render(list(GENERATORS), Path(arguments.gds), Path(arguments.pictures))
+        blocks = [build() for build in BLOCKS.values()]
+        render(list(GENERATORS) + list(BLOCKS), Path(arguments.gds), Path(arguments.pictures))
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         for layout in layouts:
             path = out / f"{layout.name}.rst"
             path.write_text(datasheet(layout, libraries, kits))
             print(f"wrote {path}")
-        (out / "index.rst").write_text(index_page(layouts, libraries))
+        for layout in blocks:
+            path = out / f"{layout.name}.rst"
+            path.write_text(block_datasheet(layout, block_libraries, bias.get(layout.name, frozenset()), pin_caps))
+            print(f"wrote {path}")
+        (out / "index.rst").write_text(index_page(layouts, libraries, blocks, block_libraries))
         print(f"wrote {out / 'index.rst'}")
     except LibertyError as error:
         sys.exit(f"datasheet: {error}")

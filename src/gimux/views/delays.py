@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
@@ -18,6 +20,8 @@ from ..spice import KIT, SimulationError, pdk_root
 COMMAND = "make delays"
 MODULE = "python -m gimux.views.delays"
 CORNERS = ("tt", "ss", "ff")
+MCML_CORNERS = ("tt", "ss", "ff", "ss_highres")
+MCML_CONFIGURATION = Path(__file__).resolve().parents[3] / "signoff" / "gimux_cml.toml"
 SLEW_INDEX = 2
 FIRST_LOAD, FIFTH_LOAD = 0, 4
 FANOUT = 3
@@ -46,6 +50,8 @@ KIT_CELLS = {
     "gimux_fill_1": {"sg13g2_fill_1": {}},
     "gimux_fill_2": {"sg13g2_fill_2": {}},
     "gimux_fill_4": {"sg13g2_fill_4": {}},
+    "gimux_cml_mux2": {},
+    "gimux_cml_bias": {},
 }
 
 
@@ -191,6 +197,18 @@ class Liberty:
                   f"{self.femtofarads(first):.4g} fF nor that plus the capacitance of pin {output}")
 
 
+def bias_pins(configuration=MCML_CONFIGURATION):
+    """Pins of each cell that a signoff configuration declares as bias, which carry no signal and no capacitance."""
+    path = Path(configuration)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LibertyError(f"{path}: not readable as TOML ({error})") from None
+    return {cell["name"]: frozenset(cell.get("bias", {})) for cell in data.get("cell", []) if "name" in cell}
+
+
 def read_liberty(path, corner, name=None):
     path = Path(path)
     if not path.is_file():
@@ -208,8 +226,8 @@ def read_liberty(path, corner, name=None):
                    name or str(path), hashlib.sha256(data).hexdigest()[:DIGEST_LENGTH])
 
 
-def read_corners(folder):
-    return {corner: read_liberty(Path(folder) / f"gimux_{corner}.lib", corner) for corner in CORNERS}
+def read_corners(folder, corners=CORNERS, library="gimux"):
+    return {corner: read_liberty(Path(folder) / f"{library}_{corner}.lib", corner) for corner in corners}
 
 
 def pdk_file(relative):
@@ -265,8 +283,10 @@ def truth_table(expression, names, where):
                  for values in product((False, True), repeat=len(names)))
 
 
-def input_names(cell):
-    return [text(name) for pin in cell.get_groups("pin") if text(pin.get("direction", "")) == "input" for name in pin.args]
+def input_names(cell, bias=frozenset()):
+    """Signal inputs of a Liberty cell, without the bias pins named."""
+    return [text(name) for pin in cell.get_groups("pin") if text(pin.get("direction", "")) == "input"
+            for name in pin.args if text(name) not in bias]
 
 
 @dataclass
@@ -289,7 +309,7 @@ class Arc:
         return f"{self.source} to {self.output}"
 
 
-def cell_arcs(liberty, name):
+def cell_arcs(liberty, name, bias=frozenset()):
     """Every timing arc of one cell: delays in ps at the first load, fan-out of three and fifth load.
 
     Loads are external, without any output capacitance that a table counts in its axis.
@@ -298,8 +318,8 @@ def cell_arcs(liberty, name):
     arcs = []
     seen = set()
 
-    # check every input pin's capacitance
-    for pin_name in input_names(cell):
+    # check every signal input's capacitance
+    for pin_name in input_names(cell, bias):
         liberty.pin_capacitance(cell, pin_name)
 
     for pin in cell.get_groups("pin"):
@@ -312,6 +332,8 @@ def cell_arcs(liberty, name):
             if not sources:
                 liberty.fail(f"cell {name} pin {output}: timing group with no related_pin")
             for source in sources:
+                if source in bias:
+                    liberty.fail(f"cell {name} pin {output}: timing group related to bias pin {source}")
                 key = (source, output, kind, when)
                 where = f"cell {name} arc {source} to {output} ({kind}{', when ' + when if when else ''})"
                 if key in seen:
@@ -340,9 +362,9 @@ def arc_key(arc):
     return arc.source, arc.output, arc.kind, arc.when
 
 
-def corner_arcs(libraries, name):
+def corner_arcs(libraries, name, bias=frozenset()):
     """Arcs of one cell at every corner, in Liberty order with the corners together."""
-    by_corner = {corner: cell_arcs(liberty, name) for corner, liberty in libraries.items()}
+    by_corner = {corner: cell_arcs(liberty, name, bias) for corner, liberty in libraries.items()}
     first_corner, first = next(iter(by_corner.items()))
     keys = [arc_key(arc) for arc in first]
     for corner, arcs in by_corner.items():
@@ -365,8 +387,9 @@ def cell_names(libraries):
     return names
 
 
-def all_arcs(libraries):
-    return {name: corner_arcs(libraries, name) for name in cell_names(libraries)}
+def all_arcs(libraries, bias=None):
+    bias = bias or {}
+    return {name: corner_arcs(libraries, name, bias.get(name, frozenset())) for name in cell_names(libraries)}
 
 
 @dataclass
@@ -406,17 +429,17 @@ def condition_labels(keys):
     return {key: key[-1] if key[-1] else ("default" if key[:-1] in conditional else "") for key in keys}
 
 
-def compare(libraries, kits, name, kit_cells=KIT_CELLS):
+def compare(libraries, kits, name, kit_cells=KIT_CELLS, bias=frozenset()):
     """Arcs of a cell matched with its kit cells' arcs by pins, timing type and condition."""
     entry = kit_entry(name, kit_cells)
     if entry and sorted(kits) != sorted(libraries):
         raise LibertyError(f"{name}: kit Liberty at corners {sorted(kits)}, expected {sorted(libraries)}")
     first = next(iter(libraries.values()))
-    inputs = input_names(first.cell(name))
+    inputs = input_names(first.cell(name), bias)
     pairs = {}
 
     # take this cell's arcs
-    for arc in corner_arcs(libraries, name):
+    for arc in corner_arcs(libraries, name, bias):
         where = f"{libraries[arc.corner].path}: cell {name} arc {arc.label}"
         truth = truth_table(arc.when, inputs, where) if arc.when else None
         pair = pairs.setdefault((arc.source, arc.output, arc.kind, truth), Pair(arc.source, arc.output, arc.kind, truth))
@@ -447,8 +470,9 @@ def compare(libraries, kits, name, kit_cells=KIT_CELLS):
     return Comparison(name, entry, ordered)
 
 
-def all_comparisons(libraries, kits, kit_cells=KIT_CELLS):
-    return [compare(libraries, kits, name, kit_cells) for name in cell_names(libraries)]
+def all_comparisons(libraries, kits, kit_cells=KIT_CELLS, bias=None):
+    bias = bias or {}
+    return [compare(libraries, kits, name, kit_cells, bias.get(name, frozenset())) for name in cell_names(libraries)]
 
 
 def conditions(arcs):
@@ -538,9 +562,27 @@ def sources_rows(libraries, kits):
                      [[f"``{liberty.name}``", liberty.digest] for liberty in list(libraries.values()) + list(kits.values())])
 
 
-def document(libraries, kits, comparisons):
-    files = ", ".join(f"``{liberty.name}``" for liberty in libraries.values())
+def cell_sections(comparisons, libraries):
+    """A section of rows for each cell with arcs, and a line naming the cells without."""
+    lines = []
     timed = [comparison for comparison in comparisons if comparison.pairs]
+    for comparison in timed:
+        name = comparison.name
+        lines += ["", name, "-" * len(name), ""]
+        if comparison.kit_cells:
+            lines += [kit_text(comparison), ""]
+        lines += delay_rows(comparison, libraries)
+    untimed = [comparison.name for comparison in comparisons if not comparison.pairs]
+    if untimed:
+        lines += ["", "Cells without timing arcs: " + ", ".join(untimed) + "."]
+    return lines
+
+
+def document(libraries, kits, comparisons, blocks=None):
+    """The page: the row cells, then the MCML cells of blocks (their libraries and comparisons) if given."""
+    block_libraries, block_comparisons = blocks or ({}, [])
+    files = ", ".join(f"``{liberty.name}``" for liberty in list(libraries.values()) + list(block_libraries.values()))
+    timed = [comparison for comparison in comparisons + block_comparisons if comparison.pairs]
     lines = [f".. Generated by `{COMMAND}` ({MODULE}); do not edit.",
              "", "Cell delays", "===========", "",
              f"This table is generated by ``{COMMAND}`` from {files} and the kit's Liberty at the same corners."]
@@ -556,43 +598,48 @@ def document(libraries, kits, comparisons):
                   "", "An arc that the Liberty splits by the state of the other inputs has one row for each ``when`` "
                   "condition, which names the state, and a row marked default for its group without a condition. "
                   "Beside each figure is that of the kit's nearest cell at the same point, where the kit has the arc."]
-    for comparison in timed:
-        name = comparison.name
-        lines += ["", name, "-" * len(name), ""]
-        if comparison.kit_cells:
-            lines += [kit_text(comparison), ""]
-        lines += delay_rows(comparison, libraries)
-    untimed = [comparison.name for comparison in comparisons if not comparison.pairs]
-    if untimed:
-        lines += ["", "Cells without timing arcs: " + ", ".join(untimed) + "."]
-    lines += ["", "Sources", "-------", "", "The table follows from these files alone.", ""] + sources_rows(libraries, kits)
+    lines += cell_sections(comparisons, libraries)
+    if block_comparisons:
+        lines += ["", "MCML cells", "----------", "",
+                  "The MCML cells have a library of their own at each corner. Each true input is driven together with its "
+                  "complement between the levels that the cell declares, and delays and slews are taken between crossings of "
+                  "each pin's own mid-swing, so they do not compare with a delay at half the supply. The fan-out-of-three "
+                  "load takes the data pin's capacitance with its pair selected, which is the one the Liberty carries. "
+                  "The kit has no MCML cell. " + corners_text(block_libraries)]
+        lines += cell_sections(block_comparisons, block_libraries)
+    sources = {**{liberty.name: liberty for liberty in libraries.values()}, **{liberty.name: liberty for liberty in block_libraries.values()}}
+    lines += ["", "Sources", "-------", "", "The table follows from these files alone.", ""]
+    lines += sources_rows(sources, kits)
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=MODULE)
-    parser.add_argument("--lib", default="lib", help="folder of gimux_tt.lib, gimux_ss.lib and gimux_ff.lib")
+    parser.add_argument("--lib", default="lib", help="folder of gimux_CORNER.lib and gimux_cml_CORNER.lib")
     parser.add_argument("--out", default="doc/delays.rst")
     arguments = parser.parse_args(argv)
     try:
         libraries = read_corners(arguments.lib)
-        for liberty in libraries.values():
+        block_libraries = read_corners(arguments.lib, MCML_CORNERS, "gimux_cml")
+        for liberty in list(libraries.values()) + list(block_libraries.values()):
             print(f"read {liberty.path}: {len(liberty.cells())} cells", file=sys.stderr)
         kits = read_kit(libraries)
         check_kit(libraries, kits)
         for kit in kits.values():
             print(f"read {kit.path}", file=sys.stderr)
         comparisons = all_comparisons(libraries, kits)
-        page = document(libraries, kits, comparisons)
+        block_comparisons = all_comparisons(block_libraries, {}, bias=bias_pins())
+        page = document(libraries, kits, comparisons, (block_libraries, block_comparisons))
     except LibertyError as error:
         sys.exit(f"delays: {error}")
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(page)
     print(page)
-    ours = sum(1 for comparison in comparisons for pair in comparison.pairs if pair.ours)
-    kit_only = sum(1 for comparison in comparisons for pair in comparison.pairs if not pair.ours)
-    print(f"wrote {out}: {ours} arcs of {len(comparisons)} cells, and {kit_only} arcs that only the kit cells have", file=sys.stderr)
+    everything = comparisons + block_comparisons
+    ours = sum(1 for comparison in everything for pair in comparison.pairs if pair.ours)
+    kit_only = sum(1 for comparison in everything for pair in comparison.pairs if not pair.ours)
+    print(f"wrote {out}: {ours} arcs of {len(everything)} cells, and {kit_only} arcs that only the kit cells have", file=sys.stderr)
 
 
 if __name__ == "__main__":
