@@ -1,9 +1,9 @@
 MCML study
 ==========
 
-``gimux_cml_mux2`` is a differential MOS current-mode 2:1 mux (Y = S ? A1 : A0) with ``rppd`` loads, two data pairs on a select pair and an NMOS tail mirrored from ``gimux_cml_bias``. Its inputs sit at the same levels as its outputs, so any output can drive any input, select included. The cells are sized before any layout with the method of *Design and Optimization of MOS Current-Mode Logic Circuits Using Mathematical Programming* (chapter 5): device currents are fitted to alpha-power forms, and an optimiser minimises the RC delay of the gate under DC constraints. This page gives the fit, the sizing and the figures of the sized schematics. You redo all of it with ``make mcml``.
+``gimux_cml_mux2`` is a differential MOS current-mode 2:1 mux (Y = S ? A1 : A0) with ``rppd`` loads, two data pairs on a select pair and an NMOS tail mirrored from ``gimux_cml_bias``. Its inputs sit at the same levels as its outputs, so any output can drive any input, select included. The cells are sized before any layout with the method of *Design and Optimization of MOS Current-Mode Logic Circuits Using Mathematical Programming* (chapter 5): device currents are fitted to alpha-power forms, and an optimiser minimises the RC delay of the gate under DC constraints. This page gives the fit, the sizing and the figures of the sized schematics, then the same figures of the drawn cells after extraction. You redo the sizing with ``make mcml``.
 
-Every figure below was made on the committed schematics by one of these runs:
+Every figure below was made by one of these runs, on the committed schematics or on the netlists that ``signoff extract signoff/gimux_cml.toml`` writes from the drawn cells:
 
 .. list-table::
    :header-rows: 1
@@ -15,10 +15,14 @@ Every figure below was made on the committed schematics by one of these runs:
      - the fit (``src/gimux/mcml/fit.toml``), and the sizing with its short list, its predictions and the short list's ngspice figures (``src/gimux/mcml/sizing.toml``)
    * - ``python -m gimux.mcml.sizing --simulate ...``
      - one sizing outside the short list, simulated and judged as the short list is
-   * - ``signoff run signoff/gimux_cml.toml``
-     - the benches ``cml_mux2`` and ``cml_bias`` on the schematics at the four corners, items ``ROW/schematic``
+   * - ``signoff sim signoff/gimux_cml.toml cml_mux2 cml_bias --corner tt,ss,ff,ss_highres --schematic``
+     - the benches ``cml_mux2`` and ``cml_bias`` on the schematics at the four corners
    * - ``make vco``
      - the VCO check on the schematics (``build/mcml/vco.txt``)
+   * - ``signoff run signoff/gimux_cml.toml``
+     - once the layouts exist, the same benches on the extracted netlists at the four corners
+   * - ``make mcml-lib``
+     - the MCML Liberty at the four corners and the table of data pin capacitance by select state, from the extracted netlists
 
 Circuit
 -------
@@ -228,7 +232,7 @@ The prediction is within 8% at tt, ss and ss_highres and 12.3% long at ff, where
 Figures at every corner
 -----------------------
 
-From ``signoff run signoff/gimux_cml.toml`` on the schematics, and the same figures from ``signoff sim signoff/gimux_cml.toml cml_mux2 cml_bias --corner tt,ss,ff,ss_highres --schematic``. The swing is the smaller one-sided peak of Y - Y_N of the mux at a fan-out of two in the delay chain, on the settled levels before each input edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
+From ``signoff sim signoff/gimux_cml.toml cml_mux2 cml_bias --corner tt,ss,ff,ss_highres --schematic``, which ``signoff run`` also gave on the schematics before the layouts existed. The swing is the smaller one-sided peak of Y - Y_N of the mux at a fan-out of two in the delay chain, on the settled levels before each input edge, because each edge kicks the output about 5% past I R through the data pair's gate-drain capacitance.
 
 .. list-table::
    :header-rows: 1

@@ -72,10 +72,10 @@ def flags_text(cell):
     return " and ".join(f"``{flag}``" for flag in flag_names(cell)) or "with no flag"
 
 
-def function_lines(liberty, cell):
+def function_lines(liberty, cell, bias=frozenset()):
     lines = []
     for name, pin in liberty_pins(liberty, cell).items():
-        if text(pin.get("direction", "")) != "output":
+        if text(pin.get("direction", "")) != "output" or name in bias:
             continue
         if pin.get("function") is None:
             liberty.fail(f"cell {text(cell.args[0])} output {name} has no function")
@@ -474,8 +474,9 @@ def check_block(layout, libraries, bias):
         if layout.name not in liberty.cells():
             liberty.fail(f"no cell {layout.name}, which the generators build (run {BLOCK_COMMAND})")
         cell = liberty.cell(layout.name)
+        # Liberty writes six significant digits, which a block's area can exceed
         area = liberty.number(cell, "area", f"cell {layout.name}")
-        if abs(area - layout.area) > 1e-4:
+        if abs(area - layout.area) > max(1e-4, 1e-5 * layout.area):
             liberty.fail(f"cell {layout.name} has area {area:g}, the layout {layout.area:g}")
         found = {name: text(pin.get("direction", "")) for name, pin in liberty_pins(liberty, cell).items()}
         if found != pins:
@@ -497,7 +498,7 @@ def block_datasheet(layout, libraries, bias, pin_caps):
              f".. image:: ../../build/doc/{name}.png", f"   :alt: layout of {name}", ""]
 
     # describe function and pins
-    lines += ["Function", "--------", ""] + function_lines(first(libraries), cell)
+    lines += ["Function", "--------", ""] + function_lines(first(libraries), cell, bias)
     if layout.complements:
         pairs = ", ".join(f"{true} and {complement}" for true, complement in layout.complements.items())
         lines += ["", f"The cell is differential: {pairs} are true and complement pins, and each input pair must switch together."]
@@ -529,10 +530,15 @@ def block_datasheet(layout, libraries, bias, pin_caps):
 
     # add energy and leakage
     lines += ["", "Energy", "------", ""] + energy_lines(name, libraries)
-    leakage = leakage_rows(name, libraries)
-    lines += ["", "Static power", "------------", "",
-              "An MCML cell draws its tail current in every state, so the Liberty's leakage is its static power.", ""]
-    lines += rst_table(["State"] + [f"{corner} (pW)" for corner in libraries], leakage)
+    lines += ["", "Static power", "------------", ""]
+    given = [liberty.cell(name).get("cell_leakage_power") is not None for liberty in libraries.values()]
+    if any(given) and not all(given):
+        raise LibertyError(f"cell {name}: cell_leakage_power is given at some corners only")
+    if all(given):
+        lines += ["An MCML cell draws its tail current in every state, so the Liberty's leakage is its static power.", ""]
+        lines += rst_table(["State"] + [f"{corner} (pW)" for corner in libraries], leakage_rows(name, libraries))
+    else:
+        lines.append("The Liberty gives the cell no leakage. Its supply current is the reference current that its IB pin takes.")
 
     # name the files it was written from
     lines += ["", "Source", "------", "",
