@@ -9,7 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from gimux.cells import mux2_1, tap, tbuf_8
-from gimux.views.datasheet import datasheet, kit_differences, render
+from gimux.views.datasheet import datasheet, kit_differences, read_pin_caps, render
 from gimux.views.delays import LibertyError, compare, read_corners, read_kit, read_liberty
 from rst_tables import table_rows
 
@@ -217,3 +217,34 @@ def test_garbled_drive_limit_fails(tmp_path, kits):
     path.write_text(CONDITIONAL.read_text().replace("max_capacitance : 0.3;", "max_capacitance : 0.3o;"))
     with pytest.raises(LibertyError, match=r"gimux_tt\.lib: pin X: max_capacitance .*0\.3o.* is not a number"):
         datasheet(mux2_1.build(), {"tt": read_liberty(path, "tt")}, {"tt": kits["tt"]})
+
+
+# MCML blocks
+
+PIN_CAPS_TEXT = """# Written by hand for this test.
+corner,cell,pin,selected_when,unselected_when,selected_ff,unselected_ff
+tt,gimux_cml_mux2,A0,!S,S,14.349,10.045
+"""
+
+
+def test_pin_caps_table(tmp_path):
+    print("the pin capacitance table by cell, pin and corner")
+    path = tmp_path / "caps.csv"
+    path.write_text(PIN_CAPS_TEXT)
+    assert read_pin_caps(path) == {("gimux_cml_mux2", "A0", "tt"): ("!S", "S", 14.349, 10.045)}
+
+    print("a missing, short, garbled, repeated or renamed table fails")
+    with pytest.raises(LibertyError, match="no pin capacitance table"):
+        read_pin_caps(tmp_path / "absent.csv")
+    cases = {
+        "short": (PIN_CAPS_TEXT + "ss,gimux_cml_mux2,A0,!S,S,13.5\n", "does not fill every column"),
+        "garbled": (PIN_CAPS_TEXT.replace("10.045", "ten"), "not a number"),
+        "repeated": (PIN_CAPS_TEXT + "tt,gimux_cml_mux2,A0,!S,S,14.0,10.0\n", "two rows"),
+        "renamed": (PIN_CAPS_TEXT.replace("selected_ff", "selected"), "the columns are not"),
+        "empty": ("# nothing\n", "the columns are not"),
+    }
+    for name, (text, message) in cases.items():
+        path.write_text(text)
+        with pytest.raises(LibertyError, match=message):
+            read_pin_caps(path)
+        print(f"  {name}: refused")
