@@ -20,7 +20,7 @@ This runs `check_antennas` in an OpenROAD process of its own (`flow/antenna/chec
 
 ## Timing views
 
-The Liberty files `lib/gimux_tt.lib`, `lib/gimux_ss.lib` and `lib/gimux_ff.lib` and the Verilog models `verilog/CELL.v` are written by the characteriser and committed. To remake them after a change to a cell, run:
+The Liberty files of the row cells, `lib/gimux_tt.lib`, `lib/gimux_ss.lib` and `lib/gimux_ff.lib`, and the Verilog models `verilog/CELL.v` are written by the characteriser and committed. The MCML cells have views of their own (see MCML cells below). To remake them after a change to a cell, run:
 
     make lib
 
@@ -36,13 +36,13 @@ To print the delay of every timing arc of every cell, run:
 
     make delays
 
-This reads the committed Liberty files and writes the table into `doc/delays.rst`, which is committed. Each arc is given at tt, ss and ff, for both output edges, at the kit's third input slew and at three loads: the first load index, a fan-out of three (three times the capacitance of the arc's input pin at that corner, interpolated linearly along the load axis) and the fifth load index. Cells without timing arcs, such as the tap, are named below the table. The command fails on a missing Liberty file or table, a missing pin capacitance or a fan-out load outside the table.
+This reads the committed Liberty files and writes the table into `doc/delays.rst`, which is committed. Each arc of a row cell is given at tt, ss and ff, and each arc of an MCML cell at tt, ss, ff and ss_highres, for both output edges, at the kit's third input slew and at three loads: the first load index, a fan-out of three (three times the capacitance of the arc's input pin at that corner, interpolated linearly along the load axis) and the fifth load index. Cells without timing arcs, such as the tap, are named below the table. The command fails on a missing Liberty file or table, a missing pin capacitance or a fan-out load outside the table. The bias pins that `signoff/gimux_cml.toml` names (VBN, IB) are no signal and need no capacitance.
 
 To write the datasheets, run:
 
     make doc
 
-This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty beside the kit cell's own figures at the same points, and the hash of every Liberty file it read. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed. `make check` writes the same pages under `build/doc` (`make doc-build`), and a test fails when a committed page differs from them.
+This builds the cells, runs `make delays` and writes a datasheet `doc/cells/CELL.rst` for every cell, with an index in `doc/cells/index.rst`. The datasheet of an MCML block gives its pins' capacitance with the pair selected and unselected, its size in rows and sites, and its delays, energy and static power from the MCML Liberty. A datasheet gives the cell's function, its pins with their capacitance, its area and width beside the kit's nearest cell, its delays, internal energy and leakage from the committed Liberty beside the kit cell's own figures at the same points, and the hash of every Liberty file it read. KLayout draws each built GDS with the kit's layer colours into `build/doc/CELL.png`, which the datasheet shows and which is not committed. `make check` writes the same pages under `build/doc` (`make doc-build`), and a test fails when a committed page differs from them.
 
 ## MCML study
 
@@ -56,7 +56,15 @@ This fits the alpha-power current forms and the capacitance forms of `sg13_lv_nm
 
 which takes the data finger count, the data finger width in um, the select and tail finger counts, the tail length in um and the load length in um. `doc/mcml_study.rst` gives the results, and its two sizing tables are printed by `build/venv/bin/python -m gimux.mcml.sizing --tables`.
 
-`signoff/gimux_cml.toml` signs off the MCML cells at tt, ss, ff and ss_highres. Until their layouts exist, each row of the specification is judged on the schematic by the benches `benches/cml_mux2.py` and `benches/cml_bias.py`, and the layout checks stand in `signoff/pending`.
+## MCML cells
+
+`gimux_cml_mux2` and `gimux_cml_bias` are drawn as blocks (LEF `CLASS BLOCK`) by `src/gimux/cells/cml_mux2.py` and `src/gimux/cells/cml_bias.py`, which read every size from `src/gimux/mcml/sizing.toml`. `make` builds their GDS and LEF with the row cells, and their LEF is committed in `lef/`. To remake their timing views, run:
+
+    make mcml-lib
+
+This extracts both blocks with `signoff extract signoff/gimux_cml.toml` and characterises the extracted mux at tt, ss, ff and ss_highres (`python -m gimux.charlib.mcml`), with the bias cell fed as the configuration's fixture says. Each true input is driven together with its complement between the levels that `signoff/gimux_cml.toml` declares, and delays and slews are taken between crossings of each pin's own mid-swing. It writes `build/lib/gimux_cml_CORNER.lib`, the capacitance of every data pin with its pair selected and unselected in `build/lib/gimux_cml_pin_caps.csv` (the Liberty carries the selected one), and the Verilog models `build/verilog/gimux_cml_*.v`. `make mcml-lib-commit` copies them over the committed files in `lib/` and `verilog/`. The MCML Liberty is a library of its own, apart from the CMOS one that OpenROAD reads for the block.
+
+`signoff/gimux_cml.toml` signs off both blocks at the four corners: DRC, LVS, extraction, LEF, the logic of the extracted mux against its model, the Liberty and its arcs, and the rows of the specification, which the benches `benches/cml_mux2.py` and `benches/cml_bias.py` print on the extracted netlists. Its fault `tests/faults/cml_mux2_cross_input.patch` crosses A0 and A0_N in the generator and the schematic template alike, so LVS passes and the logic check must fail. `doc/mcml_study.rst` gives the figures of the schematics and of the extracted cells.
 
 ## Routed block
 
@@ -116,7 +124,7 @@ The files under `signoff/*.limits.toml` hold the specification and are locked. Y
 | `cdl` | schematics, one per cell: hand-written for the CMOS cells, written from the sizing result for the MCML cells |
 | `benches` | the MCML benches that `signoff` runs, and the VCO check |
 | `lef` | committed LEF views of the cells and the site |
-| `lib` | Liberty views at tt, ss and ff, written by the characteriser |
+| `lib` | Liberty views of the row cells at tt, ss and ff and of the MCML cells at tt, ss, ff and ss_highres, with the MCML pin capacitance table, written by the characteriser |
 | `verilog` | Verilog models with `specify` blocks, written from the typical Liberty |
 | `flow/block` | the routed block's Verilog, its OpenROAD scripts and the KLayout streaming script |
 | `signoff` | sign-off configuration, limits and the list of open items |
