@@ -76,17 +76,35 @@ def sweep_columns(pin, output):
     return [f"v({pin})", f"v({output})", "i(vvdd)", "i(vvss)", f"i({source_name(pin)})"]
 
 
-def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, probes=()):
+def pin_level(name, value, vdd, levels=None):
+    """Voltage of an input at logic value 0 or 1, from its (low, high) levels or the rails."""
+    low, high = (levels or {}).get(name, (0.0, vdd))
+    return high if value else low
+
+
+def source_levels(inputs, vdd, state, levels=None, complements=None):
+    """Voltage of each input source in one state, a complement pin opposite to its true pin."""
+    found = {}
+    for name in inputs:
+        found[source_name(name)] = pin_level(name, state[name], vdd, levels)
+        if complements and name in complements:
+            found[source_name(complements[name])] = pin_level(complements[name], not state[name], vdd, levels)
+    return found
+
+
+def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, probes=(), levels=None, complements=None, extra=()):
     """A .control loop over points, each an input rise then fall in one transient.
 
     Each point is a dict with edge (start of the rise), ramp, half (time from one
     edge start to the next), load and step; waveforms go to TAG_K.txt. Where the
     circuit has a precharge switch, a precharge level starts the output there, and
-    without one the switch stays open.
+    without one the switch stays open. Inputs move between their levels, the rails
+    where none are given, and a complement pin moves as the mirror image of its pin.
     """
     source = source_name(pin)
+    low, high = pin_level(pin, 0, vdd, levels), pin_level(pin, 1, vdd, levels)
     lines = ["*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    lines += [level(source_name(name), vdd * value) for name, value in side.items()]
+    lines += [level(name, value) for name, value in source_levels(list(side), vdd, side, levels, complements).items()]
     if switch and precharge is not None:
         lines += [level("vprecharge", precharge), release()]
     elif switch:
@@ -111,10 +129,17 @@ def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, pro
         "  let tend = stop_time[point]",
         "  let cval = load_value[point]",
         "  let tmax = max_step[point]",
-        f"  alter @{source}[pwl] = [ 0 0 $&t1 0 $&t2 {vdd:g} $&t3 {vdd:g} $&t4 0 ]",
+        f"  alter @{source}[pwl] = [ 0 {low:g} $&t1 {low:g} $&t2 {high:g} $&t3 {high:g} $&t4 {low:g} ]",
+    ]
+    if complements and pin in complements:
+        mirror = complements[pin]
+        mirror_low, mirror_high = pin_level(mirror, 0, vdd, levels), pin_level(mirror, 1, vdd, levels)
+        lines.append(f"  alter @{source_name(mirror)}[pwl] = [ 0 {mirror_high:g} $&t1 {mirror_high:g} $&t2 {mirror_low:g} "
+                     f"$&t3 {mirror_low:g} $&t4 {mirror_high:g} ]")
+    lines += [
         "  alter cload $&cval",
         "  tran $&tmax $&tend 0 $&tmax",
-        f"  wrdata {tag}_{{$&point}}.txt " + " ".join(sweep_columns(pin, output)) + "".join(f" v(xdut.{net.lower()})" for net in probes),
+        f"  wrdata {tag}_{{$&point}}.txt " + " ".join(sweep_columns(pin, output) + list(extra)) + "".join(f" v(xdut.{net.lower()})" for net in probes),
         "  destroy all",
         "  let point = point + 1",
         "end",
@@ -141,18 +166,18 @@ def output_charge(tag, output, side, vdd, edge, ramp, half, step):
     ])
 
 
-def leakage(inputs, vdd, states, off=None):
+def leakage(inputs, vdd, states, off=None, levels=None, complements=None):
     """An operating point for every state, with the current of every source on one tagged line.
 
     Where off is given, the precharge switch holds the output low in each state that turns
     it off, and is open in the others.
     """
-    sources = ["vvdd"] + [source_name(name) for name in inputs]
+    sources = ["vvdd"] + (list(source_levels(inputs, vdd, states[0], levels, complements)) if states else [])
     lines = ["*ng_script", ".control"]
     if off is not None:
         lines.append(level("vprecharge", 0))
     for number, state in enumerate(states):
-        lines += [level(source_name(name), vdd * state[name]) for name in inputs]
+        lines += [level(name, value) for name, value in source_levels(inputs, vdd, state, levels, complements).items()]
         if off is not None:
             lines.append(level("vhold", 1 if off(state) else 0))
         lines.append("op")
@@ -162,18 +187,19 @@ def leakage(inputs, vdd, states, off=None):
     return "\n".join(lines + [".endc", ""])
 
 
-def leakage_power(lines, inputs, vdd, states):
+def leakage_power(lines, inputs, vdd, states, levels=None, complements=None):
     """Power that all sources deliver in each state, from the tagged lines."""
     found = {}
+    count = 1 + len(inputs) + len([name for name in inputs if complements and name in complements])
     for line in lines:
         fields = line.split()
         if fields[:1] == ["@@leakage"]:
-            if len(fields) != 3 + len(inputs):
-                raise ValueError(f"leakage line {line.strip()!r} has {len(fields) - 2} currents, expected {1 + len(inputs)}")
+            if len(fields) != 2 + count:
+                raise ValueError(f"leakage line {line.strip()!r} has {len(fields) - 2} currents, expected {count}")
             currents = [float(field) for field in fields[2:]]
-            levels = [vdd] + [vdd * states[int(fields[1])][name] for name in inputs]
+            voltages = [vdd] + list(source_levels(inputs, vdd, states[int(fields[1])], levels, complements).values())
             # a source's branch current flows into its positive node, so delivered power is -V I
-            found[int(fields[1])] = -sum(level * current for level, current in zip(levels, currents))
+            found[int(fields[1])] = -sum(voltage * current for voltage, current in zip(voltages, currents))
     if sorted(found) != list(range(len(states))):
         raise ValueError(f"leakage lines for states {sorted(found)}, expected 0 to {len(states) - 1}")
     return [found[number] for number in range(len(states))]

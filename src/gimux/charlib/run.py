@@ -107,6 +107,41 @@ class Runner:
         self.retried = 0
         self.scripts = 0
 
+    def swing(self, pin):
+        """Voltage step of an input pin, which its charge is divided by."""
+        return self.vdd
+
+    def window(self, slew, load):
+        """Half period of a point before anything is known of the cell."""
+        return first_window(slew, load, self.job.drive)
+
+    def columns(self):
+        """Waveform keys and the vectors that a sweep writes for them, ahead of any probes."""
+        arc = self.job.arc
+        return dict(zip(COLUMNS, deck.sweep_columns(arc.pin, arc.output)))
+
+    def script(self, tag, side, points, precharge=None, probes=()):
+        arc = self.job.arc
+        return deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=probes)
+
+    def figures(self, wave, input_edge, output_edge, start, end, load):
+        """Delay, slew, input charge and energy of one input edge that moves the output."""
+        return edge_figures(wave, self.vdd, input_edge, output_edge, start, end, load, THRESHOLDS)
+
+    def quiet_levels(self, state):
+        """Levels that must hold while the arc's pin moves no output in this input state."""
+        arc = self.job.arc
+        if arc.three_state and evaluate(arc.three_state, state):
+            return {}
+        return {"vout": self.vdd * evaluate(arc.function, state)}
+
+    def quiet_figures(self, wave, input_edge, start, end, levels):
+        return passive_figures(wave, self.vdd, input_edge, start, end, levels, QUIET * self.vdd)
+
+    def extra(self, sweeps):
+        """Figures beyond the tables that a subclass takes from the swept points."""
+        return {}
+
     def output_capacitance(self, arc):
         """Charge over swing of a three-state output driven from outside in every state that turns it off."""
         off_states = [state for state in states(self.job.inputs) if evaluate(arc.three_state, state)]
@@ -142,9 +177,10 @@ class Runner:
             tag = self.sweep(side, points, precharge, self.job.drivers)
             retry = []
             probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
+            columns = self.columns()
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
-                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", deck.sweep_columns(arc.pin, arc.output) + probes)
-                wave = dict(zip(["time"] + COLUMNS + ["pull_up", "pull_down"][:len(probes)], wave.values()))
+                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values()) + probes)
+                wave = dict(zip(["time"] + list(columns) + ["pull_up", "pull_down"][:len(probes)], wave.values()))
                 rise_start, fall_start = point["edge"], point["edge"] + point["half"]
                 try:
                     complete(wave["time"], fall_start + point["half"])
@@ -158,7 +194,7 @@ class Runner:
                                 held = arc.output_edge(side, arc.enabling_edge)
                                 figures[input_edge].update(release_figures(wave, self.vdd, input_edge, held, start, end, THRESHOLDS))
                             continue
-                        figures[input_edge] = dict(edge_figures(wave, self.vdd, input_edge, output_edge, start, end, point["load"], THRESHOLDS), output_edge=output_edge)
+                        figures[input_edge] = dict(self.figures(wave, input_edge, output_edge, start, end, point["load"]), output_edge=output_edge)
                 except WindowError as error:
                     self.retried += 1
                     if attempt == ATTEMPTS - 1:
@@ -172,31 +208,30 @@ class Runner:
 
     def sweep(self, side, points, precharge=None, probes=()):
         """Run the points of the arc's pin under one side state in one script, and return the script's tag."""
-        arc = self.job.arc
         self.scripts += 1
         tag = f"s{self.scripts}"
 
         # a worker's folder keeps the last job's waveforms, which must never be read as this one's
         for old in self.sim.folder.glob(f"{tag}_*.txt"):
             old.unlink()
-        script = deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=probes)
-        lines = self.sim.source(f"{tag}.ngs", script, aborts=True)
+        lines = self.sim.source(f"{tag}.ngs", self.script(tag, side, points, precharge, probes), aborts=True)
         self.transients += len(points)
         self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
+        self.lines = lines
         return tag
 
     def passive(self, side, levels):
         """Energy of each input edge at every input slew under one side state that moves no output."""
-        job, pin = self.job, self.job.arc.pin
         load = self.grid[1][0] * 1e-12
-        points = [sweep_point(slew * 1e-9, load, first_window(slew * 1e-9, load, job.drive)) for slew in self.grid[0]]
+        points = [sweep_point(slew * 1e-9, load, self.window(slew * 1e-9, load)) for slew in self.grid[0]]
         tag = self.sweep(side, points)
+        columns = self.columns()
         energies = []
         for number, point in enumerate(points):
-            wave = dict(zip(["time"] + COLUMNS, read_wrdata(self.sim.folder / f"{tag}_{number}.txt", deck.sweep_columns(pin, job.arc.output)).values()))
+            wave = dict(zip(["time"] + list(columns), read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values())).values()))
             rise_start, fall_start = point["edge"], point["edge"] + point["half"]
             complete(wave["time"], fall_start + point["half"])
-            edges = [passive_figures(wave, self.vdd, input_edge, start, end, levels, QUIET * self.vdd)["energy"]
+            edges = [self.quiet_figures(wave, input_edge, start, end, levels)["energy"]
                      for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"]))]
 
             # With no output moving, the charge that the gates push into a rail on one edge is drawn
@@ -207,15 +242,12 @@ class Runner:
 
 def passive_tables(runner, groups):
     """Input-pin energy of each condition, the larger over its side states at each slew."""
-    arc, vdd = runner.job.arc, runner.vdd
+    arc = runner.job.arc
     tables = []
     for condition, sides in groups:
         found = []
         for side in sides:
-            state = {**side, arc.pin: 0}
-            driven = not (arc.three_state and evaluate(arc.three_state, state))
-            levels = {"vout": vdd * evaluate(arc.function, state)} if driven else {}
-            found.append(runner.passive(side, levels))
+            found.append(runner.passive(side, runner.quiet_levels({**side, arc.pin: 0})))
         tables.append({"condition": condition, **{edge: [max(energies[edge][index] for energies in found) for index in range(len(runner.grid[0]))]
                                                   for edge in ("rise", "fall")}})
     return tables
@@ -245,8 +277,8 @@ def precharge_level(arc, side, vdd):
     return 0.0 if arc.output_edge(side, "rise") == "rise" else vdd
 
 
-def characterise_arc(job, sim, grid):
-    runner = Runner(job, sim, grid)
+def characterise_arc(job, sim, grid, runner=Runner):
+    runner = runner(job, sim, grid)
     arc = job.arc
     last = (len(grid[0]) - 1, len(grid[1]) - 1)
     extremes = [(0, 0), last]
@@ -255,7 +287,7 @@ def characterise_arc(job, sim, grid):
     # try every side state at the grid's extremes
     trials = {}
     for number, side in enumerate(arc.sides):
-        targets = [(i, j, first_window(grid[0][i] * 1e-9, grid[1][j] * 1e-12, job.drive)) for i, j in extremes]
+        targets = [(i, j, runner.window(grid[0][i] * 1e-9, grid[1][j] * 1e-12)) for i, j in extremes]
         trials[number] = runner.points(side, targets, precharges[number])
 
     chosen = {}
@@ -303,18 +335,20 @@ def characterise_arc(job, sim, grid):
         tables[f"{output_edge}_power"] = rows["energy"]
 
     charges = {edge: [figures[edge]["charge"] for sweep in sweeps.values() for figures in sweep.values()] for edge in ("rise", "fall")}
+    swing = runner.swing(arc.pin)
     result = {
         "pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": arc.kind, "condition": arc.condition,
         "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen.items()},
         "tables": tables,
-        "capacitance": {edge: statistics.median(values) / job.corner["vdd"] for edge, values in charges.items()},
-        "capacitance_range": {edge: (min(values) / job.corner["vdd"], max(values) / job.corner["vdd"]) for edge, values in charges.items()},
+        "capacitance": {edge: statistics.median(values) / swing for edge, values in charges.items()},
+        "capacitance_range": {edge: (min(values) / swing, max(values) / swing) for edge, values in charges.items()},
     }
     if arc.kind == "three_state":
         result["output_capacitance"] = runner.output_capacitance(arc)
         result["disable_tables"] = release_tables(sweeps, grid)
     if job.passive:
         result["passive"] = passive_tables(runner, job.passive)
+    result.update(runner.extra(sweeps))
     result.update(transients=runner.transients, aborted=runner.aborted, retried=runner.retried)
     return result
 
@@ -359,7 +393,7 @@ def execute(job, folder, grid):
     return result
 
 
-def run_all(jobs, grid, run_folder, count=None, report=print):
+def run_all(jobs, grid, run_folder, count=None, report=print, execute=execute):
     """Run every job on a pool, one run folder for each worker."""
     count = count or workers()
     folders = queue.Queue()
