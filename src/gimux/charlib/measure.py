@@ -72,6 +72,19 @@ def crossing(time, value, level, edge, start, stop):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def swing_crossing(time, value, low, high, edge, start, stop, share=0.5):
+    """First time in [start, stop] where a pin crosses a share of its own swing from low to high on the given edge."""
+    if not high > low:
+        raise MeasureError(f"a swing from {low:.4g} to {high:.4g} V has no {share:.0%} point")
+    level = low + share * (high - low)
+    try:
+        return crossing(time, value, level, edge, start, stop)
+    except WindowError:
+        point = "mid-swing" if share == 0.5 else f"{share:.0%} point of its swing"
+        raise WindowError(f"no {edge} through its {point} ({level:.4g} V, between {low:.4g} and {high:.4g} V) "
+                          f"from {start:.4g} to {stop:.4g} s") from None
+
+
 def integral(time, value, start, stop):
     """Trapezoidal integral over [start, stop], with the ends interpolated."""
     # ngspice may end a transient a rounding error short of its stop time
@@ -160,10 +173,43 @@ def supply_energy(wave, vdd, edge_start, window_end):
     return vdd * ((drawn + returned) / 2 - settled_current * (window_end - edge_start))
 
 
-def passive_figures(wave, vdd, input_edge, edge_start, window_end, levels, tolerance):
+def swing_edge_figures(wave, vdd, pins, input_edge, output_edge, edge_start, window_end, load, thresholds, output_levels, settle=0.02):
+    """Delay, output slew, input charges and internal energy of one edge of a reduced-swing pair.
+
+    pins gives the (low, high) drive levels of vin and of vin_n, the complement, which moves
+    the other way. output_levels holds where the output settles after an input fall and after
+    an input rise, and the output is timed between the shares of that swing. It must come within
+    settle of that swing of its level by the window's end.
+    """
+    time, vin, vout = wave["time"], wave["vin"], wave["vout"]
+    low, high = sorted(output_levels)
+    after = output_levels[1 if input_edge == "rise" else 0]
+    if after != (high if output_edge == "rise" else low):
+        raise MeasureError(f"an input {input_edge} leaves the output at {after:.4g} V, which is no {output_edge} "
+                           f"between {low:.4g} and {high:.4g} V")
+    settled(time, vout, after, window_end, settle * (high - low))
+    complement_edge = "fall" if input_edge == "rise" else "rise"
+    for name, edge in (("vin", input_edge), ("vin_n", complement_edge)):
+        pin_low, pin_high = pins[name]
+        settled(time, wave[name], pin_high if edge == "rise" else pin_low, window_end, 0.01 * (pin_high - pin_low))
+
+    input_middle = swing_crossing(time, vin, *pins["vin"], input_edge, edge_start, window_end)
+    output_middle = swing_crossing(time, vout, low, high, output_edge, edge_start, window_end, thresholds[1])
+    first, second = (thresholds[0], thresholds[2]) if output_edge == "rise" else (thresholds[2], thresholds[0])
+    slew = swing_crossing(time, vout, low, high, output_edge, edge_start, window_end, second) - \
+        swing_crossing(time, vout, low, high, output_edge, edge_start, window_end, first)
+
+    charge = input_charge(wave, input_edge, edge_start, window_end)
+    complement_charge = input_charge({"time": time, "iin": wave["iin_n"]}, complement_edge, edge_start, window_end)
+    energy = supply_energy(wave, vdd, edge_start, window_end) - load * vdd * vdd / 2
+    return {"delay": output_middle - input_middle, "slew": slew, "charge": charge, "complement_charge": complement_charge, "energy": energy}
+
+
+def passive_figures(wave, vdd, input_edge, edge_start, window_end, levels, tolerance, input_levels=None):
     """Energy of an input edge that moves no output, which must stay within tolerance of its level."""
     time = wave["time"]
-    settled(time, wave["vin"], vdd if input_edge == "rise" else 0.0, window_end, 0.01 * vdd)
+    low, high = input_levels or (0.0, vdd)
+    settled(time, wave["vin"], high if input_edge == "rise" else low, window_end, 0.01 * (high - low))
     for name, level in levels.items():
         inside = (time >= edge_start) & (time <= window_end)
         worst = float(np.max(np.abs(wave[name][inside] - level)))
