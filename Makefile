@@ -8,7 +8,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build extract characterise lib lef access delays doc doc-build block mcml-sizing vco mcml-build mcml test check clean
+.PHONY: all venv build extract characterise lib mcml-lib mcml-lib-commit lef access delays doc doc-build block mcml-sizing vco mcml-build mcml test check clean
 
 all: build
 
@@ -42,6 +42,15 @@ characterise: extract
 	$(VPY) -m gimux.views.verilog build/lib/gimux_tt.lib build/verilog && \
 	echo "characterise: $$(( $$(date +%s) - start )) s"
 
+# The MCML Liberty and models come from the netlists that sign-off extracts from the MCML layouts.
+mcml-lib: build
+	@start=$$(date +%s); \
+	echo "== mcml-lib"; \
+	signoff extract signoff/gimux_cml.toml && \
+	$(VPY) -m gimux.charlib.mcml && \
+	$(VPY) -m gimux.views.verilog --blocks build/lib/gimux_cml_tt.lib build/verilog && \
+	echo "mcml-lib: $$(( $$(date +%s) - start )) s"
+
 # Copy the built views over the committed ones after a change to a cell.
 lef: build
 	@echo "== lef"; \
@@ -61,6 +70,12 @@ lib: characterise
 	cp build/lib/*.lib lib/ && \
 	cp build/verilog/*.v verilog/ && \
 	echo "lib: copied $$(ls build/lib/*.lib | wc -l) Liberty files over lib/ and $$(ls build/verilog/*.v | wc -l) Verilog models over verilog/"
+
+mcml-lib-commit: mcml-lib
+	@echo "== mcml-lib-commit"; \
+	cp build/lib/gimux_cml_*.lib build/lib/gimux_cml_pin_caps.csv lib/ && \
+	cp build/verilog/gimux_cml_*.v verilog/ && \
+	echo "mcml-lib-commit: copied $$(ls build/lib/gimux_cml_*.lib | wc -l) MCML Liberty files and their pin capacitance table over lib/ and $$(ls build/verilog/gimux_cml_*.v | wc -l) MCML Verilog models over verilog/"
 
 # Tables and datasheets read the committed Liberty, not build/lib, and the kit's Liberty at the same corners.
 delays: venv
@@ -136,7 +151,7 @@ test: venv
 	echo "tests: $$(( $$(date +%s) - start )) s, $$(tail -n 1 build/pytest.txt | grep -o '[0-9]* passed' || echo 'none passed')"
 
 # Sign off every configuration, keep each output and fail on FAIL or ERROR.
-check: characterise doc-build block access mcml-build test
+check: characterise mcml-lib doc-build block access mcml-build test
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }; \
 	status=0; \
 	for config in $(CONFIGS); do \
