@@ -31,7 +31,8 @@ BIAS = "gimux_cml_bias"
 FUNCTION = "(!S&A0)|(S&A1)"
 INPUTS = ["A0", "A1", "S"]
 COMPLEMENTS = {"A0": "A0_N", "A1": "A1_N", "S": "S_N"}
-PORTS = ["A0", "A0_N", "A1", "A1_N", "S", "S_N", "Y", "Y_N", "VBN"]
+PORTS = ["A0", "A0_N", "A1", "A1_N", "S", "S_N", "VBN", "Y", "Y_N"]
+SCHEMATIC_PORTS = ["A0", "A0_N", "A1", "A1_N", "S", "S_N", "Y", "Y_N", "VBN"]
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
 # the mux until its generator is registered in gimux.cells.BLOCKS
@@ -144,7 +145,7 @@ def declared(configuration, pin, vdd):
 
 def netlists(folder):
     for cell in (MUX, BIAS):
-        (folder / f"{cell}.spice").write_text(f".subckt {cell} {' '.join(PORTS) + ' VDD VSS' if cell == MUX else 'IB VBN VDD VSS'}\n.ends\n")
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} {' '.join(SCHEMATIC_PORTS) + ' VDD VSS' if cell == MUX else 'IB VBN VDD VSS'}\n.ends\n")
 
 
 def drive_of(configuration, folder):
@@ -260,7 +261,7 @@ def test_plan_of_the_mux(tmp_path):
     corner_list = read_corners(LIMITS)
     settings = {MUX: mcml.settings(CONFIGURATION, MUX)}
     print("planning without the bias cell's netlist, which the fixture names")
-    (tmp_path / f"{MUX}.spice").write_text(f".subckt {MUX} {' '.join(PORTS)} VDD VSS\n.ends\n")
+    (tmp_path / f"{MUX}.spice").write_text(f".subckt {MUX} {' '.join(SCHEMATIC_PORTS)} VDD VSS\n.ends\n")
     with pytest.raises(SystemExit, match=re.escape(str(tmp_path / f"{BIAS}.spice"))):
         mcml.plan([DESCRIPTION], corner_list, tmp_path, settings)
 
@@ -285,7 +286,7 @@ def test_circuit_holds_the_fixture(tmp_path):
     print(circuit)
     for line in settings[MUX]["fixture"].splitlines():
         assert line in circuit.splitlines()
-    assert f"xdut {' '.join(PORTS)} VDD VSS {MUX}" in circuit
+    assert f"xdut {' '.join(SCHEMATIC_PORTS)} VDD VSS {MUX}" in circuit
     assert ".lib" in circuit and "res_typ" in circuit
     assert all(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" in circuit for pin in PORTS[:6])
 
@@ -295,9 +296,9 @@ def test_copies_have_their_own_fixture_supplies_and_drive(tmp_path):
     settings = {MUX: mcml.settings(CONFIGURATION, MUX)}
     job, = [job for job in mcml.plan([DESCRIPTION], read_corners(LIMITS)[:1], tmp_path, settings) if job.name.startswith(f"{MUX} A0-Y ")]
     lines = mcml.copies_circuit(job).splitlines()
-    wrapper = lines.index(f".subckt fixed_{MUX} {' '.join(PORTS[:-1])} VDD VSS")
+    wrapper = lines.index(f".subckt fixed_{MUX} {' '.join(SCHEMATIC_PORTS[:-1])} VDD VSS")
     assert lines[wrapper + 1:wrapper + 2 + len(settings[MUX]["fixture"].splitlines())] == \
-        [f"xdut {' '.join(PORTS)} VDD VSS {MUX}", *settings[MUX]["fixture"].splitlines()]
+        [f"xdut {' '.join(SCHEMATIC_PORTS)} VDD VSS {MUX}", *settings[MUX]["fixture"].splitlines()]
     copies = [line.split() for line in lines if line.startswith("xcopy")]
     print("\n".join(" ".join(fields) for fields in copies))
     assert len(copies) == mcml.COPIES

@@ -19,7 +19,7 @@ from . import deck, liberty
 from .__main__ import assemble, kit_grid, merged_capacitance
 from .function import arcs, passive, states
 from .measure import MeasureError, input_charge, passive_figures, swing_edge_figures
-from .run import QUIET, THRESHOLDS, Job, Runner, characterise_arc, ramp, run_all, step
+from .run import THRESHOLDS, Job, Runner, characterise_arc, ramp, run_all, step
 
 COMMAND = "make mcml-lib"
 LIBRARY = "gimux_cml"
@@ -99,7 +99,9 @@ def describe(layout, cell_settings):
     """Pins, function and complement pairs of a block from its layout and its signoff keys."""
     bias = set(cell_settings.get("bias", {}))
     complements = dict(getattr(layout, "complements", {}) or {})
-    pins = [pin for pin in layout.pins if pin.use not in ("POWER", "GROUND")]
+
+    # ports in the LEF's order, by name
+    pins = sorted((pin for pin in layout.pins if pin.use not in ("POWER", "GROUND")), key=lambda pin: pin.name)
     directions = {pin.name: pin.direction for pin in pins}
     outputs = {pin.name: pin.function for pin in pins if pin.direction == "OUTPUT" and pin.name not in bias}
 
@@ -238,6 +240,7 @@ class BlockRunner(Runner):
         self.quiet_charges = {"rise": [], "fall": []}
         self.copies = 0
         self.placed = {}
+        self.quiet_tolerance = 0.0
 
     def swing(self, pin):
         low, high = self.job.levels[pin]
@@ -310,16 +313,20 @@ class BlockRunner(Runner):
         return swing_edge_figures(wave, self.vdd, pins, input_edge, output_edge, start, end, load, THRESHOLDS, self.output_levels(self.side), SETTLE)
 
     def quiet_levels(self, state):
-        pin = self.job.arc.pin
-        side = {name: value for name, value in state.items() if name != pin}
-        low, high = self.output_levels(side)
-        if abs(high - low) > QUIET * self.swing(pin):
-            raise MeasureError(f"{self.job.name}: the output moves {abs(high - low) * 1e3:.3g} mV where {pin} should move no output")
-        return {"vout": low}
+        """The output's level while the pin moves no output, which may move no further than its declared logic margin."""
+        arc = self.job.arc
+        side = {name: value for name, value in state.items() if name != arc.pin}
+        level = self.output_levels(side)[0]
+        highest_low, lowest_high = self.job.levels[arc.output]
+        self.quiet_tolerance = level - lowest_high if level > (highest_low + lowest_high) / 2 else highest_low - level
+        if self.quiet_tolerance <= 0:
+            raise MeasureError(f"{self.job.name}: the output stands at {level:.4g} V, inside its declared margins "
+                               f"from {highest_low:.4g} to {lowest_high:.4g} V")
+        return {"vout": level}
 
     def quiet_figures(self, wave, input_edge, start, end, levels):
         pin = self.job.arc.pin
-        found = passive_figures(wave, self.vdd, input_edge, start, end, levels, QUIET * self.swing(pin), self.job.levels[pin])
+        found = passive_figures(wave, self.vdd, input_edge, start, end, levels, self.quiet_tolerance, self.job.levels[pin])
         complement_edge = "fall" if input_edge == "rise" else "rise"
         complement = input_charge({"time": wave["time"], "iin": wave["iin_n"]}, complement_edge, start, end)
         self.quiet_charges[input_edge].append((found["charge"], complement))
@@ -382,7 +389,8 @@ def plan(descriptions, corner_list, extracted, cell_settings):
             missing = [pin for pin in cell["inputs"] if pin not in complements]
             if missing:
                 raise SystemExit(f"{name}: inputs {', '.join(missing)} have no complement pin")
-            levels = pin_levels(cell_settings[name], cell["inputs"] + [complements[pin] for pin in cell["inputs"]], corner["vdd"])
+            levels = pin_levels(cell_settings[name], cell["inputs"] + [complements[pin] for pin in cell["inputs"]] + list(cell["outputs"]),
+                                corner["vdd"])
             quiet = passive(cell["inputs"], cell["outputs"])
             cell_jobs = [BlockJob(name, corner, includes[0], cell["inputs"], arc, levels=levels, complements=complements,
                                   fixture=fixture, includes=tuple(includes), bias=tuple(cell["bias_pins"]))
