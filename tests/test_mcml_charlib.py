@@ -162,10 +162,9 @@ def drive_of(configuration, folder):
 
 
 def pwl(script, source):
-    """Levels of a source's pwl in a script, one for each point in time."""
     match = re.search(rf"alter @{source}\[pwl\] = \[ ([^\]]*) \]", script)
     assert match, f"no pwl of {source}"
-    return [float(field) for field in match.group(1).split()[1::2]]
+    return [float(field) for field in match.group(1).split() if not field.startswith("$")]
 
 
 def test_drive_levels_are_the_declared_ones(tmp_path):
@@ -180,12 +179,12 @@ def test_drive_levels_are_the_declared_ones(tmp_path):
         vdd = next(job.corner["vdd"] for job in jobs if job.corner["name"] == corner)
         low, high = declared(CONFIGURATION, "A0", vdd)
         print(f"{corner}: A0 from {low:.3f} to {high:.3f} V, A0_N the mirror image")
-        assert pwl(script, "va0_0") == pytest.approx([low, low, high, high, low], abs=1e-9)
-        assert pwl(script, "va0_n_0") == pytest.approx([high, high, low, low, high], abs=1e-9)
+        assert pwl(script, "va0") == pytest.approx([0, low, low, high, high, low], abs=1e-9)
+        assert pwl(script, "va0_n") == pytest.approx([0, high, high, low, low, high], abs=1e-9)
 
         # S held low, so S_N high, at their own levels
-        assert pwl(script, "vs") == pytest.approx([declared(CONFIGURATION, "S", vdd)[0]] * 2, abs=1e-9)
-        assert pwl(script, "vs_n") == pytest.approx([declared(CONFIGURATION, "S_N", vdd)[1]] * 2, abs=1e-9)
+        assert pwl(script, "vs") == pytest.approx([0, declared(CONFIGURATION, "S", vdd)[0], 1, declared(CONFIGURATION, "S", vdd)[0]])
+        assert pwl(script, "vs_n") == pytest.approx([0, declared(CONFIGURATION, "S_N", vdd)[1], 1, declared(CONFIGURATION, "S_N", vdd)[1]])
 
 
 def test_drive_levels_follow_an_edit(tmp_path):
@@ -202,7 +201,7 @@ def test_drive_levels_follow_an_edit(tmp_path):
         assert shift == pytest.approx(0.01, abs=1e-9)
         assert new.levels["A0_N"] == old.levels["A0_N"]
     for corner in CORNERS:
-        shift = pwl(after_scripts[corner], "va0_0")[0] - pwl(before_scripts[corner], "va0_0")[0]
+        shift = pwl(after_scripts[corner], "va0")[1] - pwl(before_scripts[corner], "va0")[1]
         print(f"{corner}: A0's low level moves {shift * 1e3:.1f} mV with the edit")
         assert shift == pytest.approx(0.01, abs=1e-9)
 
@@ -289,34 +288,6 @@ def test_circuit_holds_the_fixture(tmp_path):
     assert f"xdut {' '.join(SCHEMATIC_PORTS)} VDD VSS {MUX}" in circuit
     assert ".lib" in circuit and "res_typ" in circuit
     assert all(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" in circuit for pin in PORTS[:6])
-
-
-def test_copies_have_their_own_fixture_supplies_and_drive(tmp_path):
-    netlists(tmp_path)
-    settings = {MUX: mcml.settings(CONFIGURATION, MUX)}
-    job, = [job for job in mcml.plan([DESCRIPTION], read_corners(LIMITS)[:1], tmp_path, settings) if job.name.startswith(f"{MUX} A0-Y ")]
-    lines = mcml.copies_circuit(job).splitlines()
-    wrapper = lines.index(f".subckt fixed_{MUX} {' '.join(SCHEMATIC_PORTS[:-1])} VDD VSS")
-    assert lines[wrapper + 1:wrapper + 2 + len(settings[MUX]["fixture"].splitlines())] == \
-        [f"xdut {' '.join(SCHEMATIC_PORTS)} VDD VSS {MUX}", *settings[MUX]["fixture"].splitlines()]
-    copies = [line.split() for line in lines if line.startswith("xcopy")]
-    print("\n".join(" ".join(fields) for fields in copies))
-    assert len(copies) == mcml.COPIES
-    for number, fields in enumerate(copies):
-        assert fields[1:-1] == [f"A0_{number}", f"A0_N_{number}", "A1", "A1_N", "S", "S_N", f"Y_{number}", f"Y_N_{number}",
-                                f"VDD_{number}", f"VSS_{number}"]
-        for source in (f"vvdd_{number} VDD_{number}", f"vvss_{number} VSS_{number}", f"cload_{number} Y_{number}",
-                       f"va0_{number} A0_{number}", f"va0_n_{number} A0_N_{number}"):
-            assert any(line.startswith(source + " ") for line in lines), source
-
-
-def test_groups_share_one_time_step():
-    points = [{"step": step} for step in (2e-12, 2e-12, 10e-12) + (10e-12,) * 8]
-    found = mcml.groups(points)
-    print(f"groups {[(first, len(group)) for first, group in found]}")
-    assert [(first, len(group)) for first, group in found] == [(0, 2), (2, 7), (9, 2)]
-    assert all(len({point["step"] for point in group}) == 1 for _, group in found)
-    assert mcml.groups([]) == []
 
 
 def test_settled_levels_refused():

@@ -19,7 +19,7 @@ from . import deck, liberty
 from .__main__ import assemble, kit_grid, merged_capacitance
 from .function import arcs, passive, states
 from .measure import MeasureError, input_charge, passive_figures, swing_edge_figures
-from .run import THRESHOLDS, Job, Runner, characterise_arc, ramp, run_all, step
+from .run import COLUMNS, THRESHOLDS, Job, Runner, characterise_arc, ramp, run_all
 
 COMMAND = "make mcml-lib"
 LIBRARY = "gimux_cml"
@@ -28,9 +28,6 @@ PIN_CAPS = f"{LIBRARY}_pin_caps.csv"
 # An MCML output is a load resistor of about 2 kohm, so this is some five time constants of it.
 WINDOW_RESISTANCE = 12e3
 SELF_LOAD = 20e-15
-
-# Copies of the cell, each with its own fixture, supplies, load and drive, that share one transient
-COPIES = 7
 
 # Each edge kicks the bias line through the tail, and its filter takes nanoseconds to recover, which
 # holds an output about 1% of its swing off its operating point, so an output counts as settled at 2%.
@@ -140,15 +137,6 @@ class BlockJob(Job):
     complements: dict = field(default_factory=dict)
     fixture: str = ""
     includes: tuple = ()
-    bias: tuple = ()
-
-
-def copy_net(name, copy):
-    return f"{name}_{copy}"
-
-
-def copy_source(name, copy):
-    return f"{deck.source_name(name)}_{copy}"
 
 
 def circuit(job, output):
@@ -165,50 +153,14 @@ def circuit(job, output):
     return "\n".join(lines + [".end", ""])
 
 
-def groups(points):
-    """Runs of up to COPIES points with one time step, each with the number of its first point."""
-    found = []
-    for number, point in enumerate(points):
-        if found and len(found[-1][1]) < COPIES and found[-1][1][0]["step"] == point["step"]:
-            found[-1][1].append(point)
-        else:
-            found.append((number, [point]))
-    return found
-
-
-def copies_circuit(job):
-    """COPIES copies of the cell, each in a wrapper with its own fixture, its own supplies and load, and its own
-    sources on the arc's pin and its complement; the side inputs are shared."""
-    pin, output = job.arc.pin, job.arc.output
-    ports = deck.subckt_ports(job.netlist, job.cell)
-    wrapper = [port for port in ports if port not in job.bias]
-    own = {pin, job.complements[pin]}
-    shared = [name for side in job.inputs if side != pin for name in (side, job.complements[side])]
-    lines = [f"* {job.cell} at {job.corner['name']}, {COPIES} copies with their fixtures", header_text(job.corner).rstrip("\n")]
-    lines += [f".include {Path(path).resolve()}" for path in job.includes]
-    lines += [".option noinit", f".subckt fixed_{job.cell} {' '.join(wrapper)}", f"xdut {' '.join(ports)} {job.cell}",
-              *job.fixture.splitlines(), f".ends fixed_{job.cell}"]
-    lines += [f"{deck.source_name(name)} {name} 0 pwl(0 0 1 0)" for name in shared]
-    for copy in range(COPIES):
-        nets = [port if port in shared else copy_net(port, copy) for port in wrapper]
-        lines += [f"xcopy{copy} {' '.join(nets)} fixed_{job.cell}",
-                  f"{copy_source('VDD', copy)} {copy_net('VDD', copy)} 0 {job.corner['vdd']:g}",
-                  f"{copy_source('VSS', copy)} {copy_net('VSS', copy)} 0 0",
-                  f"cload_{copy} {copy_net(output, copy)} 0 1e-15"]
-        lines += [f"{copy_source(name, copy)} {copy_net(name, copy)} 0 pwl(0 0 1 0)" for name in sorted(own)]
-    return "\n".join(lines + [".end", ""])
-
-
-def operating_script(job, side):
-    """Operating points of every copy with the arc's pin low and high, the first copy's output level of each on a tagged line."""
-    vdd, pin = job.corner["vdd"], job.arc.pin
+def operating_script(job, output, side):
+    """Operating points with the arc's pin low and high, the output's level of each on a tagged line."""
     lines = ["*ng_script", ".control", "option numdgt=9"]
-    lines += [deck.level(name, value) for name, value in deck.source_levels(list(side), vdd, side, job.levels, job.complements).items()]
+    lines += [deck.level(name, value) for name, value in deck.source_levels(list(side), job.corner["vdd"], side, job.levels, job.complements).items()]
+    pin = job.arc.pin
     for value in (0, 1):
-        for copy in range(COPIES):
-            for name, level_value in ((pin, value), (job.complements[pin], not value)):
-                lines.append(deck.level(copy_source(name, copy), deck.pin_level(name, level_value, vdd, job.levels)))
-        lines += ["op", f"let settled = v({copy_net(job.arc.output, 0)})", f"echo @@settled {value} $&settled", "destroy all"]
+        lines += [deck.level(name, voltage) for name, voltage in deck.source_levels([pin], job.corner["vdd"], {pin: value}, job.levels, job.complements).items()]
+        lines += ["op", f"let settled = v({output})", f"echo @@settled {value} $&settled", "destroy all"]
     return "\n".join(lines + [".endc", ""])
 
 
@@ -238,8 +190,6 @@ class BlockRunner(Runner):
         self.operating = {}
         self.side = None
         self.quiet_charges = {"rise": [], "fall": []}
-        self.copies = 0
-        self.placed = {}
         self.quiet_tolerance = 0.0
 
     def swing(self, pin):
@@ -249,56 +199,22 @@ class BlockRunner(Runner):
     def window(self, slew, load):
         return ramp(slew) + 0.3e-9 + WINDOW_RESISTANCE * (load + SELF_LOAD)
 
-    def columns(self, number=0):
-        arc, copy = self.job.arc, self.placed.get(number, 0)
-        return {"vin": f"v({copy_net(arc.pin, copy)})", "vout": f"v({copy_net(arc.output, copy)})",
-                "ivdd": f"i({copy_source('VDD', copy)})", "ivss": f"i({copy_source('VSS', copy)})",
-                "iin": f"i({copy_source(arc.pin, copy)})", "vin_n": f"v({copy_net(self.complement, copy)})",
-                "iin_n": f"i({copy_source(self.complement, copy)})"}
-
-    def transient_count(self, points):
-        self.copies += len(points)
-        return len(groups(points))
-
-    def points(self, side, targets, precharge=None):
-        # points of one time step and like windows share a transient, whose length the longest of them sets
-        steps = {index: step(slew * 1e-9) for index, slew in enumerate(self.grid[0])}
-        return super().points(side, sorted(targets, key=lambda target: (steps[target[0]], target[2])), precharge)
+    def columns(self):
+        arc = self.job.arc
+        found = dict(zip(COLUMNS, deck.sweep_columns(arc.pin, arc.output)))
+        return {**found, "vin_n": f"v({self.complement})", "iin_n": f"i({deck.source_name(self.complement)})"}
 
     def script(self, tag, side, points, precharge=None, probes=()):
-        """Transients of up to COPIES points each, one point on each copy; each point's waveforms go to TAG_K.txt."""
-        vdd, pin = self.vdd, self.job.arc.pin
-        (low, high), (mirror_low, mirror_high) = self.job.levels[pin], self.job.levels[self.complement]
-        lines = ["*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-        lines += [deck.level(name, value) for name, value in deck.source_levels(list(side), vdd, side, self.job.levels, self.job.complements).items()]
-        for first, group in groups(points):
-            self.placed.update({first + copy: copy for copy in range(len(group))})
-            for copy in range(COPIES):
-                # a copy with no point of its own holds its pin low
-                if copy >= len(group):
-                    lines += [deck.level(copy_source(pin, copy), low), deck.level(copy_source(self.complement, copy), mirror_high)]
-                    continue
-                point = group[copy]
-                times = [point["edge"], point["edge"] + point["ramp"], point["edge"] + point["half"], point["edge"] + point["half"] + point["ramp"]]
-                lines.append(f"alter @{copy_source(pin, copy)}[pwl] = [ 0 {low:g} " + " ".join(
-                    f"{time:.6e} {value:g}" for time, value in zip(times, (low, high, high, low))) + " ]")
-                lines.append(f"alter @{copy_source(self.complement, copy)}[pwl] = [ 0 {mirror_high:g} " + " ".join(
-                    f"{time:.6e} {value:g}" for time, value in zip(times, (mirror_high, mirror_low, mirror_low, mirror_high))) + " ]")
-                lines.append(f"alter cload_{copy} {point['load']:.6e}")
-
-            # ngspice can abort on a vanishing last step, so the run goes one maximum step past the longest window
-            step = min(point["step"] for point in group)
-            stop = max(point["edge"] + 2 * point["half"] for point in group) + step
-            lines.append(f"tran {step:.6e} {stop:.6e} 0 {step:.6e}")
-            lines += [f"wrdata {tag}_{first + copy}.txt " + " ".join(self.columns(first + copy).values()) for copy in range(len(group))]
-            lines.append("destroy all")
-        return "\n".join(lines + [".endc", ""])
+        arc = self.job.arc
+        columns = self.columns()
+        return deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, levels=self.job.levels, complements=self.job.complements,
+                          extra=[columns["vin_n"], columns["iin_n"]])
 
     def output_levels(self, side):
         """The output's levels under one side state, from an operating point of each input state."""
         key = tuple(sorted(side.items()))
         if key not in self.operating:
-            lines = self.sim.source(f"op{len(self.operating)}.ngs", operating_script(self.job, side))
+            lines = self.sim.source(f"op{len(self.operating)}.ngs", operating_script(self.job, self.job.arc.output, side))
             self.operating[key] = settled_levels(lines)
         return self.operating[key]
 
@@ -337,7 +253,7 @@ class BlockRunner(Runner):
         pin = self.job.arc.pin
         charges = {edge: [figures[edge]["complement_charge"] for sweep in sweeps.values() for figures in sweep.values()]
                    for edge in ("rise", "fall")}
-        found = {"complement_capacitance": capacitance(charges, self.swing(self.complement)), "copies": self.copies}
+        found = {"complement_capacitance": capacitance(charges, self.swing(self.complement))}
         if any(self.quiet_charges.values()):
             found["quiet_capacitance"] = {
                 pin: capacitance({edge: [pair[0] for pair in pairs] for edge, pairs in self.quiet_charges.items()}, self.swing(pin)),
@@ -357,15 +273,11 @@ def capacitance(charges, swing):
 
 def execute(job, folder, grid):
     with Ngspice(folder) as sim:
-        result = {"transients": 0, "copies": 0, "aborted": 0, "retried": 0}
-        if job.arc:
-            sim.source("copies.cir", copies_circuit(job))
-            result = characterise_arc(job, sim, grid, BlockRunner)
-
-        # leakage of one copy alone
+        output = job.arc.output if job.arc else None
+        sim.source("circuit.cir", circuit(job, output))
+        result = characterise_arc(job, sim, grid, BlockRunner) if job.arc else {"transients": 0, "aborted": 0, "retried": 0}
         if job.leakage_states:
             vdd = job.corner["vdd"]
-            sim.source("circuit.cir", circuit(job, job.arc.output if job.arc else None))
             lines = sim.source("leakage.ngs", deck.leakage(job.inputs, vdd, job.leakage_states, levels=job.levels, complements=job.complements))
             powers = deck.leakage_power(lines, job.inputs, vdd, job.leakage_states, job.levels, job.complements)
             result["leakage"] = list(zip(job.leakage_states, powers))
@@ -393,7 +305,7 @@ def plan(descriptions, corner_list, extracted, cell_settings):
                                 corner["vdd"])
             quiet = passive(cell["inputs"], cell["outputs"])
             cell_jobs = [BlockJob(name, corner, includes[0], cell["inputs"], arc, levels=levels, complements=complements,
-                                  fixture=fixture, includes=tuple(includes), bias=tuple(cell["bias_pins"]))
+                                  fixture=fixture, includes=tuple(includes))
                          for arc in arcs(cell["inputs"], cell["outputs"])]
 
             # measure each pin's quiet edges in the process of its first arc
@@ -459,7 +371,7 @@ def characterise(descriptions, cell_settings, corner_list, extracted, out, runs,
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    processes, transients, copies = Counter(), Counter(), Counter()
+    processes, transients = Counter(), Counter()
     rows = []
     for corner in corner_list:
         found = []
@@ -471,7 +383,6 @@ def characterise(descriptions, cell_settings, corner_list, extracted, out, runs,
                 rows += pin_caps_rows(corner, cell, description)
             processes[corner["name"]] += len(picked)
             transients[corner["name"]] += sum(result["transients"] for _, result in picked)
-            copies[corner["name"]] += sum(result["copies"] for _, result in picked)
         path = out / f"{LIBRARY}_{corner['name']}.lib"
         path.write_text(liberty.library(corner, grid, found, COMMAND, library_name=LIBRARY, title="MCML cells", kind="MCML cells"))
         print(f"wrote {path}")
@@ -479,9 +390,8 @@ def characterise(descriptions, cell_settings, corner_list, extracted, out, runs,
     path.write_text(pin_caps_text(rows))
     print(f"wrote {path}")
     for corner in corner_list:
-        print(f"{corner['name']}: {processes[corner['name']]} ngspice processes, {transients[corner['name']]} transients "
-              f"of up to {COPIES} cell copies, {copies[corner['name']]} cell copies in all")
-    print(f"MCML characterisation: {sum(transients.values())} transients, {sum(copies.values())} cell copies, in {time.time() - start:.0f} s")
+        print(f"{corner['name']}: {processes[corner['name']]} ngspice processes, {transients[corner['name']]} transients")
+    print(f"MCML characterisation: {sum(transients.values())} transients in {time.time() - start:.0f} s")
     return jobs, results
 
 

@@ -115,17 +115,14 @@ class Runner:
         """Half period of a point before anything is known of the cell."""
         return first_window(slew, load, self.job.drive)
 
-    def columns(self, number=0):
-        """Waveform keys and the vectors that a sweep writes for them for point number, ahead of any probes."""
+    def columns(self):
+        """Waveform keys and the vectors that a sweep writes for them, ahead of any probes."""
         arc = self.job.arc
         return dict(zip(COLUMNS, deck.sweep_columns(arc.pin, arc.output)))
 
     def script(self, tag, side, points, precharge=None, probes=()):
         arc = self.job.arc
         return deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=probes)
-
-    def transient_count(self, points):
-        return len(points)
 
     def figures(self, wave, input_edge, output_edge, start, end, load):
         """Delay, slew, input charge and energy of one input edge that moves the output."""
@@ -180,8 +177,8 @@ class Runner:
             tag = self.sweep(side, points, precharge, self.job.drivers)
             retry = []
             probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
+            columns = self.columns()
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
-                columns = self.columns(number)
                 wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values()) + probes)
                 wave = dict(zip(["time"] + list(columns) + ["pull_up", "pull_down"][:len(probes)], wave.values()))
                 rise_start, fall_start = point["edge"], point["edge"] + point["half"]
@@ -218,9 +215,8 @@ class Runner:
         for old in self.sim.folder.glob(f"{tag}_*.txt"):
             old.unlink()
         lines = self.sim.source(f"{tag}.ngs", self.script(tag, side, points, precharge, probes), aborts=True)
-        self.transients += self.transient_count(points)
+        self.transients += len(points)
         self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
-        self.lines = lines
         return tag
 
     def passive(self, side, levels):
@@ -228,9 +224,9 @@ class Runner:
         load = self.grid[1][0] * 1e-12
         points = [sweep_point(slew * 1e-9, load, self.window(slew * 1e-9, load)) for slew in self.grid[0]]
         tag = self.sweep(side, points)
+        columns = self.columns()
         energies = []
         for number, point in enumerate(points):
-            columns = self.columns(number)
             wave = dict(zip(["time"] + list(columns), read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values())).values()))
             rise_start, fall_start = point["edge"], point["edge"] + point["half"]
             complete(wave["time"], fall_start + point["half"])

@@ -18,7 +18,7 @@ module bench;
     end
 
     // the bias pin is never read
-    {A0, A1, S} = 3'b101;
+    {A0, A1, S} = 3'b100;
     VBN_DRIVE = 1'b0; #5 $display("@@vbn_low %b %b", 1'b1, Y);
     VBN_DRIVE = 1'bx; #5 $display("@@vbn_unknown %b %b", 1'b1, Y);
     VBN_DRIVE = 1'bz; #5 $display("@@vbn_open %b %b", 1'b0, Y_N);
