@@ -298,6 +298,27 @@ def test_settled_levels_refused():
             mcml.settled_levels(lines)
 
 
+def test_quiet_output_stays_on_its_side(tmp_path):
+    netlists(tmp_path)
+    settings = {MUX: mcml.settings(CONFIGURATION, MUX)}
+    job, = [job for job in mcml.plan([DESCRIPTION], read_corners(LIMITS)[:1], tmp_path, settings) if job.passive and job.arc.pin == "S"]
+    runner = mcml.BlockRunner(job, None, kit_grid())
+    side = {"A0": 0, "A1": 0}
+    key = tuple(sorted(side.items()))
+
+    # declared output levels at tt: highest low 0.97 V and lowest high 1.12 V, whose middle is 1.045 V
+    for level, tolerance in ((0.85, 0.195), (1.19, 0.145)):
+        runner.operating[key] = (level, level)
+        assert runner.quiet_levels({**side, "S": 0}) == {"vout": level}
+        print(f"output at {level} V may move {runner.quiet_tolerance * 1e3:.0f} mV")
+        assert runner.quiet_tolerance == pytest.approx(tolerance, abs=1e-9)
+    for level in (0.98, 1.11):
+        runner.operating[key] = (level, level)
+        print(f"refusing an output standing at {level} V")
+        with pytest.raises(MeasureError, match="inside its declared margins"):
+            runner.quiet_levels({**side, "S": 0})
+
+
 def test_pin_caps_rows():
     cell = {"name": MUX, "capacitance": {}, "quiet_capacitance": {}}
     for number, pin in enumerate(("A0", "A0_N", "A1", "A1_N")):
