@@ -412,7 +412,7 @@ def test_selected_a0_capacitance_by_hand():
 
 
 @pytest.mark.xfail(strict=True, reason="with its pair unselected the A0 device forms no channel, so its gate sees little more "
-                   "than its overlaps: 8.6 fF at tt against 16.9 fF of W L Cox plus overlap")
+                   "than its overlaps: 10.0 fF at tt against 16.9 fF of W L Cox plus overlap")
 def test_unselected_a0_capacitance_by_hand():
     channel, overlaps = hand_capacitance()
     measured = committed_a0("unselected")
@@ -457,7 +457,7 @@ def test_iverilog_models(tmp_path):
         subprocess.run(["iverilog", *flags, "-o", str(binary), str(bench), str(ROOT / "verilog" / f"{MUX}.v"),
                         str(ROOT / "verilog" / f"{BIAS}.v")], check=True)
         output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
-        found = [line.split()[1:] for line in output.splitlines() if line.startswith("@@")]
+        found = [line.split() for line in output.splitlines() if line.startswith("@@")]
         print(f"iverilog {' '.join(flags) or 'without specify'}: {len(found)} checks")
         assert found, "the bench printed nothing"
         for name, expected, seen in found:
@@ -506,7 +506,8 @@ def test_one_stage_delay_against_liberty(tmp_path, output):
         measures = [f"meas tran in_rise when v(a0)={middle_in} rise=1", f"meas tran in_fall when v(a0)={middle_in} fall=1",
                     f"meas tran out_first when v({output})={middle_out} {edges[0]}=1",
                     f"meas tran out_second when v({output})={middle_out} {edges[1]}=1"]
-        lines = sim.source("delay.ngs", "\n".join(["*ng_script", ".control", f"tran 1p {start + 2 * half} 0 2p", *measures,
+        restore = [f"alter @va0[pwl] = [ {rise} ]", f"alter @va0_n[pwl] = [ {fall} ]"]
+        lines = sim.source("delay.ngs", "\n".join(["*ng_script", ".control", *restore, f"tran 1p {start + 2 * half} 0 2p", *measures,
                                                       "echo @@delay $&in_rise $&in_fall $&out_first $&out_second", ".endc", ""]))
     values, = [[float(field) for field in line.split()[1:]] for line in lines if line.startswith("@@delay")]
     in_rise, in_fall, out_first, out_second = values
