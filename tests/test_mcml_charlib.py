@@ -162,9 +162,10 @@ def drive_of(configuration, folder):
 
 
 def pwl(script, source):
-    match = re.search(rf"alter @{source}\[pwl\] = \[ ([^\]]*) \]", script)
-    assert match, f"no pwl of {source}"
-    return [float(field) for field in match.group(1).split() if not field.startswith("$")]
+    """Levels of each pwl of a source in a script, the rise's edge then the fall's."""
+    found = re.findall(rf"alter @{source}\[pwl\] = \[ ([^\]]*) \]", script)
+    assert found, f"no pwl of {source}"
+    return [[float(field) for field in values.split() if not field.startswith("$")] for values in found]
 
 
 def test_drive_levels_are_the_declared_ones(tmp_path):
@@ -179,12 +180,14 @@ def test_drive_levels_are_the_declared_ones(tmp_path):
         vdd = next(job.corner["vdd"] for job in jobs if job.corner["name"] == corner)
         low, high = declared(CONFIGURATION, "A0", vdd)
         print(f"{corner}: A0 from {low:.3f} to {high:.3f} V, A0_N the mirror image")
-        assert pwl(script, "va0") == pytest.approx([0, low, low, high, high, low], abs=1e-9)
-        assert pwl(script, "va0_n") == pytest.approx([0, high, high, low, low, high], abs=1e-9)
+        rise, fall = pwl(script, "va0")
+        assert rise == pytest.approx([0, low, low, high], abs=1e-9) and fall == pytest.approx([0, high, high, low], abs=1e-9)
+        rise, fall = pwl(script, "va0_n")
+        assert rise == pytest.approx([0, high, high, low], abs=1e-9) and fall == pytest.approx([0, low, low, high], abs=1e-9)
 
         # S held low, so S_N high, at their own levels
-        assert pwl(script, "vs") == pytest.approx([0, declared(CONFIGURATION, "S", vdd)[0], 1, declared(CONFIGURATION, "S", vdd)[0]])
-        assert pwl(script, "vs_n") == pytest.approx([0, declared(CONFIGURATION, "S_N", vdd)[1], 1, declared(CONFIGURATION, "S_N", vdd)[1]])
+        assert pwl(script, "vs") == [pytest.approx([0, declared(CONFIGURATION, "S", vdd)[0], 1, declared(CONFIGURATION, "S", vdd)[0]])]
+        assert pwl(script, "vs_n") == [pytest.approx([0, declared(CONFIGURATION, "S_N", vdd)[1], 1, declared(CONFIGURATION, "S_N", vdd)[1]])]
 
 
 def test_drive_levels_follow_an_edit(tmp_path):
@@ -201,7 +204,7 @@ def test_drive_levels_follow_an_edit(tmp_path):
         assert shift == pytest.approx(0.01, abs=1e-9)
         assert new.levels["A0_N"] == old.levels["A0_N"]
     for corner in CORNERS:
-        shift = pwl(after_scripts[corner], "va0")[1] - pwl(before_scripts[corner], "va0")[1]
+        shift = pwl(after_scripts[corner], "va0")[0][1] - pwl(before_scripts[corner], "va0")[0][1]
         print(f"{corner}: A0's low level moves {shift * 1e3:.1f} mV with the edit")
         assert shift == pytest.approx(0.01, abs=1e-9)
 
@@ -264,11 +267,16 @@ def test_plan_of_the_mux(tmp_path):
     with pytest.raises(SystemExit, match=re.escape(str(tmp_path / f"{BIAS}.spice"))):
         mcml.plan([DESCRIPTION], corner_list, tmp_path, settings)
 
-    # A0 and A1 to each output, and S to each output under two conditions
+    # A0 and A1 to Y, and S to Y under two conditions, each with its arc to Y_N
     netlists(tmp_path)
     jobs = mcml.plan([DESCRIPTION], corner_list, tmp_path, settings)
     print(f"{len(jobs)} jobs at {len(corner_list)} corners")
-    assert len(jobs) == 8 * len(corner_list)
+    assert len(jobs) == 4 * len(corner_list)
+    for job in jobs:
+        partner, = job.partners
+        assert job.outputs == ["Y", "Y_N"]
+        assert (partner.pin, partner.condition) == (job.arc.pin, job.arc.condition)
+        assert {job.arc.sense, partner.sense} == {"positive_unate", "negative_unate"}
     for corner in corner_list:
         picked = [job for job in jobs if job.corner is corner]
         leakage = [tuple(state.items()) for job in picked for state in job.leakage_states]
@@ -281,7 +289,7 @@ def test_circuit_holds_the_fixture(tmp_path):
     netlists(tmp_path)
     settings = {MUX: mcml.settings(CONFIGURATION, MUX)}
     job = mcml.plan([DESCRIPTION], read_corners(LIMITS)[:1], tmp_path, settings)[0]
-    circuit = mcml.circuit(job, job.arc.output)
+    circuit = mcml.circuit(job)
     print(circuit)
     for line in settings[MUX]["fixture"].splitlines():
         assert line in circuit.splitlines()
@@ -289,13 +297,17 @@ def test_circuit_holds_the_fixture(tmp_path):
     assert ".lib" in circuit and "res_typ" in circuit
     assert all(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" in circuit for pin in PORTS[:6])
 
+    # signoff loads both outputs of the pair, so the characteriser does
+    assert "cload Y 0 1e-15" in circuit and "cload_y_n Y_N 0 1e-15" in circuit
+
 
 def test_settled_levels_refused():
-    assert mcml.settled_levels(["noise", "@@settled 0 0.85", "@@settled 1 1.199"]) == (0.85, 1.199)
-    for lines in (["@@settled 0 0.85"], ["@@settled 0 0.85", "@@settled 1 x1.2"], ["@@settled 0 0.85 1", "@@settled 1 1.2"], []):
+    good = ["noise", "@@settled 0 Y 0.85", "@@settled 0 Y_N 1.199", "@@settled 1 Y 1.199", "@@settled 1 Y_N 0.85"]
+    assert mcml.settled_levels(good, ["Y", "Y_N"]) == {"Y": (0.85, 1.199), "Y_N": (1.199, 0.85)}
+    for lines in (good[:-1], good[:-1] + ["@@settled 1 Y_N x0.85"], good[:-1] + ["@@settled 1 Y_N 0.85 1"], []):
         print(f"refusing {lines}")
         with pytest.raises(MeasureError):
-            mcml.settled_levels(lines)
+            mcml.settled_levels(lines, ["Y", "Y_N"])
 
 
 def test_quiet_output_stays_on_its_side(tmp_path):
@@ -307,13 +319,13 @@ def test_quiet_output_stays_on_its_side(tmp_path):
     key = tuple(sorted(side.items()))
 
     # declared output levels at tt: highest low 0.97 V and lowest high 1.12 V, whose middle is 1.045 V
-    for level, tolerance in ((0.85, 0.195), (1.19, 0.145)):
-        runner.operating[key] = (level, level)
-        assert runner.quiet_levels({**side, "S": 0}) == {"vout": level}
-        print(f"output at {level} V may move {runner.quiet_tolerance * 1e3:.0f} mV")
+    for low, high, tolerance in ((0.85, 1.19, 0.145), (0.86, 1.20, 0.155)):
+        runner.operating[key] = {"Y": (low, low), "Y_N": (high, high)}
+        assert runner.quiet_levels({**side, "S": 0}) == {"vout": low, "vout_Y_N": high}
+        print(f"outputs at {low} and {high} V may move {runner.quiet_tolerance * 1e3:.0f} mV")
         assert runner.quiet_tolerance == pytest.approx(tolerance, abs=1e-9)
     for level in (0.98, 1.11):
-        runner.operating[key] = (level, level)
+        runner.operating[key] = {"Y": (level, level), "Y_N": (1.19, 1.19)}
         print(f"refusing an output standing at {level} V")
         with pytest.raises(MeasureError, match="inside its declared margins"):
             runner.quiet_levels({**side, "S": 0})

@@ -92,7 +92,8 @@ def source_levels(inputs, vdd, state, levels=None, complements=None):
     return found
 
 
-def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, probes=(), levels=None, complements=None, extra=()):
+def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, probes=(), levels=None, complements=None, extra=(),
+          loads=("cload",), apart=False):
     """A .control loop over points, each an input rise then fall in one transient.
 
     Each point is a dict with edge (start of the rise), ramp, half (time from one
@@ -100,6 +101,9 @@ def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, pro
     circuit has a precharge switch, a precharge level starts the output there, and
     without one the switch stays open. Inputs move between their levels, the rails
     where none are given, and a complement pin moves as the mirror image of its pin.
+    Every capacitor in loads takes the point's load. Apart, the rise and the fall
+    each start a transient of their own at edge from the operating point, and go to
+    TAG_K_rise.txt and TAG_K_fall.txt.
     """
     source = source_name(pin)
     low, high = pin_level(pin, 0, vdd, levels), pin_level(pin, 1, vdd, levels)
@@ -129,18 +133,28 @@ def sweep(tag, pin, output, side, vdd, points, precharge=None, switch=False, pro
         "  let tend = stop_time[point]",
         "  let cval = load_value[point]",
         "  let tmax = max_step[point]",
-        f"  alter @{source}[pwl] = [ 0 {low:g} $&t1 {low:g} $&t2 {high:g} $&t3 {high:g} $&t4 {low:g} ]",
     ]
-    if complements and pin in complements:
-        mirror = complements[pin]
-        mirror_low, mirror_high = pin_level(mirror, 0, vdd, levels), pin_level(mirror, 1, vdd, levels)
-        lines.append(f"  alter @{source_name(mirror)}[pwl] = [ 0 {mirror_high:g} $&t1 {mirror_high:g} $&t2 {mirror_low:g} "
-                     f"$&t3 {mirror_low:g} $&t4 {mirror_high:g} ]")
+    mirror = complements.get(pin) if complements else None
+    mirror_low, mirror_high = (pin_level(mirror, 0, vdd, levels), pin_level(mirror, 1, vdd, levels)) if mirror else (None, None)
+    columns = " ".join(sweep_columns(pin, output) + list(extra)) + "".join(f" v(xdut.{net.lower()})" for net in probes)
+    if not apart:
+        lines.append(f"  alter @{source}[pwl] = [ 0 {low:g} $&t1 {low:g} $&t2 {high:g} $&t3 {high:g} $&t4 {low:g} ]")
+        if mirror:
+            lines.append(f"  alter @{source_name(mirror)}[pwl] = [ 0 {mirror_high:g} $&t1 {mirror_high:g} $&t2 {mirror_low:g} "
+                         f"$&t3 {mirror_low:g} $&t4 {mirror_high:g} ]")
+        lines += [f"  alter {name} $&cval" for name in loads]
+        lines += ["  tran $&tmax $&tend 0 $&tmax", f"  wrdata {tag}_{{$&point}}.txt {columns}", "  destroy all"]
+    else:
+        # each edge runs from the operating point to the end of its own window
+        lines += [f"  alter {name} $&cval" for name in loads]
+        lines.append("  let tedge = t3 + tmax")
+        for edge, start, end in (("rise", low, high), ("fall", high, low)):
+            lines.append(f"  alter @{source}[pwl] = [ 0 {start:g} $&t1 {start:g} $&t2 {end:g} ]")
+            if mirror:
+                mirror_start, mirror_end = (mirror_high, mirror_low) if edge == "rise" else (mirror_low, mirror_high)
+                lines.append(f"  alter @{source_name(mirror)}[pwl] = [ 0 {mirror_start:g} $&t1 {mirror_start:g} $&t2 {mirror_end:g} ]")
+            lines += ["  tran $&tmax $&tedge 0 $&tmax", f"  wrdata {tag}_{{$&point}}_{edge}.txt {columns}", "  destroy all"]
     lines += [
-        "  alter cload $&cval",
-        "  tran $&tmax $&tend 0 $&tmax",
-        f"  wrdata {tag}_{{$&point}}.txt " + " ".join(sweep_columns(pin, output) + list(extra)) + "".join(f" v(xdut.{net.lower()})" for net in probes),
-        "  destroy all",
         "  let point = point + 1",
         "end",
         ".endc",

@@ -8,7 +8,7 @@ import sys
 import time
 import tomllib
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import cells
@@ -18,7 +18,7 @@ from ..spice import Ngspice, workers
 from . import deck, liberty
 from .__main__ import assemble, kit_grid, merged_capacitance
 from .function import arcs, passive, states
-from .measure import MeasureError, input_charge, passive_figures, swing_edge_figures
+from .measure import MeasureError, complete, input_charge, passive_figures, read_wrdata, swing_edge_figures
 from .run import COLUMNS, THRESHOLDS, Job, Runner, characterise_arc, ramp, run_all
 
 COMMAND = "make mcml-lib"
@@ -137,10 +137,20 @@ class BlockJob(Job):
     complements: dict = field(default_factory=dict)
     fixture: str = ""
     includes: tuple = ()
+    # arcs of the same pin and condition to the other outputs, timed in the same runs
+    partners: tuple = ()
+
+    @property
+    def outputs(self):
+        return [self.arc.output] + [arc.output for arc in self.partners] if self.arc else []
 
 
-def circuit(job, output):
-    """The cell with its fixture, its supplies, a source on every input and complement, and a load on the output."""
+def load_name(output, job):
+    return "cload" if output == job.arc.output else f"cload_{output.lower()}"
+
+
+def circuit(job):
+    """The cell with its fixture, its supplies, a source on every input and complement, and a load on every timed output."""
     ports = deck.subckt_ports(job.netlist, job.cell)
     driven = [name for pin in job.inputs for name in (pin, job.complements[pin])]
     lines = [f"* {job.cell} at {job.corner['name']} with its fixture", header_text(job.corner).rstrip("\n")]
@@ -148,41 +158,45 @@ def circuit(job, output):
     lines += [".option noinit", f"xdut {' '.join(ports)} {job.cell}", *job.fixture.splitlines(),
               f"vvdd VDD 0 {job.corner['vdd']:g}", "vvss VSS 0 0"]
     lines += [f"{deck.source_name(name)} {name} 0 pwl(0 0 1 0)" for name in driven]
-    if output:
-        lines.append(f"cload {output} 0 1e-15")
+    lines += [f"{load_name(output, job)} {output} 0 1e-15" for output in job.outputs]
     return "\n".join(lines + [".end", ""])
 
 
-def operating_script(job, output, side):
-    """Operating points with the arc's pin low and high, the output's level of each on a tagged line."""
+def operating_script(job, side):
+    """Operating points with the arc's pin low and high, each timed output's level on a tagged line."""
     lines = ["*ng_script", ".control", "option numdgt=9"]
     lines += [deck.level(name, value) for name, value in deck.source_levels(list(side), job.corner["vdd"], side, job.levels, job.complements).items()]
     pin = job.arc.pin
     for value in (0, 1):
         lines += [deck.level(name, voltage) for name, voltage in deck.source_levels([pin], job.corner["vdd"], {pin: value}, job.levels, job.complements).items()]
-        lines += ["op", f"let settled = v({output})", f"echo @@settled {value} $&settled", "destroy all"]
+        lines.append("op")
+        for number, output in enumerate(job.outputs):
+            lines += [f"let settled{number} = v({output})", f"echo @@settled {value} {output} $&settled{number}"]
+        lines.append("destroy all")
     return "\n".join(lines + [".endc", ""])
 
 
-def settled_levels(lines):
-    """The output's level with the pin low and high, from the tagged lines."""
+def settled_levels(lines, outputs):
+    """Each output's level with the pin low and high, from the tagged lines."""
     found = {}
     for line in lines:
         fields = line.split()
         if fields[:1] == ["@@settled"]:
-            if len(fields) != 3:
-                raise MeasureError(f"settled line {line.strip()!r} has {len(fields) - 1} fields, expected 2")
+            if len(fields) != 4:
+                raise MeasureError(f"settled line {line.strip()!r} has {len(fields) - 1} fields, expected 3")
             try:
-                found[int(fields[1])] = float(fields[2])
+                found[(int(fields[1]), fields[2])] = float(fields[3])
             except ValueError:
-                raise MeasureError(f"settled line {line.strip()!r} is not a value and a level") from None
-    if sorted(found) != [0, 1]:
-        raise MeasureError(f"settled levels for {sorted(found)}, expected the pin low and high")
-    return found[0], found[1]
+                raise MeasureError(f"settled line {line.strip()!r} is not a value, an output and a level") from None
+    expected = sorted((value, output) for value in (0, 1) for output in outputs)
+    if sorted(found) != expected:
+        raise MeasureError(f"settled levels for {sorted(found)}, expected {expected}")
+    return {output: (found[(0, output)], found[(1, output)]) for output in outputs}
 
 
 class BlockRunner(Runner):
-    """A runner that drives each pin and its complement between the declared levels and times pins at their own mid-swing."""
+    """A runner that drives each pin and its complement between the declared levels, loads and times every output
+    of the pair at its own mid-swing, and starts each edge from the operating point."""
 
     def __init__(self, job, sim, grid):
         super().__init__(job, sim, grid)
@@ -199,50 +213,80 @@ class BlockRunner(Runner):
     def window(self, slew, load):
         return ramp(slew) + 0.3e-9 + WINDOW_RESISTANCE * (load + SELF_LOAD)
 
+    def others(self):
+        return self.job.outputs[1:]
+
     def columns(self):
         arc = self.job.arc
         found = dict(zip(COLUMNS, deck.sweep_columns(arc.pin, arc.output)))
-        return {**found, "vin_n": f"v({self.complement})", "iin_n": f"i({deck.source_name(self.complement)})"}
+        found.update({"vin_n": f"v({self.complement})", "iin_n": f"i({deck.source_name(self.complement)})"})
+        return {**found, **{f"vout_{output}": f"v({output})" for output in self.others()}}
 
     def script(self, tag, side, points, precharge=None, probes=()):
         arc = self.job.arc
-        columns = self.columns()
         return deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, levels=self.job.levels, complements=self.job.complements,
-                          extra=[columns["vin_n"], columns["iin_n"]])
+                          extra=list(self.columns().values())[len(COLUMNS):], loads=[load_name(output, self.job) for output in self.job.outputs],
+                          apart=True)
+
+    def edges(self, tag, number, point, probes=()):
+        """Each input edge in a transient of its own, which starts at the edge from the operating point."""
+        columns = self.columns()
+        found = []
+        for input_edge in ("rise", "fall"):
+            wave = dict(zip(["time"] + list(columns), read_wrdata(self.sim.folder / f"{tag}_{number}_{input_edge}.txt", list(columns.values())).values()))
+            complete(wave["time"], point["edge"] + point["half"])
+            found.append((input_edge, wave, point["edge"], point["edge"] + point["half"]))
+        return found
 
     def output_levels(self, side):
-        """The output's levels under one side state, from an operating point of each input state."""
+        """Each timed output's levels under one side state, from an operating point of each input state."""
         key = tuple(sorted(side.items()))
         if key not in self.operating:
-            lines = self.sim.source(f"op{len(self.operating)}.ngs", operating_script(self.job, self.job.arc.output, side))
-            self.operating[key] = settled_levels(lines)
+            lines = self.sim.source(f"op{len(self.operating)}.ngs", operating_script(self.job, side))
+            self.operating[key] = settled_levels(lines, self.job.outputs)
         return self.operating[key]
 
     def sweep(self, side, points, precharge=None, probes=()):
         self.side = side
         self.output_levels(side)
-        return super().sweep(side, points, precharge, probes)
+        tag = super().sweep(side, points, precharge, probes)
+
+        # each point ran its two edges apart
+        self.transients += len(points)
+        return tag
 
     def figures(self, wave, input_edge, output_edge, start, end, load):
-        pin = self.job.arc.pin
+        """Figures of the arc's output, and under others those of each other output, with the energy of every load taken off."""
+        pin, levels = self.job.arc.pin, self.output_levels(self.side)
         pins = {"vin": self.job.levels[pin], "vin_n": self.job.levels[self.complement]}
-        return swing_edge_figures(wave, self.vdd, pins, input_edge, output_edge, start, end, load, THRESHOLDS, self.output_levels(self.side), SETTLE)
+        found = swing_edge_figures(wave, self.vdd, pins, input_edge, output_edge, start, end, load, THRESHOLDS, levels[self.job.arc.output], SETTLE)
+        found["energy"] -= len(self.others()) * load * self.vdd * self.vdd / 2
+        found["others"] = {}
+        for partner in self.job.partners:
+            edge = partner.output_edge(self.side, input_edge)
+            other = swing_edge_figures({**wave, "vout": wave[f"vout_{partner.output}"]}, self.vdd, pins, input_edge, edge, start, end, load,
+                                       THRESHOLDS, levels[partner.output], SETTLE)
+            found["others"][partner.output] = dict(other, energy=found["energy"], output_edge=edge)
+        return found
 
     def quiet_levels(self, state):
-        """The output's level while the pin moves no output, which must stay on its side of the middle of its declared levels.
+        """Each output's level while the pin moves no output, from which it may move to the middle of its declared levels.
 
         A select edge kicks the bias line, so the low output of the extracted mux rises by a quarter to a third of its
         swing while nothing switches (78 mV at ss and 122 mV at ff), which its logic margin alone would refuse.
         """
         arc = self.job.arc
         side = {name: value for name, value in state.items() if name != arc.pin}
-        level = self.output_levels(side)[0]
-        highest_low, lowest_high = self.job.levels[arc.output]
-        if highest_low < level < lowest_high:
-            raise MeasureError(f"{self.job.name}: the output stands at {level:.4g} V, inside its declared margins "
-                               f"from {highest_low:.4g} to {lowest_high:.4g} V")
-        self.quiet_tolerance = abs(level - (highest_low + lowest_high) / 2)
-        return {"vout": level}
+        found, tolerances = {}, []
+        for output, (level, _) in self.output_levels(side).items():
+            highest_low, lowest_high = self.job.levels[output]
+            if highest_low < level < lowest_high:
+                raise MeasureError(f"{self.job.name}: {output} stands at {level:.4g} V, inside its declared margins "
+                                   f"from {highest_low:.4g} to {lowest_high:.4g} V")
+            tolerances.append(abs(level - (highest_low + lowest_high) / 2))
+            found["vout" if output == arc.output else f"vout_{output}"] = level
+        self.quiet_tolerance = min(tolerances)
+        return found
 
     def quiet_figures(self, wave, input_edge, start, end, levels):
         pin = self.job.arc.pin
@@ -277,9 +321,10 @@ def capacitance(charges, swing):
 
 def execute(job, folder, grid):
     with Ngspice(folder) as sim:
-        output = job.arc.output if job.arc else None
-        sim.source("circuit.cir", circuit(job, output))
+        sim.source("circuit.cir", circuit(job))
         result = characterise_arc(job, sim, grid, BlockRunner) if job.arc else {"transients": 0, "aborted": 0, "retried": 0}
+
+        # leakage with every input at its declared levels
         if job.leakage_states:
             vdd = job.corner["vdd"]
             lines = sim.source("leakage.ngs", deck.leakage(job.inputs, vdd, job.leakage_states, levels=job.levels, complements=job.complements))
@@ -289,7 +334,8 @@ def execute(job, folder, grid):
 
 
 def plan(descriptions, corner_list, extracted, cell_settings):
-    """One job for each arc of each cell with arcs at each corner; leakage states are shared out among them."""
+    """One job for each arc to a true output of each cell with arcs at each corner, which times the complement output's
+    arc of the same pin and condition in the same runs, because signoff loads both; leakage states are shared out among them."""
     jobs = []
     for corner in corner_list:
         for cell in descriptions:
@@ -308,9 +354,16 @@ def plan(descriptions, corner_list, extracted, cell_settings):
             levels = pin_levels(cell_settings[name], cell["inputs"] + [complements[pin] for pin in cell["inputs"]] + list(cell["outputs"]),
                                 corner["vdd"])
             quiet = passive(cell["inputs"], cell["outputs"])
-            cell_jobs = [BlockJob(name, corner, includes[0], cell["inputs"], arc, levels=levels, complements=complements,
-                                  fixture=fixture, includes=tuple(includes))
-                         for arc in arcs(cell["inputs"], cell["outputs"])]
+            found = arcs(cell["inputs"], cell["outputs"])
+            pairs = cell.get("output_complements", {})
+            cell_jobs = []
+            for arc in found:
+                if arc.output in pairs.values():
+                    continue
+                partners = tuple(other for other in found if other.output == pairs.get(arc.output) and other.pin == arc.pin
+                                 and other.condition == arc.condition)
+                cell_jobs.append(BlockJob(name, corner, includes[0], cell["inputs"], arc, levels=levels, complements=complements,
+                                          fixture=fixture, includes=tuple(includes), partners=partners))
 
             # measure each pin's quiet edges in the process of its first arc
             for pin, groups in quiet.items():
@@ -325,6 +378,19 @@ def assemble_block(description, jobs, results):
     """The Liberty cell of a block: its arcs, every input's capacitance in port order, and each pin's quiet capacitance."""
     if not jobs:
         return dict(description, arcs=[], capacitance={}, leakage=[], passive={}, quiet_capacitance={})
+
+    # each partner arc gets a result of its own, in the order of the outputs
+    expanded = []
+    for job, result in zip(jobs, results):
+        expanded.append((job, result))
+        for partner in job.partners:
+            other = result["others"][partner.output]
+            shared = {key: value for key, value in result.items() if key not in ("others", "leakage", "passive", "tables", "sides")}
+            expanded.append((replace(job, arc=partner), dict(shared, pin=partner.pin, output=partner.output, sense=partner.sense,
+                                                            kind=partner.kind, condition=partner.condition, **other)))
+    order = list(description["outputs"])
+    expanded.sort(key=lambda pair: order.index(pair[0].arc.output))
+    jobs, results = [job for job, _ in expanded], [result for _, result in expanded]
     cell = assemble(description, jobs, results)
     measured = dict(cell["capacitance"])
     quiet = {}

@@ -120,6 +120,15 @@ class Runner:
         arc = self.job.arc
         return dict(zip(COLUMNS, deck.sweep_columns(arc.pin, arc.output)))
 
+    def edges(self, tag, number, point, probes=()):
+        """Waveform and window of each input edge of one swept point, the rise then the fall."""
+        columns = self.columns()
+        keys = ["time"] + list(columns) + ["pull_up", "pull_down"][:len(probes)]
+        wave = dict(zip(keys, read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values()) + list(probes)).values()))
+        rise_start, fall_start = point["edge"], point["edge"] + point["half"]
+        complete(wave["time"], fall_start + point["half"])
+        return [("rise", wave, rise_start, fall_start), ("fall", wave, fall_start, fall_start + point["half"])]
+
     def script(self, tag, side, points, precharge=None, probes=()):
         arc = self.job.arc
         return deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=probes)
@@ -141,6 +150,10 @@ class Runner:
     def extra(self, sweeps):
         """Figures beyond the tables that a subclass takes from the swept points."""
         return {}
+
+    def others(self):
+        """Outputs beyond the arc's own that the same runs time."""
+        return []
 
     def output_capacitance(self, arc):
         """Charge over swing of a three-state output driven from outside in every state that turns it off."""
@@ -177,15 +190,10 @@ class Runner:
             tag = self.sweep(side, points, precharge, self.job.drivers)
             retry = []
             probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
-            columns = self.columns()
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
-                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values()) + probes)
-                wave = dict(zip(["time"] + list(columns) + ["pull_up", "pull_down"][:len(probes)], wave.values()))
-                rise_start, fall_start = point["edge"], point["edge"] + point["half"]
                 try:
-                    complete(wave["time"], fall_start + point["half"])
                     figures = {}
-                    for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"])):
+                    for input_edge, wave, start, end in self.edges(tag, number, point, probes):
                         output_edge = arc.output_edge(side, input_edge)
                         if output_edge is None:
                             settled(wave["time"], wave["vin"], self.vdd if input_edge == "rise" else 0.0, end, 0.01 * self.vdd)
@@ -224,14 +232,9 @@ class Runner:
         load = self.grid[1][0] * 1e-12
         points = [sweep_point(slew * 1e-9, load, self.window(slew * 1e-9, load)) for slew in self.grid[0]]
         tag = self.sweep(side, points)
-        columns = self.columns()
         energies = []
         for number, point in enumerate(points):
-            wave = dict(zip(["time"] + list(columns), read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values())).values()))
-            rise_start, fall_start = point["edge"], point["edge"] + point["half"]
-            complete(wave["time"], fall_start + point["half"])
-            edges = [self.quiet_figures(wave, input_edge, start, end, levels)["energy"]
-                     for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"]))]
+            edges = [self.quiet_figures(wave, input_edge, start, end, levels)["energy"] for input_edge, wave, start, end in self.edges(tag, number, point)]
 
             # With no output moving, the charge that the gates push into a rail on one edge is drawn
             # again on the other, so one edge alone can read negative; each edge takes half the pair.
@@ -276,9 +279,15 @@ def precharge_level(arc, side, vdd):
     return 0.0 if arc.output_edge(side, "rise") == "rise" else vdd
 
 
+def seen(point, output, primary):
+    """Figures of one point's input edges at one output; a second output's ride under "others"."""
+    return point if output == primary else {edge: figures["others"][output] for edge, figures in point.items()}
+
+
 def characterise_arc(job, sim, grid, runner=Runner):
     runner = runner(job, sim, grid)
     arc = job.arc
+    outputs = [arc.output] + runner.others()
     last = (len(grid[0]) - 1, len(grid[1]) - 1)
     extremes = [(0, 0), last]
     precharges = [precharge_level(arc, side, job.corner["vdd"]) for side in arc.sides]
@@ -289,59 +298,67 @@ def characterise_arc(job, sim, grid, runner=Runner):
         targets = [(i, j, runner.window(grid[0][i] * 1e-9, grid[1][j] * 1e-12)) for i, j in extremes]
         trials[number] = runner.points(side, targets, precharges[number])
 
-    chosen = {}
-    for output_edge in ("rise", "fall"):
-        candidates = []
-        for number, side in enumerate(arc.sides):
-            delays = [figures["delay"] for point in extremes for figures in trials[number][point].values() if figures["output_edge"] == output_edge]
-            if delays:
-                candidates.append((number, delays))
-        chosen[output_edge] = pick_slowest(candidates)
+    chosen = {output: {} for output in outputs}
+    for output in outputs:
+        for output_edge in ("rise", "fall"):
+            candidates = []
+            for number, side in enumerate(arc.sides):
+                delays = [figures["delay"] for point in extremes for figures in seen(trials[number][point], output, arc.output).values()
+                          if figures["output_edge"] == output_edge]
+                if delays:
+                    candidates.append((number, delays))
+            chosen[output][output_edge] = pick_slowest(candidates)
 
     # sweep the slowest side states over the whole grid
     sweeps = {}
-    for number in sorted({number for numbers in chosen.values() for number in numbers}):
+    for number in sorted({number for picked in chosen.values() for numbers in picked.values() for number in numbers}):
         side = arc.sides[number]
 
         # an edge that turns the output off is given the window of the other edge
         timed = [edge for edge in ("rise", "fall") if trials[number][extremes[0]][edge]["output_edge"]]
-        estimates = {}
-        for edge in timed:
-            low, high = (trials[number][point][edge] for point in extremes)
-            estimates[edge] = ((grid[1][0] * 1e-12, low["delay"], low["slew"]), (grid[1][-1] * 1e-12, high["delay"], high["slew"]))
+        estimates = []
+        for output in outputs:
+            for edge in timed:
+                low, high = (seen(trials[number][point], output, arc.output)[edge] for point in extremes)
+                estimates.append(((grid[1][0] * 1e-12, low["delay"], low["slew"]), (grid[1][-1] * 1e-12, high["delay"], high["slew"])))
         targets = []
         for i, slew in enumerate(grid[0]):
             for j, load in enumerate(grid[1]):
                 if (i, j) not in extremes:
-                    half = max(sized_window(slew * 1e-9, load * 1e-12, estimates[edge]) for edge in timed)
+                    half = max(sized_window(slew * 1e-9, load * 1e-12, estimate) for estimate in estimates)
                     targets.append((i, j, half))
         sweeps[number] = {**trials[number], **runner.points(side, targets, precharges[number])}
 
     # tables by output edge, from the slower swept side state at each point
-    tables = {}
-    for output_edge, numbers in chosen.items():
-        rows = {key: [] for key in ("delay", "slew", "energy")}
-        for i in range(len(grid[0])):
-            row = {key: [] for key in rows}
-            for j in range(len(grid[1])):
-                figures = slowest([edge_of(sweeps[number][(i, j)], output_edge) for number in numbers])
+    tables = {output: {} for output in outputs}
+    for output in outputs:
+        for output_edge, numbers in chosen[output].items():
+            rows = {key: [] for key in ("delay", "slew", "energy")}
+            for i in range(len(grid[0])):
+                row = {key: [] for key in rows}
+                for j in range(len(grid[1])):
+                    figures = slowest([edge_of(seen(sweeps[number][(i, j)], output, arc.output), output_edge) for number in numbers])
+                    for key in rows:
+                        row[key].append(figures[key])
                 for key in rows:
-                    row[key].append(figures[key])
-            for key in rows:
-                rows[key].append(row[key])
-        tables[f"cell_{output_edge}"] = rows["delay"]
-        tables[f"{output_edge}_transition"] = rows["slew"]
-        tables[f"{output_edge}_power"] = rows["energy"]
+                    rows[key].append(row[key])
+            tables[output][f"cell_{output_edge}"] = rows["delay"]
+            tables[output][f"{output_edge}_transition"] = rows["slew"]
+            tables[output][f"{output_edge}_power"] = rows["energy"]
 
     charges = {edge: [figures[edge]["charge"] for sweep in sweeps.values() for figures in sweep.values()] for edge in ("rise", "fall")}
     swing = runner.swing(arc.pin)
     result = {
         "pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": arc.kind, "condition": arc.condition,
-        "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen.items()},
-        "tables": tables,
+        "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen[arc.output].items()},
+        "tables": tables[arc.output],
         "capacitance": {edge: statistics.median(values) / swing for edge, values in charges.items()},
         "capacitance_range": {edge: (min(values) / swing, max(values) / swing) for edge, values in charges.items()},
     }
+    if len(outputs) > 1:
+        result["others"] = {output: {"tables": tables[output], "sides": {edge: [arc.sides[number] for number in numbers]
+                                                                        for edge, numbers in chosen[output].items()}}
+                            for output in outputs[1:]}
     if arc.kind == "three_state":
         result["output_capacitance"] = runner.output_capacitance(arc)
         result["disable_tables"] = release_tables(sweeps, grid)
