@@ -503,9 +503,9 @@ def test_one_stage_delay_against_liberty(tmp_path, output):
         f"xdut {' '.join(ports)} {MUX}", fixture, f"vvdd VDD 0 {corner['vdd']}", "vvss VSS 0 0",
         f"va0 A0 0 pwl({rise})", f"va0_n A0_N 0 pwl({fall})",
         f"va1 A1 0 {low}", f"va1_n A1_N 0 {high}", f"vs S 0 {low}", f"vs_n S_N 0 {high}",
-        f"cload {output} 0 {load}", ".end", ""])
+        f"cload {output} 0 {load}", f"cload_other {'Y_N' if output == 'Y' else 'Y'} 0 {load}", ".end", ""])
 
-    # the output's own levels from operating points, and ngspice's own crossings
+    # both outputs loaded, as signoff loads them, the output's own levels from operating points, and ngspice's own crossings
     script = ["*ng_script", ".control", "op", f"let first = v({output})", "echo @@level 0 $&first", "destroy all",
               f"alter @va0[pwl] = [ 0 {high} 1 {high} ]", f"alter @va0_n[pwl] = [ 0 {low} 1 {low} ]", "op",
               f"let second = v({output})", "echo @@level 1 $&second", "destroy all", ".endc", ""]
