@@ -213,6 +213,11 @@ class BlockRunner(Runner):
     def window(self, slew, load):
         return ramp(slew) + 0.3e-9 + WINDOW_RESISTANCE * (load + SELF_LOAD)
 
+    def quiet_window(self, slew):
+        # No output edge bounds how long the bias line takes to recover from an edge that moves no output,
+        # so the energy of such an edge is taken over the window of the grid's largest load.
+        return self.window(slew, self.grid[1][-1] * 1e-12)
+
     def others(self):
         return self.job.outputs[1:]
 

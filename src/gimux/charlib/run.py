@@ -115,6 +115,10 @@ class Runner:
         """Half period of a point before anything is known of the cell."""
         return first_window(slew, load, self.job.drive)
 
+    def quiet_window(self, slew):
+        """Half period of an input edge that moves no output, at the grid's first load."""
+        return self.window(slew, self.grid[1][0] * 1e-12)
+
     def columns(self):
         """Waveform keys and the vectors that a sweep writes for them, ahead of any probes."""
         arc = self.job.arc
@@ -230,7 +234,7 @@ class Runner:
     def passive(self, side, levels):
         """Energy of each input edge at every input slew under one side state that moves no output."""
         load = self.grid[1][0] * 1e-12
-        points = [sweep_point(slew * 1e-9, load, self.window(slew * 1e-9, load)) for slew in self.grid[0]]
+        points = [sweep_point(slew * 1e-9, load, self.quiet_window(slew * 1e-9)) for slew in self.grid[0]]
         tag = self.sweep(side, points)
         energies = []
         for number, point in enumerate(points):
