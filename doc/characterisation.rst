@@ -89,3 +89,82 @@ Second opinions
      - 3.548 fJ against 3.539 fJ, test limit 3%, because the rise there is 3.262 fJ and a swapped edge must fail
 
 The two disable groups differ by 13%, and the test's limit of 2% tells them apart, so if the edges are ever swapped, you will see the test fail.
+
+MCML cells
+----------
+
+When you run ``make mcml-lib``, the MCML characteriser (``python -m gimux.charlib.mcml``) simulates the netlists that ``signoff extract signoff/gimux_cml.toml`` writes for ``gimux_cml_mux2`` and ``gimux_cml_bias``, at the four corners of ``signoff/gimux_cml.limits.toml``, each with its ``cornerRES.lib`` section. It writes a library of its own at each corner (``build/lib/gimux_cml_CORNER.lib``, named ``gimux_cml_CORNER``) and the pin capacitance table ``build/lib/gimux_cml_pin_caps.csv``, and the Verilog models go to ``build/verilog``. ``make mcml-lib-commit`` copies all of them over the committed files.
+
+The pins, the function and the complement pairs come from the block generators (``gimux.cells.BLOCKS``). The drive levels, the bias pins and the fixture come from ``signoff/gimux_cml.toml``, so a level or the reference current is changed in that file alone. Each level is evaluated at the corner's supply, and the bias cell is fed by the fixture's own lines, as ``signoff`` feeds it. A true input and its complement are driven together by the same straight ramp between their declared levels, the complement as its mirror image.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - How it is taken
+   * - delay
+     - from the input at the middle of its declared levels to the output at the middle of its own settled levels, which operating points of the same circuit give with the input low and high
+   * - slew
+     - 20% to 80% of the output's own swing
+   * - window
+     - long enough for the output to come within 2% of its swing of its operating point
+   * - load
+     - the point's load on both outputs of the pair, as ``signoff`` loads them, so one run times the arcs to Y and to Y_N
+   * - pin capacitance
+     - the charge of each pin's rise and fall over its declared swing; the complement pins are taken in the same runs
+   * - energy
+     - from both rails as for the CMOS cells, less the static power and half of C V^2 for each of the two loads, and the same figure in the groups of Y and Y_N
+   * - leakage
+     - the static power of every source in each of the eight input states, the fixture's reference current included, as ``signoff`` counts it
+
+Each edge starts from the operating point in a transient of its own. An edge kicks the bias line through the tail device, and the filter of the bias cell takes nanoseconds to recover, so in a transient that holds both edges the second one depends on how long the first was given. With both edges in one transient, ``signoff``'s arcs check found the S to Y fall at the first load 6.4% short at tt and 9.4% short at ff, and with each edge from the operating point every delay and slew item passes. The same recovery holds an output up to about 1% of its swing off its operating point for some nanoseconds, which is why an output counts as settled at 2%.
+
+Note that at the first load a single-ended output can cross its mid-swing slightly before its input does, so the least delays of the A0 and A1 arcs are a few ps below zero at tt and ss (-3.2 ps for A0 to Y_N rising at tt).
+
+The select arcs get a timing group for each state of A0 and A1 and a default, as the CMOS mux has. An input whose edge moves no output (A0 while S is high, S while A0 equals A1) gets its energy as for the CMOS cells, over the window of the grid's largest load, because no output edge bounds how long the bias line takes to recover. The outputs may then move up to the middle of their declared levels, because a select edge with both data inputs equal lifts the low output of the extracted mux by a quarter to a third of its swing, which is past its logic margin but far from its mid-swing. Note that the energy of such an edge still moves as the window grows beyond the largest load's, because the supply current returns to its static value only over many nanoseconds.
+
+Each data pin has a row for each corner in ``lib/gimux_cml_pin_caps.csv``, with its capacitance with the pair selected (A0 with S low) and unselected. The Liberty carries the selected one, and the table is there for the ring sums.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pin at tt
+     - Selected
+     - Unselected
+     - Selected when
+   * - A0
+     - 14.35 fF
+     - 10.05 fF
+     - S low
+   * - A0_N
+     - 14.24 fF
+     - 10.06 fF
+     - S low
+
+The pins VBN of the mux and IB and VBN of the bias cell carry a direction alone, which OpenSTA and Yosys read without a warning (``signoff``'s liberty check, 49 of 49 items). The bias cell has its area and pins and no arcs, because its bench stands in for logic and arcs.
+
+A run of all four corners took 281 s on three workers (13.4 min of CPU time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - ngspice processes
+     - Transients
+   * - tt
+     - 4
+     - 676
+   * - ss
+     - 4
+     - 676
+   * - ff
+     - 4
+     - 672
+   * - ss_highres
+     - 4
+     - 676
+
+Two figures are checked by tests against a second way of working them out. The one-stage delay bench of ``tests/test_mcml_charlib.py`` drives A0 of the extracted mux at tt with both outputs loaded and lets ngspice's ``.meas`` time it, at the third slew and the fourth load. It agrees with the Liberty within 0.53% on both edges of both outputs (A0 to Y rising 97.57 ps against 97.62 ps, test limit 5%). The selected A0 capacitance is 0.848 of W L Cox plus overlap of the data device (14.35 fF against 16.91 fF, test limit 30%), with Cox, the overlap length and the charge length read from the kit's ``sg13g2_lv_nmos_psp`` model card at ``pre_layout = 0``. With its pair unselected the data device forms no channel, so its 10.05 fF is 0.594 of that figure, and that test is a listed miss.

@@ -278,7 +278,7 @@ class BlockRunner(Runner):
         """Each output's level while the pin moves no output, from which it may move to the middle of its declared levels.
 
         A select edge kicks the bias line, so the low output of the extracted mux rises by a quarter to a third of its
-        swing while nothing switches (78 mV at ss and 122 mV at ff), which its logic margin alone would refuse.
+        swing while nothing switches, which its logic margin alone would refuse.
         """
         arc = self.job.arc
         side = {name: value for name, value in state.items() if name != arc.pin}

@@ -28,6 +28,12 @@ This extracts every cell with `signoff extract` into `build/extracted/`, charact
 
 The tables use the kit's 7 by 7 grid of input slews and loads (its `TIMING_DELAY_7x7ds1` template) and its thresholds: delays at 50% of the supply, slews from 20% to 80%. Each input is driven by a straight ramp. An arc is first simulated in each of its side states at the two extreme points of the grid, and the side state that is slowest there is swept over the grid. Where the two extremes disagree, both side states are swept and each point takes the slower. Each `specify` delay of a Verilog model is the typical table's value at the kit's third input slew and third load, as the file's header states.
 
+The MCML cells have a Liberty of their own at each of their four corners, `lib/gimux_cml_tt.lib`, `lib/gimux_cml_ss.lib`, `lib/gimux_cml_ff.lib` and `lib/gimux_cml_ss_highres.lib`, with their data pins' capacitance with the pair selected and unselected in `lib/gimux_cml_pin_caps.csv`, and Verilog models `verilog/gimux_cml_mux2.v` and `verilog/gimux_cml_bias.v`. To remake them after a change to an MCML cell, run:
+
+    make mcml-lib-commit
+
+This extracts the MCML cells with `signoff extract signoff/gimux_cml.toml`, characterises them at the corners of `signoff/gimux_cml.limits.toml` with the drive levels and the bias fixture that `signoff/gimux_cml.toml` declares (`python -m gimux.charlib.mcml`), writes the models, and copies all of them over the committed files; `make mcml-lib` does the same without the copy. Delays and slews are taken at each pin's own mid-swing and shares of its own swing, because MCML outputs never reach half the supply. `doc/characterisation.rst` describes the method and its figures.
+
 A cell of drive strength N (its generator's `drive`) has every load of the grid but the first multiplied by N, as the kit's X2 to X16 cells have. The three-state method, and the figures that `signoff` does not simulate again, are described in `doc/characterisation.rst`.
 
 ## Delays and datasheets
