@@ -107,6 +107,58 @@ class Runner:
         self.retried = 0
         self.scripts = 0
 
+    def swing(self, pin):
+        """Voltage step of an input pin, which its charge is divided by."""
+        return self.vdd
+
+    def window(self, slew, load):
+        """Half period of a point before anything is known of the cell."""
+        return first_window(slew, load, self.job.drive)
+
+    def quiet_window(self, slew):
+        """Half period of an input edge that moves no output, at the grid's first load."""
+        return self.window(slew, self.grid[1][0] * 1e-12)
+
+    def columns(self):
+        """Waveform keys and the vectors that a sweep writes for them, ahead of any probes."""
+        arc = self.job.arc
+        return dict(zip(COLUMNS, deck.sweep_columns(arc.pin, arc.output)))
+
+    def edges(self, tag, number, point, probes=()):
+        """Waveform and window of each input edge of one swept point, the rise then the fall."""
+        columns = self.columns()
+        keys = ["time"] + list(columns) + ["pull_up", "pull_down"][:len(probes)]
+        wave = dict(zip(keys, read_wrdata(self.sim.folder / f"{tag}_{number}.txt", list(columns.values()) + list(probes)).values()))
+        rise_start, fall_start = point["edge"], point["edge"] + point["half"]
+        complete(wave["time"], fall_start + point["half"])
+        return [("rise", wave, rise_start, fall_start), ("fall", wave, fall_start, fall_start + point["half"])]
+
+    def script(self, tag, side, points, precharge=None, probes=()):
+        arc = self.job.arc
+        return deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=probes)
+
+    def figures(self, wave, input_edge, output_edge, start, end, load):
+        """Delay, slew, input charge and energy of one input edge that moves the output."""
+        return edge_figures(wave, self.vdd, input_edge, output_edge, start, end, load, THRESHOLDS)
+
+    def quiet_levels(self, state):
+        """Levels that must hold while the arc's pin moves no output in this input state."""
+        arc = self.job.arc
+        if arc.three_state and evaluate(arc.three_state, state):
+            return {}
+        return {"vout": self.vdd * evaluate(arc.function, state)}
+
+    def quiet_figures(self, wave, input_edge, start, end, levels):
+        return passive_figures(wave, self.vdd, input_edge, start, end, levels, QUIET * self.vdd)
+
+    def extra(self, sweeps):
+        """Figures beyond the tables that a subclass takes from the swept points."""
+        return {}
+
+    def others(self):
+        """Outputs beyond the arc's own that the same runs time."""
+        return []
+
     def output_capacitance(self, arc):
         """Charge over swing of a three-state output driven from outside in every state that turns it off."""
         off_states = [state for state in states(self.job.inputs) if evaluate(arc.three_state, state)]
@@ -143,13 +195,9 @@ class Runner:
             retry = []
             probes = [f"v(xdut.{net.lower()})" for net in self.job.drivers]
             for number, ((slew_index, load_index, half), point) in enumerate(zip(pending, points)):
-                wave = read_wrdata(self.sim.folder / f"{tag}_{number}.txt", deck.sweep_columns(arc.pin, arc.output) + probes)
-                wave = dict(zip(["time"] + COLUMNS + ["pull_up", "pull_down"][:len(probes)], wave.values()))
-                rise_start, fall_start = point["edge"], point["edge"] + point["half"]
                 try:
-                    complete(wave["time"], fall_start + point["half"])
                     figures = {}
-                    for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"])):
+                    for input_edge, wave, start, end in self.edges(tag, number, point, probes):
                         output_edge = arc.output_edge(side, input_edge)
                         if output_edge is None:
                             settled(wave["time"], wave["vin"], self.vdd if input_edge == "rise" else 0.0, end, 0.01 * self.vdd)
@@ -158,7 +206,7 @@ class Runner:
                                 held = arc.output_edge(side, arc.enabling_edge)
                                 figures[input_edge].update(release_figures(wave, self.vdd, input_edge, held, start, end, THRESHOLDS))
                             continue
-                        figures[input_edge] = dict(edge_figures(wave, self.vdd, input_edge, output_edge, start, end, point["load"], THRESHOLDS), output_edge=output_edge)
+                        figures[input_edge] = dict(self.figures(wave, input_edge, output_edge, start, end, point["load"]), output_edge=output_edge)
                 except WindowError as error:
                     self.retried += 1
                     if attempt == ATTEMPTS - 1:
@@ -172,32 +220,25 @@ class Runner:
 
     def sweep(self, side, points, precharge=None, probes=()):
         """Run the points of the arc's pin under one side state in one script, and return the script's tag."""
-        arc = self.job.arc
         self.scripts += 1
         tag = f"s{self.scripts}"
 
         # a worker's folder keeps the last job's waveforms, which must never be read as this one's
         for old in self.sim.folder.glob(f"{tag}_*.txt"):
             old.unlink()
-        script = deck.sweep(tag, arc.pin, arc.output, side, self.vdd, points, precharge, switch=bool(self.job.off), probes=probes)
-        lines = self.sim.source(f"{tag}.ngs", script, aborts=True)
+        lines = self.sim.source(f"{tag}.ngs", self.script(tag, side, points, precharge, probes), aborts=True)
         self.transients += len(points)
         self.aborted += sum(1 for line in lines if ABORT.search(line) and "aborted" in line)
         return tag
 
     def passive(self, side, levels):
         """Energy of each input edge at every input slew under one side state that moves no output."""
-        job, pin = self.job, self.job.arc.pin
         load = self.grid[1][0] * 1e-12
-        points = [sweep_point(slew * 1e-9, load, first_window(slew * 1e-9, load, job.drive)) for slew in self.grid[0]]
+        points = [sweep_point(slew * 1e-9, load, self.quiet_window(slew * 1e-9)) for slew in self.grid[0]]
         tag = self.sweep(side, points)
         energies = []
         for number, point in enumerate(points):
-            wave = dict(zip(["time"] + COLUMNS, read_wrdata(self.sim.folder / f"{tag}_{number}.txt", deck.sweep_columns(pin, job.arc.output)).values()))
-            rise_start, fall_start = point["edge"], point["edge"] + point["half"]
-            complete(wave["time"], fall_start + point["half"])
-            edges = [passive_figures(wave, self.vdd, input_edge, start, end, levels, QUIET * self.vdd)["energy"]
-                     for input_edge, start, end in (("rise", rise_start, fall_start), ("fall", fall_start, fall_start + point["half"]))]
+            edges = [self.quiet_figures(wave, input_edge, start, end, levels)["energy"] for input_edge, wave, start, end in self.edges(tag, number, point)]
 
             # With no output moving, the charge that the gates push into a rail on one edge is drawn
             # again on the other, so one edge alone can read negative; each edge takes half the pair.
@@ -207,15 +248,12 @@ class Runner:
 
 def passive_tables(runner, groups):
     """Input-pin energy of each condition, the larger over its side states at each slew."""
-    arc, vdd = runner.job.arc, runner.vdd
+    arc = runner.job.arc
     tables = []
     for condition, sides in groups:
         found = []
         for side in sides:
-            state = {**side, arc.pin: 0}
-            driven = not (arc.three_state and evaluate(arc.three_state, state))
-            levels = {"vout": vdd * evaluate(arc.function, state)} if driven else {}
-            found.append(runner.passive(side, levels))
+            found.append(runner.passive(side, runner.quiet_levels({**side, arc.pin: 0})))
         tables.append({"condition": condition, **{edge: [max(energies[edge][index] for energies in found) for index in range(len(runner.grid[0]))]
                                                   for edge in ("rise", "fall")}})
     return tables
@@ -245,9 +283,15 @@ def precharge_level(arc, side, vdd):
     return 0.0 if arc.output_edge(side, "rise") == "rise" else vdd
 
 
-def characterise_arc(job, sim, grid):
-    runner = Runner(job, sim, grid)
+def seen(point, output, primary):
+    """Figures of one point's input edges at one output; a second output's ride under "others"."""
+    return point if output == primary else {edge: figures["others"][output] for edge, figures in point.items()}
+
+
+def characterise_arc(job, sim, grid, runner=Runner):
+    runner = runner(job, sim, grid)
     arc = job.arc
+    outputs = [arc.output] + runner.others()
     last = (len(grid[0]) - 1, len(grid[1]) - 1)
     extremes = [(0, 0), last]
     precharges = [precharge_level(arc, side, job.corner["vdd"]) for side in arc.sides]
@@ -255,66 +299,76 @@ def characterise_arc(job, sim, grid):
     # try every side state at the grid's extremes
     trials = {}
     for number, side in enumerate(arc.sides):
-        targets = [(i, j, first_window(grid[0][i] * 1e-9, grid[1][j] * 1e-12, job.drive)) for i, j in extremes]
+        targets = [(i, j, runner.window(grid[0][i] * 1e-9, grid[1][j] * 1e-12)) for i, j in extremes]
         trials[number] = runner.points(side, targets, precharges[number])
 
-    chosen = {}
-    for output_edge in ("rise", "fall"):
-        candidates = []
-        for number, side in enumerate(arc.sides):
-            delays = [figures["delay"] for point in extremes for figures in trials[number][point].values() if figures["output_edge"] == output_edge]
-            if delays:
-                candidates.append((number, delays))
-        chosen[output_edge] = pick_slowest(candidates)
+    chosen = {output: {} for output in outputs}
+    for output in outputs:
+        for output_edge in ("rise", "fall"):
+            candidates = []
+            for number, side in enumerate(arc.sides):
+                delays = [figures["delay"] for point in extremes for figures in seen(trials[number][point], output, arc.output).values()
+                          if figures["output_edge"] == output_edge]
+                if delays:
+                    candidates.append((number, delays))
+            chosen[output][output_edge] = pick_slowest(candidates)
 
     # sweep the slowest side states over the whole grid
     sweeps = {}
-    for number in sorted({number for numbers in chosen.values() for number in numbers}):
+    for number in sorted({number for picked in chosen.values() for numbers in picked.values() for number in numbers}):
         side = arc.sides[number]
 
         # an edge that turns the output off is given the window of the other edge
         timed = [edge for edge in ("rise", "fall") if trials[number][extremes[0]][edge]["output_edge"]]
-        estimates = {}
-        for edge in timed:
-            low, high = (trials[number][point][edge] for point in extremes)
-            estimates[edge] = ((grid[1][0] * 1e-12, low["delay"], low["slew"]), (grid[1][-1] * 1e-12, high["delay"], high["slew"]))
+        estimates = []
+        for output in outputs:
+            for edge in timed:
+                low, high = (seen(trials[number][point], output, arc.output)[edge] for point in extremes)
+                estimates.append(((grid[1][0] * 1e-12, low["delay"], low["slew"]), (grid[1][-1] * 1e-12, high["delay"], high["slew"])))
         targets = []
         for i, slew in enumerate(grid[0]):
             for j, load in enumerate(grid[1]):
                 if (i, j) not in extremes:
-                    half = max(sized_window(slew * 1e-9, load * 1e-12, estimates[edge]) for edge in timed)
+                    half = max(sized_window(slew * 1e-9, load * 1e-12, estimate) for estimate in estimates)
                     targets.append((i, j, half))
         sweeps[number] = {**trials[number], **runner.points(side, targets, precharges[number])}
 
     # tables by output edge, from the slower swept side state at each point
-    tables = {}
-    for output_edge, numbers in chosen.items():
-        rows = {key: [] for key in ("delay", "slew", "energy")}
-        for i in range(len(grid[0])):
-            row = {key: [] for key in rows}
-            for j in range(len(grid[1])):
-                figures = slowest([edge_of(sweeps[number][(i, j)], output_edge) for number in numbers])
+    tables = {output: {} for output in outputs}
+    for output in outputs:
+        for output_edge, numbers in chosen[output].items():
+            rows = {key: [] for key in ("delay", "slew", "energy")}
+            for i in range(len(grid[0])):
+                row = {key: [] for key in rows}
+                for j in range(len(grid[1])):
+                    figures = slowest([edge_of(seen(sweeps[number][(i, j)], output, arc.output), output_edge) for number in numbers])
+                    for key in rows:
+                        row[key].append(figures[key])
                 for key in rows:
-                    row[key].append(figures[key])
-            for key in rows:
-                rows[key].append(row[key])
-        tables[f"cell_{output_edge}"] = rows["delay"]
-        tables[f"{output_edge}_transition"] = rows["slew"]
-        tables[f"{output_edge}_power"] = rows["energy"]
+                    rows[key].append(row[key])
+            tables[output][f"cell_{output_edge}"] = rows["delay"]
+            tables[output][f"{output_edge}_transition"] = rows["slew"]
+            tables[output][f"{output_edge}_power"] = rows["energy"]
 
     charges = {edge: [figures[edge]["charge"] for sweep in sweeps.values() for figures in sweep.values()] for edge in ("rise", "fall")}
+    swing = runner.swing(arc.pin)
     result = {
         "pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": arc.kind, "condition": arc.condition,
-        "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen.items()},
-        "tables": tables,
-        "capacitance": {edge: statistics.median(values) / job.corner["vdd"] for edge, values in charges.items()},
-        "capacitance_range": {edge: (min(values) / job.corner["vdd"], max(values) / job.corner["vdd"]) for edge, values in charges.items()},
+        "sides": {edge: [arc.sides[number] for number in numbers] for edge, numbers in chosen[arc.output].items()},
+        "tables": tables[arc.output],
+        "capacitance": {edge: statistics.median(values) / swing for edge, values in charges.items()},
+        "capacitance_range": {edge: (min(values) / swing, max(values) / swing) for edge, values in charges.items()},
     }
+    if len(outputs) > 1:
+        result["others"] = {output: {"tables": tables[output], "sides": {edge: [arc.sides[number] for number in numbers]
+                                                                        for edge, numbers in chosen[output].items()}}
+                            for output in outputs[1:]}
     if arc.kind == "three_state":
         result["output_capacitance"] = runner.output_capacitance(arc)
         result["disable_tables"] = release_tables(sweeps, grid)
     if job.passive:
         result["passive"] = passive_tables(runner, job.passive)
+    result.update(runner.extra(sweeps))
     result.update(transients=runner.transients, aborted=runner.aborted, retried=runner.retried)
     return result
 
@@ -359,7 +413,7 @@ def execute(job, folder, grid):
     return result
 
 
-def run_all(jobs, grid, run_folder, count=None, report=print):
+def run_all(jobs, grid, run_folder, count=None, report=print, execute=execute):
     """Run every job on a pool, one run folder for each worker."""
     count = count or workers()
     folders = queue.Queue()
