@@ -20,7 +20,7 @@ This runs `check_antennas` in an OpenROAD process of its own (`flow/antenna/chec
 
 ## Timing views
 
-The Liberty files of the row cells, `lib/gimux_tt.lib`, `lib/gimux_ss.lib` and `lib/gimux_ff.lib`, and the Verilog models `verilog/CELL.v` are written by the characteriser and committed. The MCML cells have views of their own (see MCML cells below). To remake them after a change to a cell, run:
+The Liberty files of the row cells, `lib/gimux_tt.lib`, `lib/gimux_ss.lib` and `lib/gimux_ff.lib`, and the Verilog models `verilog/CELL.v` are written by the characteriser and committed. To remake them after a change to a cell, run:
 
     make lib
 
@@ -64,11 +64,7 @@ which takes the data finger count, the data finger width in um, the select and t
 
 ## MCML cells
 
-`gimux_cml_mux2` and `gimux_cml_bias` are drawn as blocks (LEF `CLASS BLOCK`) by `src/gimux/cells/cml_mux2.py` and `src/gimux/cells/cml_bias.py`, which read every size from `src/gimux/mcml/sizing.toml`. `make` builds their GDS and LEF with the row cells, and their LEF is committed in `lef/`. To remake their timing views, run:
-
-    make mcml-lib
-
-This extracts both blocks with `signoff extract signoff/gimux_cml.toml` and characterises the extracted mux at tt, ss, ff and ss_highres (`python -m gimux.charlib.mcml`), with the bias cell fed as the configuration's fixture says. Each true input is driven together with its complement between the levels that `signoff/gimux_cml.toml` declares, and delays and slews are taken between crossings of each pin's own mid-swing. It writes `build/lib/gimux_cml_CORNER.lib`, the capacitance of every data pin with its pair selected and unselected in `build/lib/gimux_cml_pin_caps.csv` (the Liberty carries the selected one), and the Verilog models `build/verilog/gimux_cml_*.v`. `make mcml-lib-commit` copies them over the committed files in `lib/` and `verilog/`. The MCML Liberty is a library of its own, apart from the CMOS one that OpenROAD reads for the block.
+`gimux_cml_mux2` and `gimux_cml_bias` are drawn as blocks (LEF `CLASS BLOCK`) by `src/gimux/cells/cml_mux2.py` and `src/gimux/cells/cml_bias.py`, which read every size from `src/gimux/mcml/sizing.toml`. `make` builds their GDS and LEF with the row cells, and their LEF is committed in `lef/`. Their timing views come from `make mcml-lib` (see Timing views). The MCML Liberty is a library of its own, apart from the CMOS one that OpenROAD reads for the block.
 
 `signoff/gimux_cml.toml` signs off both blocks at the four corners: DRC, LVS, extraction, LEF, the logic of the extracted mux against its model, the Liberty and its arcs, and the rows of the specification, which the benches `benches/cml_mux2.py` and `benches/cml_bias.py` print on the extracted netlists. Its fault `tests/faults/cml_mux2_cross_input.patch` crosses A0 and A0_N in the generator and the schematic template alike, so LVS passes and the logic check must fail. `doc/mcml_study.rst` gives the figures of the schematics and of the extracted cells.
 
