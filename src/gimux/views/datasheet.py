@@ -535,7 +535,9 @@ def block_datasheet(layout, libraries, bias, pin_caps):
     if any(given) and not all(given):
         raise LibertyError(f"cell {name}: cell_leakage_power is given at some corners only")
     if all(given):
-        lines += ["An MCML cell draws its tail current in every state, so the Liberty's leakage is its static power.", ""]
+        lines += ["An MCML cell draws its tail current in every state, so the Liberty's leakage is its static power. It is taken "
+                  "from the supplies with the configuration's bias fixture in place, so it holds the reference current of the "
+                  "bias cell as well as the cell's own tail current.", ""]
         lines += rst_table(["State"] + [f"{corner} (pW)" for corner in libraries], leakage_rows(name, libraries))
     else:
         lines.append("The Liberty gives the cell no leakage. Its supply current is the reference current that its IB pin takes.")
