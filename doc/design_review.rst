@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gimux (gimux architecture) went through five reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, the fourth read steps 6 to 8 against the cells as built, and the fifth simulated the MCML study's schematics in a chain of its own. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized and exist as schematics, which ``signoff run signoff/gimux_cml.toml`` holds to every row of the specification at four corners. A row whose test is not built yet names its entry in ``signoff/pending``.
+The plan of gimux (gimux architecture) went through five reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, the fourth read steps 6 to 8 against the cells as built, and the fifth simulated the MCML study's schematics in a chain of its own. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized, drawn as blocks and characterised, and ``signoff run signoff/gimux_cml.toml`` holds their extracted netlists to every row of the specification at four corners. A row whose test is not built yet names its entry in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -24,7 +24,7 @@ First review of the plan
      - The MCML select pair sits in triode at the data levels. Sizing it with the saturation form misplaces the tail node, passes a tail margin of about 23 mV at the slow corner and leaves the select path a gain of 0.81.
      - costs much rework
      - The select level uses the triode form (equation 5.7). Every input path, select included, has a gain of at least 1, and the sized schematic is simulated at every corner before layout.
-     - ``tests/test_mcml.py`` holds the sizing model against an ngspice operating point of the sized schematic at ss (tail node, and the select pair in triode at data balance). The ``cml_mux2`` bench measures the gain of every input path, select included, and ``signoff run signoff/gimux_cml.toml`` holds the least of them to the row ``cml_mux2_gain`` on the schematic at four corners. On the extracted netlist this waits for the MCML layout (``gimux_cml:spec:cml_mux2_gain``).
+     - ``tests/test_mcml.py`` holds the sizing model against an ngspice operating point of the sized schematic at ss (tail node, and the select pair in triode at data balance). The ``cml_mux2`` bench measures the gain of every input path, select included, and ``signoff run signoff/gimux_cml.toml`` holds the least of them to the row ``cml_mux2_gain`` on the extracted netlist at four corners (1.42 at ss).
    * - R3
      - A five-stage MCML ring with a stage gain of 1.06 does not start, because it needs more than sec(pi/N), which is 1.24 for N = 5.
      - blocks the VCO
@@ -39,7 +39,7 @@ First review of the plan
      - Typical resistors at the slow corner hide the MCML worst case. Low ``rppd`` resistance lowers gain (1.33 to 1.13) and swing (0.283 V to 0.234 V).
      - breaks a requirement
      - The slow corner takes res bcs and the fast corner res wcs in the locked limits. Sizing, the swing pass mark and eta use them.
-     - The locked corners of ``signoff/gimux_cml.limits.toml``, which the fit, the sizing and every bench of ``signoff/gimux_cml.toml`` use. Every MCML row is met on the schematic at ss with res bcs. On the extracted netlist the rows wait for the MCML layout (``gimux_cml:spec:*``).
+     - The locked corners of ``signoff/gimux_cml.limits.toml``, which the fit, the sizing and every bench of ``signoff/gimux_cml.toml`` use. Every MCML row is met on the extracted netlist at ss with res bcs, and the MCML Liberty is characterised there (``make mcml-lib``).
    * - R6
      - A two-site CMOS cell has no room for a gate once pSD.j and pSD.i are met at both edges, and a ``gimux_fill_1`` with two side implants breaks pSD.b.
      - costs much rework
@@ -69,7 +69,7 @@ First review of the plan
      - MCML outputs never cross half the supply, and ``signoff`` asks only a direction of a block's level pins.
      - breaks a requirement
      - MCML delays and slews are measured at each pin's own mid-swing, in a Liberty of their own at each corner, with a one-stage bench and the ring sum as second opinion.
-     - MCML delay bench against the MCML Liberty tables. Not built yet.
+     - ``make mcml-lib`` times the MCML Liberty between crossings of each pin's own mid-swing, and ``signoff``'s arcs check simulates it again at four corners. ``tests/test_mcml_charlib.py`` holds a one-stage bench on the extracted netlist to the Liberty within 5% at one point. The ring sum waits for ``ring_cml_mux2`` (``plan:test:R11:mcml_delay_bench``).
 
 Second review of the plan
 -------------------------
@@ -104,7 +104,7 @@ A second reading of the plan against the specification found four more cases (De
      - No MCML library covers slow devices with high ``rppd`` resistance. There R C can reach 1.1/0.9 = 1.22 times its value in the slow library, and the mid-swing input level sits I R/2 lower, which leaves the least tail headroom.
      - breaks a requirement
      - The MCML cells are signed off in ``signoff/gimux_cml.toml`` with a fourth corner, ss_highres (ss, 1.08 V, 125 C, res wcs), whose Liberty is the longest-delay library. The tail margin is a row at every corner.
-     - Row ``cml_mux2_tail_margin`` is met on the schematic at ss_highres (75.2 mV, ``signoff run signoff/gimux_cml.toml``), where the sizing checks it. The ss_highres Liberty waits for the MCML layout (``plan:test:S4:ss_highres_library``).
+     - Row ``cml_mux2_tail_margin`` is met on the extracted netlist at ss_highres (80.2 mV, ``signoff run signoff/gimux_cml.toml``), where the sizing checks it. ``lib/gimux_cml_ss_highres.lib`` is the longest-delay MCML library (A0 to Y at a fan-out of three, 94.5 ps against 83.4 ps at tt), and the arcs check runs on it.
 
 Review of the plan's changes
 ----------------------------
@@ -129,7 +129,7 @@ The changes above were then worked in ngspice on the kit's models (Design review
      - At its ends the VCO is not a plain ring of Liberty arcs. At the fast end the toggling delay muxes couple through the Cgd of the unselected pair and make the period 12.6 to 12.7% longer at every corner. An MCML data pin loads 12.6 fF when its pair is selected and 8.1 fF when it is not, which shifts a ring's period by 14%.
      - breaks a requirement
      - The select of the delay mux is a static mode input, so the fast end is checked in measure mode with the unselected inputs held. The ring sum takes each load pin at its capacitance in its actual select state, and the characteriser measures both values beside the Liberty.
-     - ``make vco`` runs the schematic VCO in measure mode at the fast end. The ``cml_mux2`` bench prints the A0 capacitance with its pair selected and unselected (13.4 and 8.2 fF at tt). The ring row and the capacitances beside the Liberty wait for ``ring_cml_mux2`` and the MCML layout (``plan:test:V2:vco_select_state_caps``, ``plan:figure:cml_pin_caps_by_select``).
+     - ``make vco`` runs the schematic VCO in measure mode at the fast end. The ``cml_mux2`` bench prints the A0 capacitance with its pair selected and unselected (13.4 and 8.2 fF at tt). ``make mcml-lib`` writes both capacitances of every data pin beside the Liberty in ``lib/gimux_cml_pin_caps.csv`` (14.35 and 10.05 fF for A0 at tt), and the Liberty carries the selected one. The ring row waits for ``ring_cml_mux2`` (``plan:test:V2:vco_select_state_caps``).
    * - V3
      - CI signed off two configurations while the plan had three, so the MCML mux was not signed off at all. The ring budget also counted one run for each ring, where the VCO needs 20.
      - breaks a requirement
@@ -154,7 +154,7 @@ A fourth review read the plan, the lock and ``signoff help`` against the cells a
      - A locked corner takes no parameters, so the MCML ``levels`` must be one expression in ``vdd``, while ss and ss_highres share 1.08 V with swings of 0.311 and 0.378 V. Levels fitted to ss give a VCO period error of -10.8% at ss_highres.
      - breaks a requirement
      - The input levels take the ss_highres swing and the characteriser drives exactly those. The output levels are the logic margins at ss, and the swing pass mark stays in ``cml_mux2_swing`` alone.
-     - ``signoff/gimux_cml.toml`` declares the inputs at ``vdd - 0.38`` and the outputs at ``vdd - 0.23`` and ``vdd - 0.08``, from ``src/gimux/mcml/sizing.toml``, and ``tests/test_mcml.py`` holds the two equal. The arcs check on the MCML Liberty waits for it (``plan:test:T1:cml_levels_arcs``).
+     - ``signoff/gimux_cml.toml`` declares the inputs at ``vdd - 0.38`` and the outputs at ``vdd - 0.23`` and ``vdd - 0.08``, from ``src/gimux/mcml/sizing.toml``, and ``tests/test_mcml.py`` holds the two equal. ``tests/test_mcml_charlib.py`` holds the characteriser's drive levels to the configuration at every corner, and ``signoff``'s arcs check simulates the MCML Liberty again at those levels at all four corners. The row ``ring_cml_mux2_period`` waits for the VCO (``plan:test:T1:cml_levels_arcs``).
    * - T2
      - The Liberty period counted each cell's pin metal twice, once in the cell's extracted netlist and again in the flat net, which moves the data ring's error from +3.3 to +3.8% to -4.4 to -5.1%.
      - breaks a requirement
@@ -169,7 +169,7 @@ A fourth review read the plan, the lock and ``signoff help`` against the cells a
      - Characterisation cost 0.26 s of CPU per transient, not 0.05 to 0.1 s, and the VCO needs 48 runs, which put CI at about 59 minutes on two cores.
      - breaks the budget
      - Characterisation is bounded at 3,700 transients, the loads of a slew share a transient before step 9, start-up runs stop once grown, and the budget table is restated.
-     - CI log of ``make check``, with the characteriser's transient count, and the two-core run given when each issue is closed.
+     - CI log of ``make check``, with the characteriser's transient count, and the two-core run given when each issue is closed. The MCML Liberty takes the count past 3,700 (``plan:budget:characterisation``).
    * - T5
      - The select ring's edge imbalance is 33 to 36% off the S arc's fall less rise in Liberty, while the period agrees within 1.6%.
      - a check that would fail a good design

@@ -326,6 +326,167 @@ From ``signoff sim signoff/gimux_cml.toml cml_mux2 cml_bias --corner tt,ss,ff,ss
 
 Every row holds at every corner with the least gain at ss, 1.42 against the sizing's bound of 1.36, the least tail margin at ss_highres and the largest mirror error at ff. ``tests/test_mcml.py`` checks the figures that ``signoff`` takes as printed against a second opinion at tt: the bound by hand from the printed VGS and Vth, the swing against the tail current times the load (within 5%), the gain against two DC points, the mirror error against the two bare devices, the A0 capacitance against W L Cox plus overlap, and the delay at a fan-out of two against a chain that the test writes itself and that ngspice measures (within 3%). ``tests/test_mcml_sizing.py`` runs ``signoff sim signoff/gimux_cml.toml cml_bias --corner ff --schematic`` and holds its mirror error to the one that the sizing recorded. The data pins load 1.5 to 1.7 times more with their pair selected, which a ring sum must take into account.
 
+Drawn cells
+-----------
+
+Both cells are blocks (LEF ``CLASS BLOCK``) drawn by ``src/gimux/cells/cml_mux2.py`` and ``src/gimux/cells/cml_bias.py`` from ``sizing.toml``, so no size is typed twice. ``gimux_cml_mux2`` is 14.4 um by 25.2 um (30 sites, five rows, 362.88 um2) and ``gimux_cml_bias`` 8.64 um by 15.12 um (18 sites, three rows, 130.64 um2). Each has VSS on its bottom edge, VDD on its top edge and a closed ``ptap1`` ring around its devices.
+
+The mux is its own mirror image about its middle, with Y and Y_N, A0 and A1_N, A1 and A0_N, S and S_N and N0 and N1 exchanged, so both outputs see the same wiring. The A0 pair is on the left and the A1 pair on the right, each in one row of fingers with its halves mirrored about the pair's axis (N0, dummy, N0, A0, Y_N, A0, N0, A0_N, Y, A0_N, N0, dummy, N0). The select pair lies below them with S_N on the left, and the tail at the bottom, each with a dummy at both ends. The two ``rppd`` loads stand side by side between the data pairs. The dummies of the data and select pairs have gate, source and drain on the pair's source net, because LVS keeps a dummy whose gate is on VSS while its diffusions are on another net. Every signal pin meets the top edge of the mux, each true pin beside its complement on adjacent Metal2 tracks, while the two nets of a pair run 1.44 um apart inside the cell and close up only in the pin's last micron, which keeps the coupling of Y to Y_N to 1.15 fF.
+
+Figures after extraction
+------------------------
+
+From ``signoff run signoff/gimux_cml.toml`` on the extracted netlists, with the schematic's figures of the previous table beside them. The extraction holds capacitance only, so the operating point is the schematic's, and the gain, tail margin and mirror error do not move. The swing moves by under 1% at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+     - ff schematic
+     - ff extracted
+     - ss_highres schematic
+     - ss_highres extracted
+   * - swing (mV)
+     - 344.9
+     - 343.5
+     - 273.5
+     - 271.2
+     - 401.8
+     - 401.5
+     - 362.0
+     - 358.6
+   * - swing ratio (at least 1)
+     - 2.94
+     - 2.93
+     - 2.80
+     - 2.78
+     - 2.80
+     - 2.80
+     - 3.55
+     - 3.52
+   * - eta (at least 0.4)
+     - 0.499
+     - 0.498
+     - 0.477
+     - 0.475
+     - 0.499
+     - 0.499
+     - 0.496
+     - 0.494
+   * - least gain (at least 1)
+     - 1.81
+     - 1.81
+     - 1.42
+     - 1.42
+     - 2.20
+     - 2.20
+     - 1.73
+     - 1.73
+   * - tail margin (at least 50 mV)
+     - 259.8
+     - 259.8
+     - 107.5
+     - 107.5
+     - 398.1
+     - 398.1
+     - 80.2
+     - 80.2
+   * - mirror error (at most 10%)
+     - 2.5
+     - 2.5
+     - 3.0
+     - 3.0
+     - 8.5
+     - 8.5
+     - 4.0
+     - 4.0
+   * - A0 capacitance, selected (fF)
+     - 13.4
+     - 14.3
+     - 12.2
+     - 13.4
+     - 14.7
+     - 15.4
+     - 13.0
+     - 14.2
+   * - A0 capacitance, unselected (fF)
+     - 8.2
+     - 9.8
+     - 7.8
+     - 9.4
+     - 8.9
+     - 10.2
+     - 7.8
+     - 9.5
+   * - A0 capacitance, switching as a load in the chain (fF)
+     - 13.9
+     - 14.8
+     - 13.4
+     - 14.6
+     - 14.4
+     - 15.2
+     - 13.3
+     - 14.5
+   * - delay at a fan-out of two (ps)
+     - 63.2
+     - 75.2
+     - 62.1
+     - 74.4
+     - 68.1
+     - 80.4
+     - 69.0
+     - 83.1
+   * - delay at a fan-out of three (ps)
+     - 79.5
+     - 92.6
+     - 77.9
+     - 91.5
+     - 85.8
+     - 99.2
+     - 86.6
+     - 102.3
+
+The extracted mux is 16 to 18% slower than its schematic at a fan-out of three. The extracted netlist adds 4.9 fF of wiring to Y (1.15 fF of it to Y_N, which the differential edge takes twice) and raises each load's switching A0 charge from 13.9 fF to 14.8 fF at tt. That is about 8 fF more on an output node that the model puts at 46.5 fF, or 17% more R C, which accounts for nearly all of the difference.
+
+Predicted against extracted
+---------------------------
+
+The predictions of the model against the ``cml_mux2`` bench on the extracted netlists, as the thesis's tables 5.1 and 5.2 compare its sized gates with their simulation. The PDP is the power times the delay at a fan-out of two.
+
+==========  ==================  ==================  ======  ==================  ==================  ======  ==========  ========
+Corner      Predicted FO2 (ps)  Extracted FO2 (ps)  Error   Predicted FO3 (ps)  Extracted FO3 (ps)  Error   Power (uW)  PDP (fJ)
+==========  ==================  ==================  ======  ==================  ==================  ======  ==========  ========
+tt          68.3                75.2                -9.1%   88.7                92.6                -4.2%   193.4       14.54
+ss          61.3                74.4                -17.6%  79.4                91.5                -13.3%  167.6       12.46
+ff          76.5                80.4                -4.9%   99.5                99.2                +0.3%   223.7       17.97
+ss_highres  73.9                83.1                -11.0%  95.7                102.3               -6.5%   165.9       13.79
+==========  ==================  ==================  ======  ==================  ==================  ======  ==========  ========
+
+The model sees no wiring, so it now runs short: by 4.9 to 17.6% at a fan-out of two at every corner, and by 4.2 to 13.3% at a fan-out of three at every corner but ff, where it is 0.3% long. The thesis's error was 16% at most. The model is shortest at ss, where it was already 1.3% short of the schematic.
+
+Liberty of the extracted mux
+----------------------------
+
+``make mcml-lib`` characterises the extracted mux with its bias cell at the four corners into ``lib/gimux_cml_CORNER.lib``, and ``signoff`` simulates its arcs again (``doc/characterisation.rst`` gives the method). The table below reads A0 to Y from it at the third input slew (174 ps) and at a fan-out of three, three times the Liberty's A0 capacitance, and ``gimux_mux2_1``'s A0 to X from ``lib/gimux_CORNER.lib`` at the same load and slew. The CMOS library has no ss_highres, so that row takes its ss. The MCML delays run between crossings of each pin's own mid-swing, and the CMOS delays at half the supply.
+
+==========  =========  ===========  ===========  =========  ===========  ===========  ===========  =========  =====
+Corner      Load (fF)  Y rise (ps)  Y fall (ps)  Mean (ps)  CMOS corner  X rise (ps)  X fall (ps)  Mean (ps)  Ratio
+==========  =========  ===========  ===========  =========  ===========  ===========  ===========  =========  =====
+tt          43.0       66.9         100.0        83.4       tt           252.2        250.1        251.2      3.0
+ss          40.4       58.6         97.6         78.1       ss           357.3        362.5        359.9      4.6
+ff          46.3       79.8         105.2        92.5       ff           182.6        179.6        181.1      2.0
+ss_highres  42.5       79.8         109.2        94.5       ss           366.4        370.3        368.4      3.9
+==========  =========  ===========  ===========  =========  ===========  ===========  ===========  =========  =====
+
+The mux is 2.0 to 4.6 times faster than ``gimux_mux2_1`` at the same load, for 15 times its area (362.88 um2 against 24.19 um2, without its bias cell) and a static power of 193.4 uW at tt. A single output rises 25 to 39 ps sooner than it falls at this load, while the differential figures of the chain above take the mean of both edges. The mean of the Liberty's two edges at tt, 83.4 ps, lies 10% below the chain's 92.6 ps, because the chain's input edge comes from a like gate and not from a 174 ps ramp.
+
+``lib/gimux_cml_pin_caps.csv`` holds each data pin's capacitance with its pair selected and unselected: A0 loads 14.35 fF selected and 10.05 fF unselected at tt, which the ``cml_mux2`` bench gives as 14.34 and 9.81 fF. S loads 39.4 fF, because the select pair is three times as wide as a data pair.
+
 VCO on the schematics
 ---------------------
 
