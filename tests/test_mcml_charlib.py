@@ -531,3 +531,26 @@ def test_one_stage_delay_against_liberty(tmp_path, output):
         table = float(timing.get_group(f"cell_{edge}").get_array("values")[BENCH_SLEW][BENCH_LOAD]) * 1e-9
         print(f"A0 to {output} {edge}: {delay * 1e12:.2f} ps by the bench, {table * 1e12:.2f} ps in Liberty ({table / delay - 1:+.2%})")
         assert table == pytest.approx(delay, rel=0.05)
+
+
+# Pin capacitance table against a second simulation
+
+PIN_CAP_TOLERANCE = 0.1
+
+
+@pytest.mark.ngspice
+def test_pin_caps_against_the_bench(tmp_path):
+    print("A0 selected and unselected in the committed table against the cml_mux2 bench on the extracted netlists at tt")
+    from gimux.mcml import bench
+    cells = [ROOT / "build" / "extracted" / f"{name}.spice" for name in (MUX, BIAS)]
+    for path in cells:
+        if not path.is_file():
+            pytest.fail(f"{path}: no extracted netlist (run make mcml-lib first)")
+    environment = bench.schematic_environment("tt", tmp_path)
+    Path(environment["netlist"]).write_text("".join(path.read_text() for path in cells))
+    found = bench.mux_figures(environment, bench.sizing())
+    for state in ("selected", "unselected"):
+        table = committed_a0(state)
+        chain = found[f"cap_a0_{state}_ff"]
+        print(f"  {state}: table {table:.3f} fF, bench {chain:.3f} fF ({table / chain - 1:+.1%})")
+        assert table == pytest.approx(chain, rel=PIN_CAP_TOLERANCE)
