@@ -12,7 +12,11 @@ module gimux_cml_mux2 (A0, A0_N, A1, A1_N, S, S_N, VBN, Y, Y_N);
   input VBN;
   output Y;
   output Y_N;
-  assign Y = ((A0 & A1) | (A0 & ~S) | (A1 & S));
+  // an input pair that is not complementary reads as unknown
+  wire A0_pair = (A0 ^ A0_N) ? A0 : 1'bx;
+  wire A1_pair = (A1 ^ A1_N) ? A1 : 1'bx;
+  wire S_pair = (S ^ S_N) ? S : 1'bx;
+  assign Y = ((A0_pair & A1_pair) | (A0_pair & ~S_pair) | (A1_pair & S_pair));
   assign Y_N = ~Y;
   specify
     (A0 +=> Y) = (0.0611, 0.0964);

@@ -1,5 +1,6 @@
 """Verilog models with specify blocks"""
 
+import re
 import sys
 from itertools import product
 from pathlib import Path
@@ -146,9 +147,19 @@ def block_module(description, cell_group, grid):
         direction = "output" if port in outputs else description["bias_pins"].get(port, "input")
         lines.append(f"  {direction} {port};")
     complements = set(pairs.values())
+
+    # An input pair that is not complementary drives its pair to no level, so the model reads it as x.
+    inputs = description.get("complements", {})
+    if inputs:
+        lines.append("  // an input pair that is not complementary reads as unknown")
+    for true, complement in inputs.items():
+        lines.append(f"  wire {true}_pair = ({true} ^ {complement}) ? {true} : 1'bx;")
     for output, function in outputs.items():
         if output not in complements:
-            lines.append(f"  assign {output} = {prime_implicants(function)};")
+            value = prime_implicants(function)
+            for true in inputs:
+                value = re.sub(rf"\b{re.escape(true)}\b", f"{true}_pair", value)
+            lines.append(f"  assign {output} = {value};")
     for true, complement in pairs.items():
         lines.append(f"  assign {complement} = ~{true};")
     lines += specify(name, list(outputs), cell_group)
