@@ -167,4 +167,4 @@ A run of all four corners took 281 s on three workers (13.4 min of CPU time):
      - 4
      - 676
 
-Two figures are checked by tests against a second way of working them out. The one-stage delay bench of ``tests/test_mcml_charlib.py`` drives A0 of the extracted mux at tt with both outputs loaded and lets ngspice's ``.meas`` time it, at the third slew and the fourth load. It agrees with the Liberty within 0.53% on both edges of both outputs (A0 to Y rising 97.57 ps against 97.62 ps, test limit 5%). The selected A0 capacitance is 0.848 of W L Cox plus overlap of the data device (14.35 fF against 16.91 fF, test limit 30%), with Cox, the overlap length and the charge length read from the kit's ``sg13g2_lv_nmos_psp`` model card at ``pre_layout = 0``. With its pair unselected the data device forms no channel, so its 10.05 fF is 0.594 of that figure, and that test is a listed miss.
+Three figures are checked by tests against a second way of working them out. The one-stage delay bench of ``tests/test_mcml_charlib.py`` drives A0 of the extracted mux at tt with both outputs loaded and lets ngspice's ``.meas`` time it, at the third slew and the fourth load. It agrees with the Liberty within 0.53% on both edges of both outputs (A0 to Y rising 97.57 ps against 97.62 ps, test limit 5%). The selected A0 capacitance is 0.848 of W L Cox plus overlap of the data device (14.35 fF against 16.91 fF, test limit 30%), with Cox, the overlap length and the charge length read from the kit's ``sg13g2_lv_nmos_psp`` model card at ``pre_layout = 0``. With its pair unselected the data device forms no channel, so its 10.05 fF is 0.594 of that figure, and that test is a listed miss. The table's A0 capacitance, selected and unselected, is held within 10% of the ``cml_mux2`` bench on the same extracted netlists at tt (14.35 against 14.34 fF and 10.05 against 9.81 fF), which drives A0 from a 50 ps edge.
