@@ -3,7 +3,7 @@
 from .. import template
 from ..devices import fingers, require, rppd, snap, via
 from ..tech import RULES
-from .cml_mux2 import COLUMN, INSET, LANE, PAD, SPACE, WIRE2, check_fit, column, contact, lane, ring_middles, sizes, tail_nets
+from .cml_mux2 import COLUMN, INSET, LANE, PAD, SPACE, WIRE2, check_fit, column, contact, lane, ring_middles, sizes, tail_row
 
 SITES = 18
 ROWS = 3
@@ -19,37 +19,14 @@ def build(values=None):
     left, _, right, _ = layout.interior
     half = PAD / 2
     cut = RULES["Cnt.a"]
-    tail_length = size["tail_length"]
 
     # reference, the tail's finger and orientation, its gates joined below the row by a bar contacted for IB
-    pad_y = snap(template.RAIL_WIDTH / 2 + SPACE + half)
-    bar = (snap(pad_y - cut / 2 - RULES["Cnt.d"]), snap(pad_y + cut / 2 + RULES["Cnt.d"]))
-    reference_y = snap(max(pad_y + cut / 2 + RULES["Cnt.e"], bar[1] + RULES["Gat.d"]))
-    gate_nets, diffusion = tail_nets(size["reference_fingers"])
-    gate_nets = ["IB" if net == "VBN" else net for net in gate_nets]
-    diffusion = ["IB" if net == "T" else net for net in diffusion]
-    reference = fingers(layout, "nmos", middle, reference_y, size["tail_finger_width"], tail_length, gate_nets, diffusion)
-    check_fit(layout, "the reference", reference)
-    inner = reference.gates[1:-1]
-    layout.rect("GatPoly", inner[0] - tail_length / 2, bar[0], inner[-1] + tail_length / 2, bar[1])
-    for x in inner:
-        layout.rect("GatPoly", x - tail_length / 2, bar[0], x + tail_length / 2, reference.y0)
-
-    # tie each dummy gate to the VSS columns beside it, which run down to the rail
-    for index in (0, len(reference.gates) - 1):
-        x = reference.gates[index]
-        layout.rect("GatPoly", x - tail_length / 2, bar[0], x + tail_length / 2, reference.y0)
-        contact(layout, x, pad_y, tail_length / 2)
-        outer, near = reference.diffusions[index], reference.diffusions[index + 1]
-        layout.rect("Metal1", min(outer, near) - COLUMN / 2, 0, max(outer, near) + COLUMN / 2, snap(pad_y + cut / 2 + RULES["M1.c1"]), "VSS")
+    reference, diffusion, pad_y = tail_row(layout, size, size["reference_fingers"], "IB", "IB", "the reference")
 
     # join the drains to the bar in Metal1, which diode-connects the reference, and take IB down to its pin
     reference_top = snap(reference.y1 - INSET)
     ib_lane = snap(reference_top + SPACE)
     drains = [x for x, net in zip(reference.diffusions, diffusion) if net == "IB"]
-    for x, net in zip(reference.diffusions, diffusion):
-        if net == "VSS":
-            column(layout, x, 0, reference_top, "VSS")
     pin_x = snap(middle + template.SITE_WIDTH / 2)
     for x in drains:
         contact(layout, x, pad_y, 0)

@@ -100,10 +100,42 @@ def halves(count, source, true_drain, complement_drain, outer):
     return [outer] + true_half + complement_half[1:] + [outer]
 
 
-def tail_nets(count):
-    gates = ["VSS"] + ["VBN"] * count + ["VSS"]
-    diffusion = ["VSS", "VSS"] + ["T" if index % 2 else "VSS" for index in range(1, count)] + ["VSS", "VSS"]
+def tail_nets(count, gate="VBN", drain="T"):
+    gates = ["VSS"] + [gate] * count + ["VSS"]
+    diffusion = ["VSS", "VSS"] + [drain if index % 2 else "VSS" for index in range(1, count)] + ["VSS", "VSS"]
     return gates, diffusion
+
+
+def tail_row(layout, size, count, gate, drain, what):
+    """Tail fingers over the VSS rail, as the tail and the bias cell's reference both draw them.
+
+    The row has a dummy at each end, its gates are joined below it by a poly bar, each dummy gate
+    is tied to the VSS columns beside it, and every VSS column runs down to the rail. Returns the
+    row, its diffusion nets and the height of the bar's contacts.
+    """
+    middle, half, length = layout.width / 2, PAD / 2, size["tail_length"]
+    pad_y = snap(template.RAIL_WIDTH / 2 + SPACE + half)
+    bar = (snap(pad_y - RULES["Cnt.a"] / 2 - RULES["Cnt.d"]), snap(pad_y + RULES["Cnt.a"] / 2 + RULES["Cnt.d"]))
+    row_y = snap(max(pad_y + RULES["Cnt.a"] / 2 + RULES["Cnt.e"], bar[1] + RULES["Gat.d"]))
+    gate_nets, diffusion = tail_nets(count, gate, drain)
+    row = fingers(layout, "nmos", middle, row_y, size["tail_finger_width"], length, gate_nets, diffusion)
+    check_fit(layout, what, row)
+    inner = row.gates[1:-1]
+    layout.rect("GatPoly", inner[0] - length / 2, bar[0], inner[-1] + length / 2, bar[1])
+    for x in inner:
+        layout.rect("GatPoly", x - length / 2, bar[0], x + length / 2, row.y0)
+
+    # tie each dummy gate to the VSS columns beside it, which run down to the rail
+    for index in (0, len(row.gates) - 1):
+        x = row.gates[index]
+        layout.rect("GatPoly", x - length / 2, bar[0], x + length / 2, row.y0)
+        contact(layout, x, pad_y, length / 2)
+        outer, near = row.diffusions[index], row.diffusions[index + 1]
+        layout.rect("Metal1", min(outer, near) - COLUMN / 2, 0, max(outer, near) + COLUMN / 2, snap(pad_y + RULES["Cnt.a"] / 2 + CAP), "VSS")
+    for x, net in zip(row.diffusions, diffusion):
+        if net == "VSS":
+            column(layout, x, 0, snap(row.y1 - INSET), "VSS")
+    return row, diffusion, pad_y
 
 
 def build(values=None):
@@ -111,21 +143,11 @@ def build(values=None):
     layout = template.new_block("gimux_cml_mux2", SITES, ROWS)
     layout.complements = {"A0": "A0_N", "A1": "A1_N", "S": "S_N", "Y": "Y_N"}
     middle = layout.width / 2
-    size_cut, enclosure = RULES["Cnt.a"], RULES["Cnt.d"]
     half = PAD / 2
-    length, tail_length = size["length"], size["tail_length"]
+    length = size["length"]
 
     # tail, its gates joined below the row by a poly bar with the VBN contact, clear of the VSS rail
-    pad_y = snap(template.RAIL_WIDTH / 2 + SPACE + half)
-    bar = (snap(pad_y - size_cut / 2 - enclosure), snap(pad_y + size_cut / 2 + enclosure))
-    tail_y = snap(max(pad_y + size_cut / 2 + RULES["Cnt.e"], bar[1] + RULES["Gat.d"]))
-    gate_nets, tail_diffusion = tail_nets(size["tail_fingers"])
-    tail = fingers(layout, "nmos", middle, tail_y, size["tail_finger_width"], tail_length, gate_nets, tail_diffusion)
-    check_fit(layout, "the tail", tail)
-    inner = tail.gates[1:-1]
-    layout.rect("GatPoly", inner[0] - tail_length / 2, bar[0], inner[-1] + tail_length / 2, bar[1])
-    for x in inner:
-        layout.rect("GatPoly", x - tail_length / 2, bar[0], x + tail_length / 2, tail.y0)
+    tail, tail_diffusion, pad_y = tail_row(layout, size, size["tail_fingers"], "VBN", "T", "the tail")
     vbn_x = snap(middle + VBN_OFFSET)
     # The VBN pad is widened to M1.d, because nothing else of VBN is on Metal1.
     contact(layout, vbn_x, pad_y, 0)
@@ -133,21 +155,11 @@ def build(values=None):
     via(layout, 1, vbn_x, pad_y, "VBN", below=(wide, half), above=(WIRE2, None))
     template.edge_pin(layout, "VBN", vbn_x, 0, snap(pad_y + RULES["V1.a"] / 2 + RULES["M2.c1"]), 1, VBN_TAB, use="ANALOG")
 
-    # tie each dummy gate to the VSS columns beside it, which run down to the rail
-    for index in (0, len(tail.gates) - 1):
-        x = tail.gates[index]
-        layout.rect("GatPoly", x - tail_length / 2, bar[0], x + tail_length / 2, tail.y0)
-        contact(layout, x, pad_y, tail_length / 2)
-        outer, near = tail.diffusions[index], tail.diffusions[index + 1]
-        layout.rect("Metal1", min(outer, near) - COLUMN / 2, 0, max(outer, near) + COLUMN / 2, snap(pad_y + size_cut / 2 + CAP), "VSS")
-
-    # VSS columns down to the rail, T columns up to the tail's T lane
+    # T columns up to the tail's T lane
     tail_top = snap(tail.y1 - INSET)
     tail_lane = snap(tail_top + SPACE)
     for x, net in zip(tail.diffusions, tail_diffusion):
-        if net == "VSS":
-            column(layout, x, 0, tail_top, "VSS")
-        else:
+        if net == "T":
             column(layout, x, tail.y0 + INSET, tail_lane + LANE, "T")
     tail_t = [x for x, net in zip(tail.diffusions, tail_diffusion) if net == "T"]
     lane(layout, tail_t[0], tail_t[-1], tail_lane, "T")
