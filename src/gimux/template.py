@@ -185,6 +185,21 @@ def new_cell(name, sites):
     return layout
 
 
+def draw_rails(layout, height, top_contacts):
+    """VSS and VDD rails on the bottom and top edges with their pins, contacted to the strips under them."""
+    width = layout.width
+    layout.rect("Metal1", 0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2, "VSS")
+    layout.rect("Metal1", 0, height - RAIL_WIDTH / 2, width, height + RAIL_WIDTH / 2, "VDD")
+    half = RULES["Cnt.a"] / 2
+    for index in range(layout.sites):
+        x = m2_track(index)
+        layout.rect("Cont", x - half, -half, x + half, half)
+        if top_contacts:
+            layout.rect("Cont", x - half, height - half, x + half, height + half)
+    layout.pin("VSS", "Metal1", [(0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)], "INOUT", "GROUND")
+    layout.pin("VDD", "Metal1", [(0, height - RAIL_WIDTH / 2, width, height + RAIL_WIDTH / 2)], "INOUT", "POWER")
+
+
 def draw_frame(layout):
     """Rails, wells, implants and both closed tap rings."""
     width = layout.width
@@ -193,15 +208,7 @@ def draw_frame(layout):
     layout.rect("prBoundary", 0, 0, width, HEIGHT)
 
     # rails with contacts to the outer strips
-    layout.rect("Metal1", 0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2, "VSS")
-    layout.rect("Metal1", 0, HEIGHT - RAIL_WIDTH / 2, width, HEIGHT + RAIL_WIDTH / 2, "VDD")
-    half = RULES["Cnt.a"] / 2
-    for index in range(layout.sites):
-        x = m2_track(index)
-        layout.rect("Cont", x - half, -half, x + half, half)
-        layout.rect("Cont", x - half, HEIGHT - half, x + half, HEIGHT + half)
-    layout.pin("VSS", "Metal1", [(0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)], "INOUT", "GROUND")
-    layout.pin("VDD", "Metal1", [(0, HEIGHT - RAIL_WIDTH / 2, width, HEIGHT + RAIL_WIDTH / 2)], "INOUT", "POWER")
+    draw_rails(layout, HEIGHT, top_contacts=True)
 
     # ptap ring around the NMOS half
     layout.rect("Activ", -SIDE_ACTIV, PTAP_OUTER[0], width + SIDE_ACTIV, PTAP_OUTER[1])
@@ -250,15 +257,8 @@ def draw_block_frame(layout):
     width, height = layout.width, layout.height
     layout.rect("prBoundary", 0, 0, width, height)
 
-    # rails, the VSS rail over the bottom strip as in a row cell
-    layout.rect("Metal1", 0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2, "VSS")
-    layout.rect("Metal1", 0, height - RAIL_WIDTH / 2, width, height + RAIL_WIDTH / 2, "VDD")
-    half = RULES["Cnt.a"] / 2
-    for index in range(layout.sites):
-        x = m2_track(index)
-        layout.rect("Cont", x - half, -half, x + half, half)
-    layout.pin("VSS", "Metal1", [(0, -RAIL_WIDTH / 2, width, RAIL_WIDTH / 2)], "INOUT", "GROUND")
-    layout.pin("VDD", "Metal1", [(0, height - RAIL_WIDTH / 2, width, height + RAIL_WIDTH / 2)], "INOUT", "POWER")
+    # rails, the VSS rail over the bottom strip as in a row cell; no strip lies under the VDD rail
+    draw_rails(layout, height, top_contacts=False)
 
     # ptap strips, with the bottom one's implant as in a row cell
     strips = block_ring(width, height)
@@ -277,7 +277,7 @@ def draw_block_frame(layout):
     for name in ("left", "right"):
         x0, _, x1, _ = strips[name]
         middle = (x0 + x1) / 2
-        contact_column(layout, middle, half + RULES["Cnt.b"], top[3] - inset)
+        contact_column(layout, middle, RULES["Cnt.a"] / 2 + RULES["Cnt.b"], top[3] - inset)
         layout.rect("Metal1", middle - RING_METAL / 2, 0, middle + RING_METAL / 2, top[3] - inset + cap, "VSS")
     middle = (top[1] + top[3]) / 2
     contact_row(layout, top[0] + RING_WIDTH + RULES["Cnt.b"], top[2] - RING_WIDTH - RULES["Cnt.b"], middle)
