@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from . import template
-from .devices import require
-from .tech import GRID, RULES
+from .devices import require, snap
+from .tech import RULES
 
 # A diffusion column sits between two gate columns: half a gate, the contact's space to
 # the gate (Cnt.f) and half a contact, so every diffusion column can take contacts.
@@ -17,10 +17,6 @@ GATE_EDGE = round(template.GATE_KEEPOUT + RULES["Gat.a"] / 2, 3)
 
 # least distance from a gate column to a Metal1 wire centre that passes its contacted pad
 PAD_CLEARANCE = round(RULES["Cnt.a"] / 2 + RULES["M1.c1"] + RULES["M1.b"] + RULES["M1.a"] / 2, 3)
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 @dataclass(frozen=True)

@@ -1,7 +1,7 @@
 """gimux_cml_bias"""
 
 from .. import template
-from ..devices import fingers, require, rppd, snap, via
+from ..devices import finger_pitch, fingers, require, rppd, snap, via
 from ..tech import RULES
 from .cml_mux2 import COLUMN, INSET, LANE, PAD, SPACE, WIRE2, check_fit, column, contact, lane, ring_middles, sizes, tail_row
 
@@ -42,7 +42,7 @@ def build(values=None):
     capacitor_y = snap(vss_lane + LANE + SPACE - INSET)
     count = size["capacitor_fingers"]
     capacitor_length = size["capacitor_length"]
-    pitch = capacitor_length + 2 * RULES["Cnt.f"] + RULES["Cnt.a"]
+    pitch = finger_pitch(capacitor_length)
     span = count * pitch + RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
     capacitor_x = snap(left + span / 2)
     capacitor = fingers(layout, "nmos", capacitor_x, capacitor_y, size["capacitor_finger_width"], capacitor_length,
