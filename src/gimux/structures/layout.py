@@ -11,8 +11,8 @@ from ..tech import LAYERS, RULES
 from .ring import INVERTER, MUX, TAP, TIE
 
 ROW = template.HEIGHT
-# The channel's height sets how much the fold's wire couples to the rows against a wire within a row; at 7.56 um
-# they agree within 0.4% (swept from 5.04 to 15.12 um).
+# The channel's height sets how much the wire across the fold couples to the rows against a wire within a row,
+# and this height makes them agree (the sweep is in doc/structures.rst).
 CHANNEL = 7.56
 SLOT_SITES = 20
 SLOT = round(SLOT_SITES * template.SITE_WIDTH, 3)
