@@ -8,7 +8,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv build extract characterise lib mcml-lib mcml-lib-commit lef access delays doc doc-build block mcml-sizing vco mcml-build mcml test check clean
+.PHONY: all venv build structures extract characterise lib mcml-lib mcml-lib-commit lef access delays doc doc-build block mcml-sizing vco mcml-build mcml test check clean
 
 all: build
 
@@ -27,6 +27,15 @@ build: venv
 	echo "== build"; \
 	$(VPY) -m gimux.build build && \
 	echo "build: $$(( $$(date +%s) - start )) s, $$(ls build/gds/*.gds | wc -l) cells built"
+
+# Test structures: each ring's layout and schematic from its netlist, and the netlist that sign-off extracts,
+# which the structure tests read.
+structures: build
+	@start=$$(date +%s); \
+	echo "== structures"; \
+	$(VPY) -m gimux.structures && \
+	signoff extract signoff/structures.toml && \
+	echo "structures: $$(( $$(date +%s) - start )) s, $$(ls build/structures/*.cdl | wc -l) structures"
 
 # The characteriser simulates exactly the netlist that sign-off extracts.
 extract: build
@@ -152,7 +161,7 @@ test: venv
 	echo "tests: $$(( $$(date +%s) - start )) s, $$(tail -n 1 build/pytest.txt | grep -o '[0-9]* passed' || echo 'none passed')"
 
 # Sign off every configuration, keep each output and fail on FAIL or ERROR.
-check: characterise mcml-lib doc-build block access mcml-build test
+check: characterise mcml-lib structures doc-build block access mcml-build test
 	@test -n "$(CONFIGS)" || { echo "no configuration under signoff/"; exit 1; }; \
 	status=0; \
 	for config in $(CONFIGS); do \

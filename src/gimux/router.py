@@ -115,7 +115,7 @@ def natural_metal2(connection):
     legs = abs(start.edge - start.pin) + abs(end.edge - end.pin)
     if connection.across:
         return legs + abs(end.edge - start.edge)
-    return legs + 2 * abs(connection.shallow - start.edge)
+    return legs + 2 * (abs(connection.shallow - start.edge) + SPACING + 2 * HALF_WIDTH)
 
 
 def shape(connection, metal2, metal3):
