@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import layout, schematic
+from . import layout, schematic, verilog
 from .ring import STRUCTURES
 
 
@@ -18,6 +18,7 @@ def main(out="build"):
     for name, describe in STRUCTURES.items():
         ring = describe()
         (folder / f"{name}.cdl").write_text(schematic.cdl(ring))
+        (folder / f"{name}.v").write_text(verilog.netlist(ring))
         drawing, wires = layout.build(ring)
         library = gdstk.Library("gimux", unit=1e-6, precision=1e-9)
         library.add(drawing.cell, *(cell.cell for cell in drawing.cells.values()))
