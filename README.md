@@ -68,6 +68,16 @@ which takes the data finger count, the data finger width in um, the select and t
 
 `signoff/gimux_cml.toml` signs off both blocks at the four corners: DRC, LVS, extraction, LEF, the logic of the extracted mux against its model, the Liberty and its arcs, and the rows of the specification, which the benches `benches/cml_mux2.py` and `benches/cml_bias.py` print on the extracted netlists. Its fault `tests/faults/cml_mux2_cross_input.patch` crosses A0 and A0_N in the generator and the schematic template alike, so LVS passes and the logic check must fail. `doc/mcml_study.rst` gives the figures of the schematics and of the extracted cells.
 
+## Test structures
+
+The ring oscillators are built from the library cells by `src/gimux/structures/`. Each ring is described once as a netlist (`ring.py`), and its schematic, its layout and a structural Verilog netlist are written from that description; the schematic is never read back from the layout. To build them, run:
+
+    make structures
+
+This writes `build/gds/RING.gds`, `build/structures/RING.cdl` and `build/structures/RING.v`, prints the drawn length, the Metal2 and Metal3 lengths and the via count of every stage wire (also kept in `build/structures/RING.wires`), and extracts the rings with `signoff extract signoff/structures.toml`. The stage wires are drawn by the matched channel router (`src/gimux/router.py`), which pads every stage wire to the same Metal2 length, Metal3 length and via count and refuses wires that differ or come closer than the metal spacing.
+
+`signoff/structures.toml` signs off the rings: DRC, LVS, extraction and the rows of the specification, which the bench `benches/ring_mux2_1.py` prints from a transient of the extracted ring at tt, ss and ff. Its fault `tests/faults/router_long_stage.patch` makes the router lengthen one interior stage wire, which the wire and delay spread rows must each catch. `doc/structures.rst` describes the floorplan and gives the figures.
+
 ## Routed block
 
 To place and route the block that shows the row cells in use, run:
@@ -86,7 +96,7 @@ The grids, the rules of an access point and the tracks that each pin reaches are
 
 ## Checking
 
-To build, characterise, place and route the block, check pin access, redo the MCML sizing into `build/mcml`, run the tests and sign off, run:
+To build, characterise, build the test structures, place and route the block, check pin access, redo the MCML sizing into `build/mcml`, run the tests and sign off, run:
 
     make check
 
@@ -111,7 +121,7 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | KLayout | DRC with the PDK deck, run by `signoff`, the layout pictures of the datasheets and the block's GDS |
 | ngspice | characterisation, and simulation run by `signoff` |
 | OpenROAD | placing and routing the block, its extraction (OpenRCX) and timing (OpenSTA inside OpenROAD), the antenna check, and reading Liberty and routed blocks in `signoff` |
-| Icarus Verilog | the test that runs the Verilog models with an unknown select |
+| Icarus Verilog | the tests that run the Verilog models, alone with an unknown select and in a ring |
 | tclsh | the test of the block's routing gate |
 
 The Python packages come from PyPI into `build/venv`: gdstk draws the layouts, NumPy and SciPy do the numerics (SciPy's least squares fits the MCML device forms, and its root finders solve the sizing model's node voltages), and liberty-parser reads Liberty (the kit's index grid for the characteriser, and the written files in the Verilog writer and the tests), so the project has no Liberty parser of its own.
@@ -122,13 +132,13 @@ The files under `signoff/*.limits.toml` hold the specification and are locked. Y
 
 | Folder | Contents |
 |---|---|
-| `src/gimux` | the Python package that draws the cells, characterises them (`charlib`) and writes the views |
+| `src/gimux` | the Python package that draws the cells, characterises them (`charlib`), writes the views, and builds and routes the test structures (`structures`, `router.py`) |
 | `cdl` | schematics, one per cell: hand-written for the CMOS cells, written from the sizing result for the MCML cells |
-| `benches` | the MCML benches that `signoff` runs, and the VCO check |
+| `benches` | the MCML and ring benches that `signoff` runs, and the VCO check |
 | `lef` | committed LEF views of the cells and the site |
 | `lib` | Liberty views of the row cells at tt, ss and ff and of the MCML cells at tt, ss, ff and ss_highres, with the MCML pin capacitance table, written by the characteriser |
 | `verilog` | Verilog models with `specify` blocks, written from the typical Liberty |
 | `flow/block` | the routed block's Verilog, its OpenROAD scripts and the KLayout streaming script |
 | `signoff` | sign-off configuration, limits and the list of open items |
 | `tests` | unit tests and the fault patches that sign-off plants |
-| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`), the delay table (`doc/delays.rst`), the datasheets (`doc/cells/`), the routed block (`doc/block.rst`) and the MCML study (`doc/mcml_study.rst`) |
+| `doc` | the template (`doc/template.rst`), the design review (`doc/design_review.rst`), the delay table (`doc/delays.rst`), the datasheets (`doc/cells/`), the routed block (`doc/block.rst`), the test structures (`doc/structures.rst`) and the MCML study (`doc/mcml_study.rst`) |
