@@ -172,3 +172,49 @@ def test_routing_capacitance_against_plates():
           f"over {metal2:.2f} um of Metal2 and {metal3:.2f} um of Metal3")
     assert routing > 0
     assert abs(plates - routing) <= 0.3 * routing
+
+
+ACCESS = [
+    ("gimux_tie", "LO", layout.LOW, layout.TIE_AT),
+    ("gimux_mux2_1", "S", layout.SELECT, layout.MUX_AT),
+    ("gimux_mux2_1", "A0", layout.DATA0, layout.MUX_AT),
+    ("gimux_mux2_1", "A1", layout.DATA1, layout.MUX_AT),
+    ("gimux_mux2_1", "X", layout.OUTPUT, layout.MUX_AT),
+    ("gimux_inv_2", "A", layout.LOAD_INPUT, layout.LOAD_AT),
+    ("gimux_inv_2", "A", layout.CLOSE_INPUT, layout.CLOSE_AT),
+    ("gimux_inv_2", "Y", layout.CLOSE_OUTPUT, layout.CLOSE_AT),
+    ("gimux_inv_2", "Y", layout.READOUT, layout.LOAD_AT),
+]
+
+
+def on_pin(cell, pin, point, offset):
+    """Whether a Via1 at a slot's point sits inside one Metal1 shape of the cell's pin, with the end cap along one axis."""
+    from gimux.cells import GENERATORS
+    from gimux.tech import RULES
+
+    drawn = GENERATORS[cell]()
+    found = next(candidate for candidate in drawn.pins if candidate.name == pin)
+    x, y = point[0] - offset, point[1]
+    half = RULES["V1.a"] / 2
+    side, cap = RULES["V1.c"], RULES["V1.c1"]
+
+    def encloses(rect):
+        x0, y0, x1, y1 = rect
+        left, right, bottom, top = x - half - x0, x1 - x - half, y - half - y0, y1 - y - half
+        return min(left, right, bottom, top) >= side - 1e-6 and (min(left, right) >= cap - 1e-6 or min(bottom, top) >= cap - 1e-6)
+
+    metal1 = [rect for layer, rect, net in drawn.metal if layer == "Metal1" and net == pin]
+    if found.layer == "Metal1":
+        metal1 += found.rects
+    return any(encloses(rect) for rect in metal1)
+
+
+@pytest.mark.parametrize("cell, pin, point, offset", ACCESS, ids=[f"{cell}.{pin}@{point}" for cell, pin, point, _ in ACCESS])
+def test_access_point_lies_on_its_pin(cell, pin, point, offset):
+    assert on_pin(cell, pin, point, offset), f"a Via1 at {point} of the slot is off {pin} of {cell}"
+
+
+def test_access_point_off_its_pin():
+    # X of the mux one Metal2 track to the left, and the readout's Y past the end of its strap
+    assert not on_pin("gimux_mux2_1", "X", (layout.OUTPUT[0] - 0.48, layout.OUTPUT[1]), layout.MUX_AT)
+    assert not on_pin("gimux_inv_2", "Y", (layout.READOUT[0], 4.2), layout.LOAD_AT)
