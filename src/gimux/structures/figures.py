@@ -38,7 +38,7 @@ def read_transient(path, columns, stop):
         raise RingError(str(error)) from None
     reached = wave["time"][-1]
     if reached < stop * (1 - 1e-6):
-        raise RingError(f"{path}: the transient ends at {reached * 1e9:.4g} ns, short of {stop * 1e9:.4g} ns")
+        raise RingError(f"{path}: the transient ends at {reached * 1e12:.6g} ps, short of {stop * 1e12:.6g} ps")
     return wave
 
 
