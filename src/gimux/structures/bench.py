@@ -171,8 +171,7 @@ def ring_figures(ring, bench, limits=LIMITS, cells=CELLS, log=print):
         raise BenchError(str(error)) from None
     log(f"Liberty period {liberty_period * 1e12:.1f} ps at {bench['corner']}")
 
-    # simulate the ring
-    # whole picoseconds, so that the deck states the stop time exactly
+    # Simulate the ring to a whole picosecond, so that the deck states the stop time exactly.
     stop = math.ceil((SETTLE + MEASURE + 1) * liberty_period * SLACK * 1e12) * 1e-12
     log(f"transient of {stop * 1e9:.3g} ns, maximum step {MAX_STEP * 1e12:g} ps")
     wave, columns, cpu = simulate(ring, bench, stop)
@@ -187,7 +186,7 @@ def ring_figures(ring, bench, limits=LIMITS, cells=CELLS, log=print):
     except RingError as error:
         raise BenchError(str(error)) from None
 
-    # the rows and their parts
+    # collect the rows and their parts
     error = (period - liberty_period) / liberty_period * 100
     found = {
         "period_error_pct": abs(error),
@@ -201,7 +200,7 @@ def ring_figures(ring, bench, limits=LIMITS, cells=CELLS, log=print):
     if wires:
         found["wire_cap_spread_pct"] = wire_spread
 
-    # every stage beside Liberty, and every stage net's capacitance
+    # add every stage beside Liberty, and every stage net's capacitance
     for timing in timings:
         index = timing.stage.index
         for edge in EDGES:

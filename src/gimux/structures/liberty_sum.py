@@ -167,7 +167,7 @@ def ring_sum(liberty, stages, passes=PASSES):
         raise LibertyError(f"{liberty.path}: the slews have not settled after {passes} passes round the ring "
                            f"(last change {change * liberty.time * 1e12:.3g} ps)")
 
-    # to seconds and farads
+    # convert to seconds and farads
     timings = []
     for timing, _, _ in prepared:
         for values, scale in ((timing.delay, liberty.time), (timing.slew, liberty.time),
