@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gimux (gimux architecture) went through five reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, the fourth read steps 6 to 8 against the cells as built, and the fifth simulated the MCML study's schematics in a chain of its own. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized, drawn as blocks and characterised, and ``signoff run signoff/gimux_cml.toml`` holds their extracted netlists to every row of the specification at four corners. A row whose test is not built yet names its entry in ``signoff/pending``.
+The plan of gimux (gimux architecture) went through five reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, the fourth read steps 6 to 8 against the cells as built, and the fifth simulated the MCML study's schematics in a chain of its own. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized, drawn as blocks and characterised, and ``signoff run signoff/gimux_cml.toml`` holds their extracted netlists to every row of the specification at four corners. The first ring, ``ring_mux2_1``, is wired by the matched channel router, and ``signoff run signoff/structures.toml`` holds it to its three rows at tt, ss and ff. A row whose test is not built yet names its entry in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -19,7 +19,7 @@ First review of the plan
      - A spread taken over all ring stages measures the inverter and the stages next to it, not the mux. A planted long wire even made the ring look more even.
      - breaks a requirement
      - Spreads are taken for each edge over interior stages only. Limits are 2% for delay and 1% for wire capacitance, and the router fault is planted on an interior stage.
-     - Spread rows of the ring bench of ``ring_mux2_1`` and the router fault. Not built yet.
+     - ``signoff run signoff/structures.toml`` holds ``ring_mux2_1``'s interior delay spread for the worse edge to ``ring_mux2_1_delay_spread`` (0.095 to 0.103% at tt, ss and ff) and its interior wire capacitance spread to ``ring_mux2_1_wire_spread`` (0.31%), from ``benches/ring_mux2_1.py`` on the extracted ring. The fault ``tests/faults/router_long_stage.patch`` lengthens the wire of ``n2``, an interior net, by 16 um, and its two named entries are caught by both rows (27.7% and 2.75 to 2.83%). ``tests/test_ring_bench.py`` holds the spreads over the interior stages only, in both orders and just past the locked limits.
    * - R2
      - The MCML select pair sits in triode at the data levels. Sizing it with the saturation form misplaces the tail node, passes a tail margin of about 23 mV at the slow corner and leaves the select path a gain of 0.81.
      - costs much rework
@@ -44,7 +44,7 @@ First review of the plan
      - A two-site CMOS cell has no room for a gate once pSD.j and pSD.i are met at both edges, and a ``gimux_fill_1`` with two side implants breaks pSD.b.
      - costs much rework
      - The template keeps gates 0.45 um from each vertical edge, so the narrowest CMOS cell is three sites. ``gimux_fill_1`` draws its pSD solid. As built, pSD.a makes the keep-out 0.455 um (Row template, Device windows), and a gate with a contacted diffusion column on each side needs four sites, so ``gimux_inv_2`` with two fingers takes five. A trial ``gimux_fill_1`` with two side implants failed pSD.b and pSD.l in the kit's DRC, and ``gimux_fill_2`` passes with them.
-     - DRC of every cell and of abutment, run by ``signoff run signoff/gimux.toml``.
+     - DRC of every cell and of abutment, run by ``signoff run signoff/gimux.toml``, and the kit's DRC of ``ring_mux2_1``, whose slots abut a tie cell, a mux and an inverter on a flipped row and on a mirrored one, run by ``signoff run signoff/structures.toml``.
    * - R7
      - Characterising every arc, side state and grid point at three corners needs about 28,800 transients and pushes CI past 60 minutes on two cores.
      - blocks the mission
@@ -54,7 +54,7 @@ First review of the plan
      - Ring figures were simulated twice, in the build and again by ``signoff``, and a noise sample time of 1 ps made each window costly.
      - costs rework
      - Ring and noise figures come only from the ``signoff`` benches. Noise runs use a 10 ps sample time, a 5 ps maximum step, fixed period counts and the typical corner only.
-     - CI log. Not built yet.
+     - CI log. ``make structures`` builds and extracts ``ring_mux2_1`` and simulates nothing, and its figures come only from ``benches/ring_mux2_1.py`` inside ``signoff run signoff/structures.toml``, one transient at each of tt, ss and ff. The noise runs are not written yet (``plan:test:R8:noise_in_signoff``).
    * - R9
      - ``trnoise`` ignores its seed, so a jitter figure from it changes from run to run.
      - costs rework
@@ -159,7 +159,7 @@ A fourth review read the plan, the lock and ``signoff help`` against the cells a
      - The Liberty period counted each cell's pin metal twice, once in the cell's extracted netlist and again in the flat net, which moves the data ring's error from +3.3 to +3.8% to -4.4 to -5.1%.
      - breaks a requirement
      - A stage's routing capacitance is the flat net's less each cell's own capacitance on that pin. The wire spread row keeps the flat net.
-     - Waits for the ring bench (``plan:test:T2:pin_metal_once``).
+     - ``benches/ring_mux2_1.py`` takes each stage's routing capacitance as the flat net's less each cell's own extracted capacitance on its pin (0.77 fF on X and 1.00 fF on A0 of ``gimux_mux2_1``, 0.93 fF on A of ``gimux_inv_2``), and ``signoff run signoff/structures.toml`` holds the error to ``ring_mux2_1_period`` (+4.18, +4.27 and +4.64% at tt, ss and ff). ``tests/test_ring_bench.py`` works the subtraction by hand on a small flat netlist and a two-stage sum by hand and against OpenSTA, and ``tests/test_router.py`` holds one stage net's routing capacitance against plates of the drawn route. The select ring's row waits for ``ring_mux2_1_sel``.
    * - T3
      - At the VCO's slow end the unselected A0 pairs toggle one delay-mux delay ahead of A1 and lengthen the period by 5.1%, which leaves about 2% of the 10% limit against a Liberty sum.
      - breaks a requirement at a limit

@@ -62,7 +62,7 @@ Both rows turn their VSS side to the channel: the lower row is flipped about the
    * - channel
      - 7.56 um between the rows
    * - size
-     - 59.52 x 17.64 um (1049.9 um2)
+     - 59.52 x 17.64 um (1049.9 um2 inside the outline; ``signoff``'s area figure, which takes in the tap strips and wells past the outline, is 1109.6 um2)
 
 Matched channel router
 ----------------------
@@ -137,7 +137,7 @@ The Liberty period sums the rise and fall delay of every stage from the committe
      - 0.31
      - 0.31
 
-Each figure is from ``signoff sim signoff/structures.toml ring_mux2_1 --corner CORNER``. The interior stages' delays, simulated against the Liberty's at the same load and slew:
+Each figure is printed by the bench in ``signoff run signoff/structures.toml`` (``build/signoff/structures/spec/ring_mux2_1/CORNER/command.log``). The interior stages' delays, simulated against the Liberty's at the same load and slew:
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +220,9 @@ The extracted capacitance of each stage net, flat and routing, is the same at ev
      - 1.716
      - 1.849
 
-The ring runs 4.2 to 4.6% slower than its Liberty sum. The interior mux stages are about 5% slower on the rising edge and 2 to 3% on the falling one than their tables at the same load and slew. The design review found the same direction on an earlier ring and put most of it down to the characteriser's straight input ramp; that cause was not simulated apart here. The closing inverter is 10 to 14 ps slower than its tables at every corner. Its input and output legs run side by side on Metal2, 0.48 um apart, and a coupling between an inverting stage's input and output slows it more than the same capacitance to ground, which is how the sum counts it; this too was not simulated apart.
+The ring runs 4.2 to 4.6% slower than its Liberty sum. The interior mux stages are about 5% slower on the rising edge and 2 to 3% on the falling one than their tables at the same load and slew. The design review found the same direction on an earlier ring and put most of it down to the characteriser's straight input ramp; that cause was not simulated apart here. The closing inverter is 10 to 14 ps slower than its tables at every corner. A trial build with its output leg one LEF track further from its input leg (``CLOSE_OUTPUT`` at 5.28, 2.31 um in ``src/gimux/structures/layout.py``, then ``signoff sim signoff/structures.toml ring_mux2_1 --corner tt``) moved its delay by about 1 ps, so the coupling between the two legs is not the cause. The cause was not found.
 
 Router fault
 ------------
 
-``tests/faults/router_long_stage.patch`` makes the router draw the wire of ``n2``, an interior net, with an 8 um detour back along its deep track, which adds 16 um of Metal3 to that wire alone, and drops the router's own match check so the longer wire reaches the layout. ``signoff/structures.toml`` names two faults with that patch, one for the wire spread row and one for the delay spread row, and each must fail its row. With the patch the wire spread at tt is 27.7% and the delay spread 2.83% (``signoff sim signoff/structures.toml ring_mux2_1 --corner tt`` on a patched build).
+``tests/faults/router_long_stage.patch`` makes the router draw the wire of ``n2``, an interior net, with an 8 um detour back along its deep track, which adds 16 um of Metal3 to that wire alone, and drops the router's own match check so the longer wire reaches the layout. ``signoff/structures.toml`` names two faults with that patch, one for the wire spread row and one for the delay spread row, and each must fail its row. In the faults check of ``signoff run signoff/structures.toml`` the patched ring's wire spread is 27.7% and its delay spread 2.75 to 2.83% over tt, ss and ff.

@@ -121,6 +121,7 @@ You need the following on your `PATH`, with `PDK_ROOT` pointing at the IHP SG13G
 | KLayout | DRC with the PDK deck, run by `signoff`, the layout pictures of the datasheets and the block's GDS |
 | ngspice | characterisation, and simulation run by `signoff` |
 | OpenROAD | placing and routing the block, its extraction (OpenRCX) and timing (OpenSTA inside OpenROAD), the antenna check, and reading Liberty and routed blocks in `signoff` |
+| OpenSTA (`sta`) | the tests that hold the ring's Liberty sum and the block's timing against OpenSTA's delay calculation |
 | Icarus Verilog | the tests that run the Verilog models, alone with an unknown select and in a ring |
 | tclsh | the test of the block's routing gate |
 
