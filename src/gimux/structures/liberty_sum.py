@@ -3,9 +3,8 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from liberty.boolean_functions import parse_boolean_function
 
-from ..views.delays import AXES, LibertyError, text
+from ..views.delays import AXES, LibertyError, parsed, text
 
 EDGES = ("rise", "fall")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
@@ -39,11 +38,7 @@ class StageTiming:
 
 def evaluate(expression, levels, where):
     """Value of a Liberty function with every pin it names at a known level."""
-    try:
-        function = parse_boolean_function(expression)
-    except Exception as error:
-        raise LibertyError(f"{where}: {expression!r} is not a Liberty function ({type(error).__name__})") from None
-    symbols = {symbol.name: symbol for symbol in function.free_symbols}
+    function, symbols = parsed(expression, where)
     unknown = sorted(set(symbols) - set(levels))
     if unknown:
         raise LibertyError(f"{where}: {', '.join(unknown)} in {expression!r} are at no known level")

@@ -269,13 +269,18 @@ def at_load(liberty, loads, row, load, where):
     return float(np.interp(load, loads, row))
 
 
-def truth_table(expression, names, where):
-    """Values of a Liberty function over every state of the named pins."""
+def parsed(expression, where):
+    """A Liberty function and its symbols by pin name."""
     try:
         function = parse_boolean_function(expression)
     except Exception as error:
         raise LibertyError(f"{where}: {expression!r} is not a Liberty function ({type(error).__name__})") from None
-    symbols = {symbol.name: symbol for symbol in function.free_symbols}
+    return function, {symbol.name: symbol for symbol in function.free_symbols}
+
+
+def truth_table(expression, names, where):
+    """Values of a Liberty function over every state of the named pins."""
+    function, symbols = parsed(expression, where)
     unknown = sorted(set(symbols) - set(names))
     if unknown:
         raise LibertyError(f"{where}: {expression!r} names {', '.join(unknown)}, which are not among {', '.join(names)}")
