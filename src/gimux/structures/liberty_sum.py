@@ -88,15 +88,9 @@ def pin_load(liberty, cell, pin, edge):
 
 def table(liberty, arc, name, where):
     """Slew index, load index and values of one table, in library units."""
-    found, template = liberty.lookup(arc, name, AXES, where)
-    try:
-        slews, loads = (np.asarray((found if index in found else template).get_array(index)[0], dtype=float)
-                        for index in ("index_1", "index_2"))
-        values = np.asarray(found.get_array("values"), dtype=float)
-    except (TypeError, ValueError, KeyError) as error:
-        liberty.fail(f"{where} {name}: unreadable table ({error})")
-    if values.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
-        liberty.fail(f"{where} {name}: {values.shape} values for {len(slews)} slews and {len(loads)} loads")
+    slews, loads, values = liberty.grid(arc, name, AXES, where)
+    if len(slews) < 2 or len(loads) < 2:
+        liberty.fail(f"{where} {name}: {len(slews)} slews and {len(loads)} loads, too few to interpolate")
     if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
         liberty.fail(f"{where} {name}: indices do not rise")
     return slews, loads, values

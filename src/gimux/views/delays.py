@@ -126,8 +126,8 @@ class Liberty:
     def femtofarads(self, value):
         return value * self.capacitance * 1e15
 
-    def table(self, group, name, axes, where):
-        """Slew and load indices (library units) and values of one lookup table."""
+    def grid(self, group, name, axes, where):
+        """Slew and load indices (library units) and values of one lookup table of any size."""
         table, template = self.lookup(group, name, axes, where)
         try:
             slews, loads = (np.asarray((table if index in table else template).get_array(index)[0], dtype=float)
@@ -137,6 +137,11 @@ class Liberty:
             self.fail(f"{where} {name}: unreadable table ({error})")
         if values.shape != (len(slews), len(loads)):
             self.fail(f"{where} {name}: {values.shape[0]} by {values.shape[1]} values for {len(slews)} slews and {len(loads)} loads")
+        return slews, loads, values
+
+    def table(self, group, name, axes, where):
+        """Slew and load indices (library units) and values of one lookup table, with the delay table's points."""
+        slews, loads, values = self.grid(group, name, axes, where)
         if len(slews) <= SLEW_INDEX or len(loads) <= FIFTH_LOAD:
             self.fail(f"{where} {name}: {len(slews)} slews and {len(loads)} loads, too few for slew index {SLEW_INDEX} and load index {FIFTH_LOAD}")
         if np.any(np.diff(loads) <= 0):
