@@ -95,7 +95,7 @@ MCML cells
 
 When you run ``make mcml-lib``, the MCML characteriser (``python -m gimux.charlib.mcml``) simulates the netlists that ``signoff extract signoff/gimux_cml.toml`` writes for ``gimux_cml_mux2`` and ``gimux_cml_bias``, at the four corners of ``signoff/gimux_cml.limits.toml``, each with its ``cornerRES.lib`` section. It writes a library of its own at each corner (``build/lib/gimux_cml_CORNER.lib``, named ``gimux_cml_CORNER``) and the pin capacitance table ``build/lib/gimux_cml_pin_caps.csv``, and the Verilog models go to ``build/verilog``. ``make mcml-lib-commit`` copies all of them over the committed files. The model of ``gimux_cml_mux2`` reads an input pair whose two pins are not complementary (A0 equal to A0_N, say) as unknown, so a crossed or tied pair shows as x wherever its pair is selected.
 
-The pins, the function and the complement pairs come from the block generators (``gimux.cells.BLOCKS``). The drive levels, the bias pins and the fixture come from ``signoff/gimux_cml.toml``, so a level or the reference current is changed in that file alone. Each level is evaluated at the corner's supply, and the bias cell is fed by the fixture's own lines, as ``signoff`` feeds it. A true input and its complement are driven together by the same straight ramp between their declared levels, the complement as its mirror image.
+The pins, the function and the complement pairs come from the block generators (``gimux.cells.BLOCKS``). The drive levels, the bias pins and the fixture come from ``signoff/gimux_cml.toml``, so a level or the reference current is changed in that file alone. Each level is evaluated at the corner's supply, and the bias cell is fed by the fixture's own lines, as ``signoff`` feeds it. A true input and its complement are driven together by the same straight ramp between their declared levels, the complement as its mirror image. The arcs hold for that drive, but summed along a path of like gates they read short of the path's delay, because a like gate's true and complement outputs are not mirror images.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gimux (gimux architecture) went through five reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, the fourth read steps 6 to 8 against the cells as built, and the fifth simulated the MCML study's schematics in a chain of its own. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized, drawn as blocks and characterised, and ``signoff run signoff/gimux_cml.toml`` holds their extracted netlists to every row of the specification at four corners. The first ring, ``ring_mux2_1``, is wired by the matched channel router, and ``signoff run signoff/structures.toml`` holds it to its three rows at tt, ss and ff. A row whose test is not built yet names its entry in ``signoff/pending``.
+The plan of gimux (gimux architecture) went through seven reviews, and the rows of the tables below come from the document that records them (Design review of the architecture). The first review came before any design work, the second read the plan against the specification, the third worked through the changes that the first two brought in, the fourth read steps 6 to 8 against the cells as built, and the fifth simulated the MCML study's schematics in a chain of its own. The sixth read steps 7 to 10 against the first ring and the MCML blocks, and the seventh simulated the first ring and the MCML bias again, apart from the project. Each row gives the case that failed, how much it costs, the change made to the plan and the test or run that covers it. The CMOS row cells are built and signed off by ``signoff run signoff/gimux.toml``, with their timing views and the routed block. The MCML mux and bias cell are sized, drawn as blocks and characterised, and ``signoff run signoff/gimux_cml.toml`` holds their extracted netlists to every row of the specification at four corners. The first ring, ``ring_mux2_1``, is wired by the matched channel router, and ``signoff run signoff/structures.toml`` holds it to its three rows at tt, ss and ff. A row whose test is not built yet names its entry in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -69,7 +69,7 @@ First review of the plan
      - MCML outputs never cross half the supply, and ``signoff`` asks only a direction of a block's level pins.
      - breaks a requirement
      - MCML delays and slews are measured at each pin's own mid-swing, in a Liberty of their own at each corner, with a one-stage bench and the ring sum as second opinion.
-     - ``make mcml-lib`` times the MCML Liberty between crossings of each pin's own mid-swing, and ``signoff``'s arcs check simulates it again at four corners. ``tests/test_mcml_charlib.py`` holds a one-stage bench on the extracted netlist to the Liberty within 5% at one point. The ring sum waits for ``ring_cml_mux2`` (``plan:test:R11:mcml_delay_bench``).
+     - ``make mcml-lib`` times the MCML Liberty between crossings of each pin's own mid-swing, and ``signoff``'s arcs check simulates it again at four corners. ``tests/test_mcml_charlib.py`` holds a one-stage bench on the extracted netlist to the Liberty within 5% at one point. The ring sum is not built yet. Summed along a chain of like gates, the MCML Liberty's single-ended arcs already run well short of the chain, because a like gate's true and complement outputs are not mirror images, so the ring sum fails as the cells stand (``plan:test:R11:mcml_delay_bench``).
 
 Second review of the plan
 -------------------------
@@ -169,7 +169,7 @@ A fourth review read the plan, the lock and ``signoff help`` against the cells a
      - Characterisation cost 0.26 s of CPU per transient, not 0.05 to 0.1 s, and the VCO needs 48 runs, which put CI at about 59 minutes on two cores.
      - breaks the budget
      - Characterisation is bounded at 3,700 transients, the loads of a slew share a transient before step 9, start-up runs stop once grown, and the budget table is restated.
-     - CI log of ``make check``, with the characteriser's transient count, and the two-core run given when each issue is closed. The MCML Liberty takes the count past 3,700 (``plan:budget:characterisation``).
+     - CI log of ``make check``, with the characteriser's transient count, and the two-core run given when each issue is closed. The MCML Liberty took the count past the bound of 3,700, which the plan has since restated as 6,000 (W4 below).
    * - T5
      - The select ring's edge imbalance is 33 to 36% off the S arc's fall less rise in Liberty, while the period agrees within 1.6%.
      - a check that would fail a good design
@@ -236,3 +236,73 @@ A library review of the built views and a larger block placed and routed from th
    * - Block pins were streamed on pin layers only.
      - Every block pin is streamed on drawn metal too.
      - ``tests/test_block.py::test_stream_puts_an_uncovered_pin_on_drawn_metal``.
+
+Review of steps 7 to 10 against the first ring and the MCML blocks
+------------------------------------------------------------------
+
+A sixth review read the plan against the project at 4de1be2 and ran ngspice on copies of the committed extracted MCML netlists with the project's own bench code (Design review of the architecture, Review of steps 7 to 10 against the first ring and the MCML blocks). None of the fixes is built yet, and each row names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - W1
+     - The floorplan folds only even stage counts, so ``ring_mux2_1_sel`` (seven muxes and no inverter) and both five-stage MCML rings are refused. A select ring also has no closing group, while its spread rows are taken over interior stages.
+     - blocks steps 7 and 8
+     - An odd ring folds onto two rows of (N + 1)/2 columns, with a dummy stage in the slot left empty. In a select ring, stage 0 and the stage that drives it are the closing group.
+     - Floorplan test with five and seven stages, and the rows of ``ring_mux2_1_sel``. Not built yet (``plan:test:W1:odd_fold``). ``tests/test_router.py`` still holds the refusal of an odd count.
+   * - W2
+     - An unrouted VCO of extracted cells runs 6.2 to 12.4% longer than its MCML Liberty sum at the fast end and 16.8 to 19.0% at the slow end, past the 10% row before any routing. The error is largest at ss, where the declared 0.38 V input swing is furthest from the ring's 0.30 V.
+     - breaks a requirement
+     - The bias cell regulates the swing to k vdd, so that one set of levels is exact at every corner, and the MCML characterisation takes a like gate's edge. The unrouted VCO of extracted cells is the test of the MCML sum, within 6% at both ends and four corners, before the VCO is drawn.
+     - Unrouted VCO bench at four corners, and the row ``ring_cml_mux2_period``. Not built yet (``plan:test:W2:unrouted_vco_sum``).
+   * - W3
+     - Adjacent differences of a cycle-to-cycle figure share a period, so the interval 1/sqrt(2M) is too narrow. Of 20,000 simulated pairs of good runs, 8.8% differed by more than three intervals at any M.
+     - a check that fails a good design
+     - The interval is 1.22/sqrt(2M), and the ``trnoise`` run agrees within 3 x 1.22 x sqrt(2)/sqrt(2M).
+     - Jitter test on a synthetic period sequence of known variance. Not built yet (``plan:test:W3:jitter_interval``).
+   * - W4
+     - Characterisation already runs 4,323 transients against a bound of 3,700, the seven-load transient costs 3.2 times the CPU on the MCML mux, and the jitter and VCO rows at measured rates put the whole run at 55 to 63 minutes on two cores.
+     - breaks the budget
+     - The budget is restated from measured rates. Characterisation is bounded at 6,000 transients, MCML arcs take both edges in one transient once VBN settles within 2 ns, the seven-load transient is for the CMOS cells only, VCO runs hold about 10 ns of settled periods, and jitter runs M = 100 at tt with the VCO at its fast end.
+     - ``.ci/run`` under ``taskset -c 0,1`` at every issue, whose time and transient count are given when the issue is closed. The methods wait for the regulated bias and the rings (``plan:test:W4:budget_methods``).
+   * - W5
+     - W L Cox plus overlap can't hold for an unselected MCML data pin, whose devices form no channel: 10.05 fF extracted against 16.9 fF at tt.
+     - a check that fails a good cell
+     - The second opinion of an unselected pin is its overlap alone, W (Cgso + Cgdo), 10.3 fF at tt.
+     - Test of the unselected pin against its overlap, beside the listed miss ``test:mcml_charlib:unselected_a0_by_hand``. Not written yet (``plan:test:W5:unselected_pin_overlap``).
+
+Second simulations of the first ring and the MCML bias
+------------------------------------------------------
+
+A ring probe of the extracted cells and a study of the bias cell were each written apart from the project (Design review of the architecture, Second simulations of the first ring and the MCML bias). None of the fixes is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run
+   * - X1
+     - ``ring_mux2_1`` runs 4.2 to 4.6% longer than its Liberty sum. The closing ``gimux_inv_2`` carries about 12 fF, inside the first grid cell of 1 to 46.8 fF, where bilinear interpolation reads it 7.4 and 8.6 ps fast at tt, and a real mux edge adds 4.4 and 7.5 ps over a ramp of the same slew.
+     - a figure that a finer method would move
+     - Indexes are spaced over the range each cell is used in, interpolation is within 2% or 1 ps at the centre of every grid cell, and the input edge is a like gate's, declared as ``[models] waveform``.
+     - Interpolation at grid-cell centres of the inverter, the mux and the three-state buffer at tt, and the row ``ring_mux2_1_period``. Not built yet (``plan:test:X1:liberty_indexes``). Until then the delay table and the datasheet of ``gimux_inv_2`` say that its fan-out-of-three figures, read in the same grid cell, are short of the cell.
+   * - X2
+     - The fast 3 um data sizing is refused because the diode reference runs its tail 13.6% above the reference at ff. An accurate mirror lowers the tail margin at ss_highres from 52.0 to 40.4 mV, and a 32-finger tail restores it.
+     - a weaker design than the method allows
+     - The bias cell holds the reference drain at the tail's drain voltage with a replica, and the sizing's tail range reaches past 24 fingers.
+     - Mirror error at four corners, and the sizing's short list. Not built yet (``plan:test:X2:replica_bias``).
+   * - X3
+     - The fast sizing swings 471 to 528 mV against the declared 0.38 V input levels, and the swing follows the ``rppd`` corner, so no one set of levels fits every corner. After an S edge VBN has a slow part that decays over 6 to 7 ns, so an edge's energy depends on its window.
+     - breaks a requirement
+     - The bias cell regulates the swing to k vdd, and VBN settles within 0.1 mV in 2 ns.
+     - Swing at four corners against the declared levels, VBN after an S edge, and ``signoff``'s arcs check of the S energy at ss_highres, which is open now as ``gimux_cml:arcs:gimux_cml_mux2/ss_highres/energy/S``. Not built yet (``plan:test:X3:regulated_swing``).

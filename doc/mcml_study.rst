@@ -483,7 +483,7 @@ ff          46.3       79.8         105.2        92.5       ff           182.6  
 ss_highres  42.5       79.8         109.2        94.5       ss           366.4        370.3        368.4      3.9
 ==========  =========  ===========  ===========  =========  ===========  ===========  ===========  =========  =====
 
-The mux is 2.0 to 4.6 times faster than ``gimux_mux2_1`` at the same load, for 15 times its area (362.88 um2 against 24.19 um2, without its bias cell) and a static power of 193.4 uW at tt. A single output rises 25 to 39 ps sooner than it falls at this load, while the differential figures of the chain above take the mean of both edges. The mean of the Liberty's two edges at tt, 83.4 ps, lies 10% below the chain's 92.6 ps, because the chain's input edge comes from a like gate and not from a 174 ps ramp.
+The ratio of the two Liberty files at the same load and a 174 ps ramp reads the MCML mux 2.0 to 4.6 times faster than ``gimux_mux2_1``, for 15 times its area (362.88 um2 against 24.19 um2, without its bias cell) and a static power of 193.4 uW at tt. Along a chain of like gates the MCML mux is slower than its Liberty reads, so the ratio there is smaller. The chain above gives 92.6 ps a stage at tt, against 83.4 ps for the mean of the Liberty's two edges, because the chain's input edge comes from a like gate and not from a 174 ps ramp. A single output rises 25 to 39 ps sooner than it falls at this load, so a like gate's true and complement outputs are not mirror images, while the differential figures of the chain take the mean of both edges.
 
 ``lib/gimux_cml_pin_caps.csv`` holds each data pin's capacitance with its pair selected and unselected: A0 loads 14.35 fF selected and 10.05 fF unselected at tt, which the ``cml_mux2`` bench on the same netlists gives as 14.34 and 9.81 fF (``tests/test_mcml_charlib.py`` holds the two within 10%). S loads 39.4 fF, because the select pair is three times as wide as a data pair.
 

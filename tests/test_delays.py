@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from gimux.views.delays import LibertyError, all_arcs, all_comparisons, bias_pins, cell_arcs, check_kit, compare, condition_labels, \
-    delay_rows, document, main, pdk_file, read_corners, read_kit, read_liberty, truth_table
+    delay_rows, document, fanout_note, main, pdk_file, read_corners, read_kit, read_liberty, truth_table
 from rst_tables import table_rows
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -367,3 +367,38 @@ def test_bias_pins_of_the_configuration(tmp_path):
     garbled.write_text("[[cell]\nname = ")
     with pytest.raises(LibertyError, match="not readable as TOML"):
         bias_pins(garbled)
+
+
+def tbuf_at(tmp_path, capacitance):
+    """small_tbuf at tt with both inputs at one capacitance (pF), as its kit-less comparison."""
+    source = SMALL.read_text()
+    for old in ("capacitance : 0.003;", "capacitance : 0.0166;"):
+        assert old in source
+        source = source.replace(old, f"capacitance : {capacitance};")
+    path = tmp_path / "gimux_tt.lib"
+    path.write_text(source)
+    return compare({"tt": read_liberty(path, "tt")}, {}, "small_tbuf", SMALL_KIT_CELLS)
+
+
+def test_fanout_note_in_first_grid_cell(tmp_path):
+    # 3 x 1.33 fF = 3.99 fF, just inside the first grid cell of 1 to 4 fF
+    comparison = tbuf_at(tmp_path, 0.00133)
+    note = fanout_note(comparison, ("small_tbuf",))
+    print(note)
+    assert "(1 fF and 4 fF)" in note
+    assert fanout_note(comparison, ("gimux_inv_2",)) == ""
+
+
+def test_fanout_note_past_first_grid_cell_fails(tmp_path):
+    # 3 x 1.34 fF = 4.02 fF, just past the first grid cell, where the bend was not simulated
+    comparison = tbuf_at(tmp_path, 0.00134)
+    print(f"brackets: {[arc.bracket for pair in comparison.pairs for arc in pair.ours.values()]}")
+    with pytest.raises(LibertyError, match="not between the first two"):
+        fanout_note(comparison, ("small_tbuf",))
+
+
+def test_committed_inverter_note():
+    libraries = read_corners(ROOT / "lib")
+    note = fanout_note(compare(libraries, {}, "gimux_inv_2", {"gimux_inv_2": {}}))
+    print(note)
+    assert "(1 fF and 46.8 fF)" in note

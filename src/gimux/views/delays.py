@@ -33,6 +33,10 @@ PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 DIGEST_LENGTH = 12
 LOAD_TOLERANCE = 1e-6
 
+# Cells whose delay bends far from linear over the grid cell that holds their fan-out-of-three load. A linear read
+# there runs short of the cell, so the pages say so beside their figures.
+BENT_FANOUT = ("gimux_inv_2",)
+
 # kit Liberty of each corner, at the same supply and temperature
 KIT_LIBERTIES = {
     "tt": KIT_LIBERTY,
@@ -313,6 +317,7 @@ class Arc:
     rise: tuple
     fall: tuple
     own: tuple = (0.0, 0.0)
+    bracket: tuple = ()
 
     @property
     def label(self):
@@ -350,7 +355,7 @@ def cell_arcs(liberty, name, bias=frozenset()):
                     liberty.fail(f"{where}: two timing groups")
                 seen.add(key)
                 fanout_load = FANOUT * liberty.pin_capacitance(cell, source)
-                delays, indices, own = {}, [], {}
+                delays, indices, own, brackets = {}, [], {}, {}
                 for edge, table_name in EDGES:
                     slews, loads, values = liberty.table(timing, table_name, AXES, where)
                     own[edge] = liberty.own_load(cell, output, timing, table_name, loads, where)
@@ -359,12 +364,15 @@ def cell_arcs(liberty, name, bias=frozenset()):
                     points = (row[FIRST_LOAD], at_load(liberty, loads, row, fanout_load, f"{where} {table_name} at fan-out of three"), row[FIFTH_LOAD])
                     delays[edge] = tuple(float(point) * liberty.time * 1e12 for point in points)
                     indices.append((slews[SLEW_INDEX], loads[FIRST_LOAD], loads[FIFTH_LOAD]))
+                    upper = min(max(int(np.searchsorted(loads, fanout_load, side="right")), 1), len(loads) - 1)
+                    brackets[edge] = (loads[upper - 1], loads[upper])
                 if not np.allclose(indices[0], indices[1], rtol=0, atol=LOAD_TOLERANCE):
                     liberty.fail(f"{where}: the rise and fall tables differ in slew or external load indices")
                 slew, first, fifth = (float(index) for index in indices[0])
                 arcs.append(Arc(name, source, output, kind, sense, when, liberty.corner, slew * liberty.time * 1e12,
                                 tuple(liberty.femtofarads(load) for load in (first, fanout_load, fifth)),
-                                delays["rise"], delays["fall"], (liberty.femtofarads(own["rise"]), liberty.femtofarads(own["fall"]))))
+                                delays["rise"], delays["fall"], (liberty.femtofarads(own["rise"]), liberty.femtofarads(own["fall"])),
+                                tuple(liberty.femtofarads(load) for load in brackets["rise"])))
     return arcs
 
 
@@ -540,12 +548,32 @@ def delay_rows(comparison, corners):
     return rst_table(header, rows)
 
 
+def fanout_note(comparison, bent=BENT_FANOUT):
+    """Why a listed cell's fan-out-of-three figures read short, or nothing for any other cell."""
+    if comparison.name not in bent:
+        return ""
+    ours = [arc for pair in comparison.pairs for arc in pair.ours.values()]
+    brackets = {tuple(round(load, 3) for load in arc.bracket) for arc in ours}
+    firsts = {round(arc.loads[0], 3) for arc in ours}
+    if len(brackets) != 1 or len(firsts) != 1 or next(iter(brackets))[0] != next(iter(firsts)):
+        raise LibertyError(f"{comparison.name}: the fan-out-of-three loads lie between load indices {sorted(brackets)}, "
+                           "not between the first two, which is the grid cell that the note of BENT_FANOUT is about")
+    lower, upper = brackets.pop()
+    return (f"For ``{comparison.name}`` the fan-out-of-three load lies between the first two loads of its table "
+            f"({lower:g} fF and {upper:g} fF), where its delay is far from linear in the load, so its fan-out-of-three "
+            "figures read shorter than the cell's delay at that load.")
+
+
 def conditions_text(comparison):
     slew, first, fifth = conditions(comparison.arcs())
     lines = (f"Delays are read from the Liberty tables at an input slew of {slew:g} ps (the third slew index), "
              f"at the first load index ({first:g} fF), at a fan-out of three and at the fifth load index ({fifth:g} fF). "
              "The fan-out-of-three load is three times the capacitance of the arc's input pin at the same corner, "
-             "and its delay is interpolated linearly along the load axis. Rise and fall are the edges of the output.")
+             "and its delay is interpolated linearly along the load axis.")
+    note = fanout_note(comparison)
+    if note:
+        lines += " " + note
+    lines += " Rise and fall are the edges of the output."
     if comparison.kit_cells:
         lines += " " + kit_text(comparison)
     return lines
@@ -603,8 +631,9 @@ def document(libraries, kits, comparisons, blocks=None):
         lines += ["", f"Delays are read from the Liberty tables at an input slew of {slews.pop():g} ps (the third slew index), "
                   "at each cell's first and fifth load indices, which grow with the cell's drive strength as the kit's do, "
                   "and at a fan-out of three. The fan-out-of-three load is three times the capacitance of the arc's input pin "
-                  "at the same corner, and its delay is interpolated linearly along the load axis. Rise and fall are the edges "
-                  "of the output. " + corners_text(libraries),
+                  "at the same corner, and its delay is interpolated linearly along the load axis. "
+                  + "".join(note + " " for note in map(fanout_note, timed) if note)
+                  + "Rise and fall are the edges of the output. " + corners_text(libraries),
                   "", "An arc that the Liberty splits by the state of the other inputs has one row for each ``when`` "
                   "condition, which names the state, and a row marked default for its group without a condition. "
                   "Beside each figure is that of the kit's nearest cell at the same point, where the kit has the arc."]

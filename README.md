@@ -42,7 +42,7 @@ To print the delay of every timing arc of every cell, run:
 
     make delays
 
-This reads the committed Liberty files and writes the table into `doc/delays.rst`, which is committed. Each arc of a row cell is given at tt, ss and ff, and each arc of an MCML cell at tt, ss, ff and ss_highres, for both output edges, at the kit's third input slew and at three loads: the first load index, a fan-out of three (three times the capacitance of the arc's input pin at that corner, interpolated linearly along the load axis) and the fifth load index. Cells without timing arcs, such as the tap, are named below the table. The command fails on a missing Liberty file or table, a missing pin capacitance or a fan-out load outside the table. The bias pins that `signoff/gimux_cml.toml` names (VBN, IB) are no signal and need no capacitance.
+This reads the committed Liberty files and writes the table into `doc/delays.rst`, which is committed. Each arc of a row cell is given at tt, ss and ff, and each arc of an MCML cell at tt, ss, ff and ss_highres, for both output edges, at the kit's third input slew and at three loads: the first load index, a fan-out of three (three times the capacitance of the arc's input pin at that corner, interpolated linearly along the load axis) and the fifth load index. Cells without timing arcs, such as the tap, are named below the table. The command fails on a missing Liberty file or table, a missing pin capacitance or a fan-out load outside the table. It also fails when the fan-out load of a cell in `BENT_FANOUT` (`gimux_inv_2`) leaves the first grid cell of its table, because the pages' note that its fan-out-of-three figures read short is about that grid cell. The bias pins that `signoff/gimux_cml.toml` names (VBN, IB) are no signal and need no capacitance.
 
 To write the datasheets, run:
 
