@@ -390,9 +390,9 @@ def test_fanout_note_in_first_grid_cell(tmp_path):
 
 
 def test_fanout_note_past_first_grid_cell_fails(tmp_path):
-    # 3 x 1.34 fF = 4.02 fF, just past the first grid cell, where the bend was not simulated
+    # 3 x 1.34 fF = 4.02 fF, just past the first grid cell, which the note is not about
     comparison = tbuf_at(tmp_path, 0.00134)
-    print(f"brackets: {[arc.bracket for pair in comparison.pairs for arc in pair.ours.values()]}")
+    print(f"fan-out loads: {[arc.loads[1] for pair in comparison.pairs for arc in pair.ours.values()]} fF")
     with pytest.raises(LibertyError, match="not between the first two"):
         fanout_note(comparison, ("small_tbuf",))
 

@@ -317,7 +317,7 @@ class Arc:
     rise: tuple
     fall: tuple
     own: tuple = (0.0, 0.0)
-    bracket: tuple = ()
+    second: float = 0.0
 
     @property
     def label(self):
@@ -355,7 +355,7 @@ def cell_arcs(liberty, name, bias=frozenset()):
                     liberty.fail(f"{where}: two timing groups")
                 seen.add(key)
                 fanout_load = FANOUT * liberty.pin_capacitance(cell, source)
-                delays, indices, own, brackets = {}, [], {}, {}
+                delays, indices, own = {}, [], {}
                 for edge, table_name in EDGES:
                     slews, loads, values = liberty.table(timing, table_name, AXES, where)
                     own[edge] = liberty.own_load(cell, output, timing, table_name, loads, where)
@@ -363,16 +363,14 @@ def cell_arcs(liberty, name, bias=frozenset()):
                     row = values[SLEW_INDEX]
                     points = (row[FIRST_LOAD], at_load(liberty, loads, row, fanout_load, f"{where} {table_name} at fan-out of three"), row[FIFTH_LOAD])
                     delays[edge] = tuple(float(point) * liberty.time * 1e12 for point in points)
-                    indices.append((slews[SLEW_INDEX], loads[FIRST_LOAD], loads[FIFTH_LOAD]))
-                    upper = min(max(int(np.searchsorted(loads, fanout_load, side="right")), 1), len(loads) - 1)
-                    brackets[edge] = (loads[upper - 1], loads[upper])
+                    indices.append((slews[SLEW_INDEX], loads[FIRST_LOAD], loads[FIFTH_LOAD], loads[FIRST_LOAD + 1]))
                 if not np.allclose(indices[0], indices[1], rtol=0, atol=LOAD_TOLERANCE):
                     liberty.fail(f"{where}: the rise and fall tables differ in slew or external load indices")
-                slew, first, fifth = (float(index) for index in indices[0])
+                slew, first, fifth, second = (float(index) for index in indices[0])
                 arcs.append(Arc(name, source, output, kind, sense, when, liberty.corner, slew * liberty.time * 1e12,
                                 tuple(liberty.femtofarads(load) for load in (first, fanout_load, fifth)),
                                 delays["rise"], delays["fall"], (liberty.femtofarads(own["rise"]), liberty.femtofarads(own["fall"])),
-                                tuple(liberty.femtofarads(load) for load in brackets["rise"])))
+                                liberty.femtofarads(second)))
     return arcs
 
 
@@ -553,12 +551,12 @@ def fanout_note(comparison, bent=BENT_FANOUT):
     if comparison.name not in bent:
         return ""
     ours = [arc for pair in comparison.pairs for arc in pair.ours.values()]
-    brackets = {tuple(round(load, 3) for load in arc.bracket) for arc in ours}
-    firsts = {round(arc.loads[0], 3) for arc in ours}
-    if len(brackets) != 1 or len(firsts) != 1 or next(iter(brackets))[0] != next(iter(firsts)):
-        raise LibertyError(f"{comparison.name}: the fan-out-of-three loads lie between load indices {sorted(brackets)}, "
-                           "not between the first two, which is the grid cell that the note of BENT_FANOUT is about")
-    lower, upper = brackets.pop()
+    gaps = {(round(arc.loads[0], 3), round(arc.second, 3)) for arc in ours}
+    outside = sorted(round(arc.loads[1], 3) for arc in ours if not arc.loads[0] <= arc.loads[1] <= arc.second)
+    if len(gaps) != 1 or outside:
+        raise LibertyError(f"{comparison.name}: fan-out-of-three loads {outside} fF are not between the first two load "
+                           f"indices {sorted(gaps)}, which is the grid cell that the note of BENT_FANOUT is about")
+    lower, upper = gaps.pop()
     return (f"For ``{comparison.name}`` the fan-out-of-three load lies between the first two loads of its table "
             f"({lower:g} fF and {upper:g} fF), where its delay is far from linear in the load, so its fan-out-of-three "
             "figures read shorter than the cell's delay at that load.")
